@@ -1,0 +1,287 @@
+// Sequencer that calibrates the four sites against site A and digitises gradient readings.
+module gyrat_seq (
+  input  logic               clk,
+  input  logic               rst_n,
+  input  logic               enable,
+  input  logic               skip_cal,
+  input  logic               read,
+  input  logic        [1:0]  site_p,
+  input  logic        [1:0]  site_q,
+  input  logic        [1:0]  offset_sel,
+  input  logic               offset_we,
+  input  logic        [10:0] offset_wdata,
+  output logic        [10:0] offset_rdata,
+  output logic signed [12:0] gradient,
+  output logic signed [11:0] reading,
+  output logic               busy,
+  output logic               cal_done,
+  output logic               valid,
+  output logic               overrange,
+  output logic        [3:0]  sel,
+  output logic        [8:0]  dac,
+  output logic               strobe,
+  output logic               dither,
+  output logic               en_a,
+  input  logic               decision
+);
+
+  localparam int WaitCycles   = 48;
+  localparam int SettleCycles = 16;
+  localparam int LastTrial    = 8;   // step 9 of a search stores the result
+
+  typedef enum logic [1:0] {WAIT, IDLE, SETTLE, SEARCH} phase_t;
+
+  // STATE
+  phase_t            phase;
+  logic        [5:0] count;
+  logic              started;        // first edge after reset release seen
+  logic              enable_q;
+  logic              read_q;
+  logic              pending;        // calibration still owed
+  logic              calibrating;
+  logic              at_q;           // reading has moved on to site q
+  logic        [1:0] site;
+  logic        [1:0] site_q_held;
+  logic              trial;
+  logic              second;
+  logic        [8:0] first_result;
+  logic              rail_seen;
+
+  // OFFSETS AND CALIBRATION SCRATCH
+  logic        [9:0] code_a;
+  logic signed [10:0] diff_b, diff_c;
+  logic signed [10:0] offset_b, offset_c, offset_d;
+  logic signed [11:0] partial;
+
+  // DECODE
+  logic              enable_rise, read_rise, converting, abort;
+  logic              search_end, rail;
+  logic        [8:0] trial_bit, trial_next;
+  logic        [9:0] code;
+  logic signed [10:0] site_offset, code_difference;
+  logic signed [11:0] corrected;
+  logic signed [12:0] difference;
+
+  function automatic logic [3:0] onehot(input logic [1:0] index);
+    onehot = 4'b0001 << index;
+  endfunction
+
+  assign enable_rise = enable & ~enable_q;
+  assign read_rise   = read & ~read_q;
+  assign converting  = (phase == SETTLE) || (phase == SEARCH);
+  assign abort       = ~enable & converting;
+  assign search_end  = (phase == SEARCH) && (count == LastTrial + 1);
+  assign rail        = (dac == 9'd0) || (dac == 9'd511);
+
+  assign trial_bit  = 9'h100 >> count;
+  assign trial_next = (dac & ~trial_bit) | (decision ? trial_bit : 9'd0) | (trial_bit >> 1);
+
+  // Both searches are summed, so the code is in half-LSB units.
+  assign code = {1'b0, first_result} + {1'b0, dac};
+
+  always_comb begin
+    case (site)
+      2'd1:    site_offset = offset_b;
+      2'd2:    site_offset = offset_c;
+      2'd3:    site_offset = offset_d;
+      default: site_offset = '0;
+    endcase
+  end
+
+  assign code_difference = $signed({1'b0, code}) - $signed({1'b0, code_a});
+  assign corrected       = $signed({2'b00, code}) - site_offset;
+  assign difference      = corrected - partial;
+
+  // OUTPUTS
+  always_comb begin
+    case (offset_sel)
+      2'd1:    offset_rdata = offset_b;
+      2'd2:    offset_rdata = offset_c;
+      2'd3:    offset_rdata = offset_d;
+      default: offset_rdata = '0;
+    endcase
+  end
+
+  assign busy   = (phase != IDLE) || (enable && pending);
+  assign dither = second;
+  assign en_a   = enable & started;
+
+  // The trial flag changes only at the rising edge, while the inverted clock is low, so strobe cannot glitch.
+  assign strobe = trial & ~clk;
+
+  // SEQUENCE
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase        <= WAIT;
+      count        <= '0;
+      started      <= 1'b0;
+      enable_q     <= 1'b0;
+      read_q       <= 1'b0;
+      pending      <= 1'b0;
+      calibrating  <= 1'b0;
+      at_q         <= 1'b0;
+      site         <= '0;
+      site_q_held  <= '0;
+      trial        <= 1'b0;
+      second       <= 1'b0;
+      first_result <= '0;
+      rail_seen    <= 1'b0;
+      code_a       <= '0;
+      diff_b       <= '0;
+      diff_c       <= '0;
+      offset_b     <= '0;
+      offset_c     <= '0;
+      offset_d     <= '0;
+      partial      <= '0;
+      gradient     <= '0;
+      reading      <= '0;
+      cal_done     <= 1'b0;
+      valid        <= 1'b0;
+      overrange    <= 1'b0;
+      sel          <= 4'b1111;
+      dac          <= '0;
+    end else begin
+      started  <= 1'b1;
+      enable_q <= enable;
+      read_q   <= read;
+      if (!started)
+        pending <= ~skip_cal;
+
+      // offset writes
+      if (offset_we && !(calibrating && converting)) begin
+        case (offset_sel)
+          2'd1:    offset_b <= offset_wdata;
+          2'd2:    offset_c <= offset_wdata;
+          2'd3:    offset_d <= offset_wdata;
+          default: ;
+        endcase
+      end
+
+      if (!enable)
+        valid <= 1'b0;
+
+      if (enable_rise) begin
+        phase  <= WAIT;
+        count  <= '0;
+        sel    <= 4'b1111;
+        trial  <= 1'b0;
+        second <= 1'b0;
+      end else if (abort) begin
+        phase  <= IDLE;
+        count  <= '0;
+        sel    <= 4'b1111;
+        trial  <= 1'b0;
+        second <= 1'b0;
+      end else begin
+        case (phase)
+          WAIT: begin
+            sel <= 4'b1111;
+            if (count == WaitCycles - 1) begin
+              phase <= IDLE;
+              count <= '0;
+            end else begin
+              count <= count + 1'b1;
+            end
+          end
+
+          IDLE: begin
+            if (!enable) begin
+              sel <= 4'b1111;
+            end else if (pending) begin
+              calibrating <= 1'b1;
+              site        <= 2'd0;
+              sel         <= sel | onehot(2'd0);
+              phase       <= SETTLE;
+              count       <= '0;
+            end else if (read_rise) begin
+              calibrating <= 1'b0;
+              at_q        <= 1'b0;
+              site        <= site_p;
+              site_q_held <= site_q;
+              sel         <= sel | onehot(site_p);
+              valid       <= 1'b0;
+              overrange   <= 1'b0;
+              rail_seen   <= 1'b0;
+              phase       <= SETTLE;
+              count       <= '0;
+            end
+          end
+
+          // First settle cycle keeps the old site on as well, then the new site alone.
+          SETTLE: begin
+            sel <= onehot(site);
+            if (count == SettleCycles - 1) begin
+              phase <= SEARCH;
+              count <= '0;
+              dac   <= 9'h100;
+              trial <= 1'b1;
+            end else begin
+              count <= count + 1'b1;
+            end
+          end
+
+          SEARCH: begin
+            if (!search_end) begin
+              dac   <= trial_next;
+              trial <= (count < LastTrial);
+              count <= count + 1'b1;
+            end else begin
+              count <= '0;
+              if (!calibrating && rail)
+                rail_seen <= 1'b1;
+
+              if (!second) begin
+                first_result <= dac;
+                second       <= 1'b1;
+                dac          <= 9'h100;
+                trial        <= 1'b1;
+              end else begin
+                second <= 1'b0;
+
+                // calibration store
+                if (calibrating) begin
+                  case (site)
+                    2'd0: code_a <= code;
+                    2'd1: diff_b <= code_difference;
+                    2'd2: diff_c <= code_difference;
+                    2'd3: begin
+                      offset_b <= diff_b;
+                      offset_c <= diff_c;
+                      offset_d <= code_difference;
+                      cal_done <= 1'b1;
+                      pending  <= 1'b0;
+                    end
+                  endcase
+                  if (site == 2'd3) begin
+                    phase <= IDLE;
+                  end else begin
+                    site  <= site + 1'b1;
+                    sel   <= sel | onehot(site + 1'b1);
+                    phase <= SETTLE;
+                  end
+
+                // reading store
+                end else if (!at_q && site_q_held != site) begin
+                  partial <= corrected;
+                  at_q    <= 1'b1;
+                  site    <= site_q_held;
+                  sel     <= sel | onehot(site_q_held);
+                  phase   <= SETTLE;
+                end else begin
+                  reading   <= at_q ? partial : corrected;
+                  gradient  <= at_q ? difference : 13'sd0;
+                  valid     <= 1'b1;
+                  overrange <= rail_seen | rail;
+                  phase     <= IDLE;
+                end
+              end
+            end
+          end
+
+          default: phase <= IDLE;
+        endcase
+      end
+    end
+  end
+
+endmodule

@@ -1,0 +1,447 @@
+`timescale 1ns/1ps
+
+module seq_modes;
+
+  localparam int Period   = 500;      // ns, 2 MHz
+  localparam int RefLow   = 200000;   // uV at DAC code 0
+  localparam int Step     = 1000;     // uV per DAC code
+  localparam int HalfStep = 500;
+
+  // DUT PORTS
+  logic              clk = 1'b0;
+  logic              rst_n = 1'b0;
+  logic              enable = 1'b0;
+  logic              skip_cal = 1'b0;
+  logic              read = 1'b0;
+  logic        [1:0] site_p = '0, site_q = '0;
+  logic        [1:0] offset_sel = '0;
+  logic              offset_we = 1'b0;
+  logic       [10:0] offset_wdata = '0;
+  logic       [10:0] offset_rdata;
+  logic signed [12:0] gradient;
+  logic signed [11:0] reading;
+  logic              busy, cal_done, valid, overrange;
+  logic        [3:0] sel;
+  logic        [8:0] dac;
+  logic              strobe, dither, en_a;
+  logic              decision = 1'b0;
+
+`ifdef GATES
+  gyrat_seq_gates dut (.*);
+`else
+  gyrat_seq dut (.*);
+`endif
+
+  always #(Period / 2) clk = ~clk;
+
+  // BOOKKEEPING
+  int passed = 0;
+  int failed = 0;
+  string test_name = "start";
+
+  task automatic check(input bit condition, input string what);
+    if (condition) begin
+      passed++;
+    end else begin
+      failed++;
+      $display("FAIL [%s] %s at %0t", test_name, what, $realtime);
+    end
+  endtask
+
+  // COMPARATOR MODEL
+  int site_uv [4];          // VO1 with each site selected, uV
+  bit released = 1'b0;      // rst_n high and seen by the testbench
+  int model_errors = 0;
+  realtime sel_changed = 0;
+
+  function automatic int single_site(input logic [3:0] mask);
+    case (mask)
+      4'b0001: return 0;
+      4'b0010: return 1;
+      4'b0100: return 2;
+      4'b1000: return 3;
+      default: return -1;
+    endcase
+  endfunction
+
+  // The latch resolves while strobe is high and holds its output until the next strobe.
+  always @(posedge strobe) begin
+    int index;
+    index = single_site(sel);
+    if (index < 0) begin
+      model_errors++;
+      $display("FAIL [%s] strobe with sel=%b at %0t", test_name, sel, $realtime);
+    end else if ($realtime - sel_changed < 15 * Period) begin
+      model_errors++;
+      $display("FAIL [%s] strobe %0t ns after a site change", test_name, $realtime - sel_changed);
+    end
+    if (!en_a) begin
+      model_errors++;
+      $display("FAIL [%s] strobe with en_a low at %0t", test_name, $realtime);
+    end
+    #5 decision = (index >= 0) &&
+                  (site_uv[index] > RefLow + Step * int'(dac) - (dither ? HalfStep : 0));
+  end
+
+  function automatic int search_result(input int vo_uv, input int shift_uv);
+    int result;
+    result = 0;
+    for (int k = 1; k < 512; k++)
+      if (vo_uv > RefLow + Step * k - shift_uv)
+        result = k;
+    return result;
+  endfunction
+
+  function automatic int expected_code(input int site);
+    return search_result(site_uv[site], 0) + search_result(site_uv[site], HalfStep);
+  endfunction
+
+  // SEARCH MONITOR
+  int trials = 0;
+  bit search_dither;
+  int searches = 0;
+  int search_code [$];
+  bit search_dithered [$];
+
+  always @(negedge clk) begin
+    #1;
+    if (strobe) begin
+      if (dac == 9'h100) begin
+        trials = 1;
+        search_dither = dither;
+      end else if (trials > 0) begin
+        trials++;
+        if (dither !== search_dither) begin
+          model_errors++;
+          $display("FAIL [%s] dither changed inside a search at %0t", test_name, $realtime);
+        end
+      end
+    end else begin
+      if (trials == 9) begin
+        searches++;
+        search_code.push_back(int'(dac));
+        search_dithered.push_back(search_dither);
+      end
+      trials = 0;
+    end
+  end
+
+  // SITE SWITCHING AND OUTPUT MONITORS
+  logic [3:0] sel_before = 4'b1111;
+  int overlap_errors = 0;
+  int unknown_errors = 0;
+  int en_a_errors = 0;
+
+  always @(sel) sel_changed = $realtime;
+
+  always @(posedge clk) begin
+    #2;
+    if (sel == 4'b0000 && rst_n) begin
+      overlap_errors++;
+      $display("FAIL [%s] no site selected at %0t", test_name, $realtime);
+    end
+    if (single_site(sel_before) >= 0 && single_site(sel) >= 0 && sel != sel_before) begin
+      overlap_errors++;
+      $display("FAIL [%s] sel went %b to %b without overlap at %0t", test_name, sel_before,
+               sel, $realtime);
+    end
+    if (single_site(sel_before) < 0 && sel_before != 4'b1111 && sel != 4'b1111 &&
+        (single_site(sel) < 0 || (sel & ~sel_before) != 4'b0000)) begin
+      overlap_errors++;
+      $display("FAIL [%s] overlap %b not followed by one of its sites (%b)", test_name,
+               sel_before, sel);
+    end
+    sel_before = sel;
+  end
+
+  // Icarus 13 gives a wrong $isunknown on some wide concatenations, so a reduction XOR is used.
+  function automatic bit outputs_unknown();
+    return ^{offset_rdata, gradient, reading, busy, cal_done, valid, overrange, sel, dac, strobe,
+             dither, en_a} === 1'bx;
+  endfunction
+
+  always @(negedge clk) begin
+    #3;
+    if (outputs_unknown()) begin
+      unknown_errors++;
+      $display("FAIL [%s] unknown output at %0t: rdata %b gradient %b reading %b status %b%b%b%b",
+               test_name, $realtime, offset_rdata, gradient, reading, busy, cal_done, valid,
+               overrange, " sel %b dac %b %b%b%b", sel, dac, strobe, dither, en_a);
+    end
+    if (en_a !== (enable & released)) begin
+      en_a_errors++;
+      $display("FAIL [%s] en_a=%b with enable=%b at %0t", test_name, en_a, enable,
+               $realtime);
+    end
+  end
+
+  // STIMULUS TASKS
+  task automatic cycles(input int count);
+    repeat (count) @(negedge clk);
+  endtask
+
+  task automatic apply_reset(input bit skip, input bit enabled);
+    @(negedge clk);
+    rst_n = 1'b0;
+    released = 1'b0;
+    skip_cal = skip;
+    enable = enabled;
+    #1;
+    check(!outputs_unknown(), "outputs known in reset");
+    check(sel == 4'b1111 && !en_a && !cal_done && !valid && !overrange, "reset values");
+    cycles(3);
+    rst_n = 1'b1;
+    @(posedge clk);
+    #1 released = 1'b1;
+  endtask
+
+  // Returns the number of cycles until busy falls, or -1 on timeout.
+  task automatic wait_idle(input int limit, output int taken);
+    taken = -1;
+    for (int n = 1; n <= limit; n++) begin
+      @(negedge clk);
+      if (!busy) begin
+        taken = n;
+        return;
+      end
+    end
+  endtask
+
+  task automatic start_read(input logic [1:0] p, input logic [1:0] q);
+    @(negedge clk);
+    site_p = p;
+    site_q = q;
+    read = 1'b1;
+    @(negedge clk);
+    read = 1'b0;
+  endtask
+
+  task automatic write_offset(input logic [1:0] index, input int value);
+    @(negedge clk);
+    offset_sel = index;
+    offset_wdata = value[10:0];
+    offset_we = 1'b1;
+    @(negedge clk);
+    offset_we = 1'b0;
+  endtask
+
+  task automatic read_offset(input logic [1:0] index, output int value);
+    offset_sel = index;
+    #1 value = $signed(offset_rdata);
+  endtask
+
+  task automatic check_offsets(input int b, input int c, input int d, input string what);
+    int value;
+    read_offset(2'd0, value);
+    check(value == 0, {what, ": offset A reads 0"});
+    read_offset(2'd1, value);
+    check(value == b, $sformatf("%s: offset B %0d, expected %0d", what, value, b));
+    read_offset(2'd2, value);
+    check(value == c, $sformatf("%s: offset C %0d, expected %0d", what, value, c));
+    read_offset(2'd3, value);
+    check(value == d, $sformatf("%s: offset D %0d, expected %0d", what, value, d));
+  endtask
+
+  // Runs one reading to its end and checks the result against the model.
+  task automatic checked_read(input logic [1:0] p, input logic [1:0] q, input int off_p,
+                              input int off_q, input bit over_expected);
+    int taken, first, expect_reading, expect_gradient;
+    first = searches;
+    start_read(p, q);
+    check(busy && !valid, "reading starts, valid cleared");
+    wait_idle(200, taken);
+    check(taken > 0, "reading finishes");
+    expect_reading = expected_code(p) - off_p;
+    expect_gradient = (p == q) ? 0 : (expected_code(q) - off_q) - expect_reading;
+    check(valid, "valid after reading");
+    check(reading == expect_reading,
+          $sformatf("reading %0d, expected %0d", reading, expect_reading));
+    check(gradient == expect_gradient,
+          $sformatf("gradient %0d, expected %0d", gradient, expect_gradient));
+    check(searches - first == ((p == q) ? 2 : 4),
+          $sformatf("%0d searches in reading", searches - first));
+    check(overrange == over_expected, $sformatf("overrange %b", overrange));
+  endtask
+
+  // SEQUENCE
+  int taken, count_before, value;
+  int code_a, code_b, code_c, code_d;
+
+  initial begin
+    $timeformat(-9, 0, " ns", 0);
+    site_uv = '{500300, 510800, 495200, 505550};    // x = 300.3, 310.8, 295.2, 305.55 LSB
+
+    // normal calibration and reading
+    test_name = "calibration";
+    apply_reset(1'b0, 1'b1);
+    check(busy && en_a && sel == 4'b1111, "wait with all sites and en_a");
+    cycles(44);
+    check(busy && sel == 4'b1111 && searches == 0, "still waiting after 45 cycles");
+    wait_idle(400, taken);
+    check(taken > 0 && cal_done, $sformatf("calibration done after %0d cycles", taken));
+    code_a = expected_code(0);
+    code_b = expected_code(1);
+    code_c = expected_code(2);
+    code_d = expected_code(3);
+    check(code_a == 600 && code_b == 621 && code_c == 590 && code_d == 611, "model codes");
+    check(searches == 8, $sformatf("%0d searches in calibration", searches));
+    for (int i = 0; i < 8 && i < search_code.size(); i++)
+      check(search_dithered[i] == i[0], $sformatf("search %0d dither %b", i, search_dithered[i]));
+    if (search_code.size() >= 2)
+      check(search_code[0] + search_code[1] == 600, "site A code from searches");
+    check_offsets(21, -10, 11, "calibration");
+
+    test_name = "gradient";
+    site_uv[1] = 500800;                                  // site B warmer, VO1 lower
+    checked_read(2'd0, 2'd1, 0, 21, 1'b0);
+    check(gradient == -20 && reading == 600, "gradient A to B");
+    checked_read(2'd1, 2'd0, 21, 0, 1'b0);
+    check(gradient == 20 && reading == 580, "gradient B to A");
+
+    test_name = "equal sites";
+    checked_read(2'd2, 2'd2, -10, -10, 1'b0);
+    check(gradient == 0 && reading == 600, "equal sites C");
+
+    // read pulses that must be dropped
+    test_name = "read while busy";
+    start_read(2'd0, 2'd3);
+    cycles(20);
+    count_before = searches;
+    start_read(2'd1, 2'd2);
+    wait_idle(200, taken);
+    check(taken > 0 && valid, "first reading finishes");
+    check(gradient == (code_d - 11) - code_a, "result belongs to the first request");
+    cycles(30);
+    check(!busy && searches - count_before == 4, "second request ignored");
+
+    test_name = "read while disabled";
+    @(negedge clk);
+    enable = 1'b0;
+    cycles(2);
+    check(!valid && !en_a && sel == 4'b1111, "disable clears valid, drops en_a, all sites");
+    count_before = searches;
+    start_read(2'd0, 2'd1);
+    cycles(60);
+    check(!busy && !valid && searches == count_before, "read ignored while disabled");
+
+    test_name = "enable toggled";
+    @(negedge clk);
+    enable = 1'b1;
+    cycles(1);
+    check(busy && en_a && sel == 4'b1111, "wait after enable rises");
+    start_read(2'd0, 2'd1);
+    wait_idle(100, taken);
+    check(taken >= 44 && taken <= 50, $sformatf("wait of %0d cycles after enable", taken + 3));
+    check(!valid && searches == count_before, "read during wait ignored, no calibration owed");
+    checked_read(2'd0, 2'd1, 0, 21, 1'b0);
+    start_read(2'd2, 2'd3);
+    cycles(50);
+    enable = 1'b0;
+    cycles(2);
+    check(!busy && !valid && !en_a && sel == 4'b1111 && !dither, "reading aborted by enable");
+    cycles(5);
+    enable = 1'b1;
+    wait_idle(100, taken);
+    check(taken > 0 && !valid, "aborted reading leaves valid low");
+    checked_read(2'd2, 2'd3, -10, 11, 1'b0);
+
+    test_name = "overrange";
+    site_uv[2] = 150000;                                  // below the DAC range
+    checked_read(2'd0, 2'd2, 0, -10, 1'b1);
+    site_uv[2] = 800000;                                  // above the DAC range
+    checked_read(2'd2, 2'd0, -10, 0, 1'b1);
+    check(reading == 1022 + 10, "reading at the top rail");
+    site_uv[2] = 710700;                                  // only the dithered search at 511
+    checked_read(2'd0, 2'd2, 0, -10, 1'b1);
+    check(gradient == 1021 + 10 - 600, "reading one half-LSB below the top rail");
+    site_uv[2] = 495200;
+    checked_read(2'd0, 2'd2, 0, -10, 1'b0);
+
+    // reset in the middle of a conversion, then no calibration
+    test_name = "reset mid-conversion";
+    start_read(2'd1, 2'd3);
+    cycles(25);
+    check(busy && trials > 0, "search running before reset");
+    apply_reset(1'b1, 1'b1);
+    cycles(1);
+    check(!cal_done && !valid && !overrange, "reset clears status");
+    check_offsets(0, 0, 0, "after reset");
+
+    test_name = "skip_cal";
+    count_before = searches;
+    wait_idle(100, taken);
+    check(taken > 0 && !cal_done && searches == count_before, "no calibration with skip_cal");
+    write_offset(2'd1, -5);
+    write_offset(2'd2, 300);
+    write_offset(2'd3, -1024);
+    write_offset(2'd0, 37);
+    check_offsets(-5, 300, -1024, "written");
+    write_offset(2'd3, 11);
+    checked_read(2'd3, 2'd1, 11, -5, 1'b0);
+    check(reading == 600 && gradient == 606 - 600, "reading with written offsets");
+
+    // enable dropped in the middle of a calibration
+    test_name = "enable drop mid-calibration";
+    apply_reset(1'b0, 1'b1);
+    count_before = searches;
+    cycles(48 + 36 + 30);
+    check(busy && !cal_done, "calibration running");
+    write_offset(2'd2, 99);
+    check_offsets(0, 0, 0, "write ignored during calibration");
+    enable = 1'b0;
+    cycles(3);
+    check(!busy && !cal_done && !en_a, "calibration aborted");
+    check_offsets(0, 0, 0, "aborted calibration stores nothing");
+    cycles(10);
+    enable = 1'b1;
+    count_before = searches;
+    wait_idle(400, taken);
+    check(taken > 150 && cal_done, $sformatf("calibration rerun, %0d cycles", taken));
+    check(searches - count_before == 8, "full calibration after enable rises");
+    check_offsets(1, -10, 11, "rerun with site B warmer");
+
+    // reset released with enable low: calibration waits for enable
+    test_name = "calibration pending";
+    site_uv[1] = 510800;
+    apply_reset(1'b0, 1'b0);
+    count_before = searches;
+    wait_idle(100, taken);
+    check(taken > 0 && !busy && !cal_done && !en_a, "wait ends with enable low");
+    cycles(100);
+    check(searches == count_before && !cal_done, "no calibration while disabled");
+    @(negedge clk);
+    enable = 1'b1;
+    cycles(1);
+    check(busy, "busy after enable rises");
+    wait_idle(60, taken);
+    check(taken < 0 && busy, "calibration follows the wait without a gap");
+    start_read(2'd0, 2'd1);
+    wait_idle(300, taken);
+    check(taken > 0 && cal_done && !valid, "pending calibration runs first, read ignored");
+    check(searches - count_before == 8, "one calibration only");
+    check_offsets(21, -10, 11, "pending calibration");
+    checked_read(2'd0, 2'd1, 0, 21, 1'b0);
+
+    // closing
+    test_name = "monitors";
+    check(model_errors == 0, $sformatf("%0d comparator model errors", model_errors));
+    check(overlap_errors == 0, $sformatf("%0d site switching errors", overlap_errors));
+    check(unknown_errors == 0, $sformatf("%0d unknown outputs", unknown_errors));
+    check(en_a_errors == 0, $sformatf("%0d en_a errors", en_a_errors));
+
+    $display("%0d passed, %0d failed", passed, failed);
+    $display("failures = %0d", failed);
+    if (failed != 0)
+      $fatal(1, "sequencer mode test failed");
+    $finish;
+  end
+
+  initial begin
+    #50ms;
+    $display("FAIL timeout");
+    $display("%0d passed, %0d failed", passed, failed + 1);
+    $display("failures = %0d", failed + 1);
+    $fatal(1, "timeout");
+  end
+
+endmodule

@@ -1,0 +1,285 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import figures  # noqa: E402
+
+
+def write(path, rows):
+    path.write_text("".join(" ".join(f"{value:.9g}" for value in row) + "\n" for row in rows))
+
+
+def sweep(bow_mv=0.0, slope_mv=-0.8, offset_v=0.63):
+    # VO1 in volts over -40..125 C with a parabolic bow of known depth
+    rows = []
+    for temp in range(-40, 130, 5):
+        x = (temp - 42.5) / 82.5
+        rows.append((temp, offset_v + (slope_mv * (temp - 27) + bow_mv * (x * x)) * 1e-3))
+    return rows
+
+
+# DERIVED SLOPE
+def test_derived_slope_hits_its_points():
+    for temp, slope in figures.DERIVED_SITE_SLOPE:
+        assert figures.derived_slope(temp) == pytest.approx(slope, abs=1e-9)
+
+
+def test_derived_slope_rejects_out_of_range():
+    with pytest.raises(figures.FigureError):
+        figures.derived_slope(150)
+
+
+# LINE DEVIATION
+def test_line_deviation_of_a_parabola():
+    xs = [i / 100 for i in range(-100, 101)]
+    ys = [3 * x + x * x for x in xs]
+    worst, slope = figures.line_deviation(xs, ys)
+    # best line to x^2 on [-1, 1] is 1/3 (mean), largest distance 2/3 at the ends
+    assert worst == pytest.approx(2 / 3, abs=6e-3)
+    assert slope == pytest.approx(3, abs=1e-6)
+
+
+def test_line_deviation_keeps_sign_of_slope():
+    xs = [0, 1, 2, 3]
+    assert figures.line_deviation(xs, [-2 * x for x in xs])[1] == pytest.approx(-2)
+
+
+# SETTLE AND CROSSING
+def test_settle_time_of_a_step():
+    times = [i * 1e-7 for i in range(400)]
+    values = [0.0 if t < 5e-6 else 10.0 for t in times]
+    assert figures.settle_time(times, values, 1e-6, 1.0) == pytest.approx(4e-6, abs=2e-7)
+
+
+def test_settle_time_fails_when_still_moving():
+    times = [i * 1e-7 for i in range(100)]
+    with pytest.raises(figures.FigureError):
+        figures.settle_time(times, [t * 1e9 for t in times], 0.0, 1.0)
+
+
+def test_crossing_time_interpolates():
+    assert figures.crossing_time([0, 1, 2], [0, 2, 4], 3) == pytest.approx(1.5)
+    with pytest.raises(figures.FigureError):
+        figures.crossing_time([0, 1, 2], [0, 1, 2], 3)
+
+
+# LINEARITY
+def linearity_folder(tmp_path, bows):
+    for site, bow in zip("abcd", bows):
+        write(tmp_path / f"linearity_{site}.txt", sweep(bow_mv=bow))
+    write(tmp_path / "site_step.txt", [(2, 0.6330, 0.6312)])
+    return tmp_path
+
+
+def test_linearity_worst_site_in_either_order(tmp_path):
+    first = dict(figures.linearity(linearity_folder(tmp_path, [4.0, 1.0, 1.0, 1.0]), 27.0))
+    second = dict(figures.linearity(linearity_folder(tmp_path, [1.0, 1.0, 1.0, 4.0]), 27.0))
+    # a bow of depth 4 mV leaves 4*2/3 mV at the ends of the best line
+    expected = 4.0 * 2 / 3 / figures.derived_slope(27.0)
+    assert first["nonlinearity_c"] == pytest.approx(expected, rel=0.05)
+    assert second["nonlinearity_c"] == pytest.approx(expected, rel=0.05)
+
+
+def test_linearity_site_slope_sign(tmp_path):
+    result = dict(figures.linearity(linearity_folder(tmp_path, [0, 0, 0, 0]), 27.0))
+    assert result["site_slope_mv_c"] == pytest.approx(0.9, abs=1e-6)
+    assert result["slope_error_pct"] == pytest.approx(100 * (0.9 - 0.903) / 0.903, abs=1e-3)
+
+
+def test_linearity_needs_the_whole_range(tmp_path):
+    linearity_folder(tmp_path, [0, 0, 0, 0])
+    write(tmp_path / "linearity_c.txt", [row for row in sweep() if row[0] <= 100])
+    with pytest.raises(figures.FigureError):
+        figures.linearity(tmp_path, 27.0)
+
+
+def test_linearity_missing_site_fails(tmp_path):
+    linearity_folder(tmp_path, [0, 0, 0, 0])
+    (tmp_path / "linearity_b.txt").unlink()
+    with pytest.raises(figures.FigureError):
+        figures.linearity(tmp_path, 27.0)
+
+
+# SUPPLY
+def test_supply_shift_in_degrees(tmp_path):
+    write(tmp_path / "supply.txt", [(2.95 + i * 0.01, 0.63 + 0.002 * i / 70) for i in range(71)])
+    result = dict(figures.supply(tmp_path, 27.0))
+    inside = 0.002 * (68 - 2) / 70 * 1e3
+    assert result["supply_shift_mv"] == pytest.approx(inside, rel=1e-3)
+    assert result["supply_shift_c"] == pytest.approx(inside / 0.903, rel=1e-3)
+
+
+def test_supply_garbled_fails(tmp_path):
+    (tmp_path / "supply.txt").write_text("2.97 0.63\n3.0 nan\n3.3 0.63\n3.63 0.63\n")
+    with pytest.raises(figures.FigureError):
+        figures.supply(tmp_path, 27.0)
+    (tmp_path / "supply.txt").write_text("2.97 0.63\n3.0 abc\n3.3 0.63\n")
+    with pytest.raises(figures.FigureError):
+        figures.supply(tmp_path, 27.0)
+
+
+# STARTUP
+def startup_rows(settle_at):
+    rows = []
+    for i in range(801):
+        t = i * 5e-8
+        supply = min(3.3, 3.3 * t / 1e-6)
+        vo1 = 0.63 if t >= settle_at else 0.2
+        rows.append((t, supply, vo1))
+    return rows
+
+
+def test_startup_settle_from_supply_crossing(tmp_path):
+    write(tmp_path / "startup_fast.txt", startup_rows(10e-6))
+    write(tmp_path / "startup_slow.txt", startup_rows(4e-6))
+    write(tmp_path / "startup_novddl.txt", [(i * 1e-6, 0.001) for i in range(10)])
+    result = figures.startup(tmp_path, 2.97)
+    assert [name for name, _ in result] == ["settle_us", "settle_us", "off_without_vddl_mv"]
+    assert result[0][1] == pytest.approx(10 - 0.9, abs=0.06)
+    assert result[1][1] == pytest.approx(4 - 0.9, abs=0.06)
+    assert result[2][1] == pytest.approx(1.0)
+
+
+def test_startup_missing_case_fails(tmp_path):
+    write(tmp_path / "startup_fast.txt", startup_rows(10e-6))
+    with pytest.raises(figures.FigureError):
+        figures.startup(tmp_path, 2.97)
+
+
+def test_main_fails_without_temperature(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TDIE", raising=False)
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    assert figures.main(["supply", "--folder", str(tmp_path)]) == 1
+
+
+# SYSTEM
+VREFL, VREFH = 0.35, 0.862
+LSB = (VREFH - VREFL) / 512
+
+
+def conversion_lines(site, vo1, t_ns):
+    x = (vo1 - VREFL) / LSB
+    plain, dithered = math.floor(x), math.floor(x + 0.5)
+    return [f"seq: search t_ns={t_ns - 5000:.1f} site={site} dither=0 code={plain}",
+            f"seq: search t_ns={t_ns:.1f} site={site} dither=1 code={dithered}"], plain + dithered
+
+
+def system_folder(tmp_path, vo1_first, vo1_second, gradient_shift=0, offset_shift=0, temp=27.0):
+    # vo1_*: site -> VO1 in volts, held for the whole run
+    lines, waves, codes = ["system: run 1"], [], {}
+    t_ns, times = 30000.0, []
+    for site in "ABCD":
+        more, codes[site] = conversion_lines(site, vo1_first[site], t_ns)
+        lines += more
+        times.append((t_ns, vo1_first[site]))
+        t_ns += 18000
+    offsets = {site: codes[site] - codes["A"] for site in "BCD"}
+    offsets["A"] = 0
+    read = {}
+    for site in "BA":
+        more, read[site] = conversion_lines(site, vo1_first[site], t_ns)
+        lines += more
+        times.append((t_ns, vo1_first[site]))
+        t_ns += 18000
+    gradient = (read["A"] - offsets["A"]) - (read["B"] - offsets["B"])
+    lines.append(f"seq: reading t_ns={t_ns:.1f} p=B q=A gradient={gradient} reading={read['B'] - offsets['B']} overrange=0")
+    # the firmware writes back in the second run what it read in the first
+    read_out = [f"seq: offset site={site} value={offsets[site] + (offset_shift if site == 'C' else 0)}" for site in "BCD"]
+    lines += read_out
+    waves.append(times)
+    lines.append("system: run 2")
+    lines += read_out
+    t_ns, times, read2 = 30000.0, [], {}
+    for site in "BA":
+        more, read2[site] = conversion_lines(site, vo1_second[site], t_ns)
+        lines += more
+        times.append((t_ns, vo1_second[site]))
+        t_ns += 18000
+    gradient2 = (read2["A"] - offsets["A"]) - (read2["B"] - offsets["B"]) + gradient_shift
+    lines.append(f"seq: reading t_ns={t_ns:.1f} p=B q=A gradient={gradient2} reading={read2['B'] - offsets['B']} overrange=0")
+    waves.append(times)
+    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    for run, held in enumerate(waves, 1):
+        rows = []
+        for (t_end, vo1), start in zip(held, [0.0] + [t for t, _ in held[:-1]]):
+            rows.append((start * 1e-9 + 1e-9, vo1, VREFL, VREFH))
+            rows.append((t_end * 1e-9 + 1e-9, vo1, VREFL, VREFH))
+        (tmp_path / f"system_run{run}.txt").write_text("".join(" ".join(f"{v:.9g}" for v in r) + "\n" for r in rows))
+    return tmp_path
+
+
+ISOTHERMAL = {"A": 0.6320, "B": 0.6402, "C": 0.6281, "D": 0.6355}
+
+
+def test_system_heated_site_reads_ten_degrees(tmp_path):
+    slope = figures.derived_slope(27.0) * 1e-3
+    heated = dict(ISOTHERMAL, B=ISOTHERMAL["B"] - 10 * slope)
+    result = dict(figures.system(system_folder(tmp_path, ISOTHERMAL, heated), 27.0))
+    assert result["wrong_codes"] == 0
+    assert result["gradient_c"] == pytest.approx(10, abs=0.8)
+    assert abs(result["isothermal_gradient_c"]) < 0.8
+    assert result["unheated_repeat_half_lsb"] == 0
+
+
+def test_system_cooled_site_gives_a_positive_gradient(tmp_path):
+    slope = figures.derived_slope(27.0) * 1e-3
+    cooled = dict(ISOTHERMAL, A=ISOTHERMAL["A"] + 10 * slope)
+    result = dict(figures.system(system_folder(tmp_path, ISOTHERMAL, cooled), 27.0))
+    assert result["gradient_c"] == pytest.approx(10, abs=0.8)
+    # site A moved, so with the cold reference at 27 C the unheated site B still repeats
+    assert result["unheated_repeat_half_lsb"] > 2
+    assert result["wrong_codes"] == 1
+
+
+def test_system_counts_a_wrong_gradient_and_offset(tmp_path):
+    result = dict(figures.system(system_folder(tmp_path, ISOTHERMAL, ISOTHERMAL, gradient_shift=1), 27.0))
+    assert result["wrong_codes"] == 1
+    result = dict(figures.system(system_folder(tmp_path, ISOTHERMAL, ISOTHERMAL, offset_shift=-1), 27.0))
+    assert result["wrong_codes"] == 1
+
+
+def test_system_counts_a_code_off_its_vo1(tmp_path):
+    folder = system_folder(tmp_path, ISOTHERMAL, ISOTHERMAL)
+    text = (folder / "system_run1.txt").read_text().splitlines()
+    text[1] = " ".join(f"{v:.9g}" for v in (float(text[1].split()[0]), ISOTHERMAL["A"] + 0.003, VREFL, VREFH))
+    (folder / "system_run1.txt").write_text("\n".join(text) + "\n")
+    result = dict(figures.system(folder, 27.0))
+    assert result["wrong_codes"] == 1
+
+
+def test_system_garbled_or_missing_log_fails(tmp_path):
+    folder = system_folder(tmp_path, ISOTHERMAL, ISOTHERMAL)
+    log = (folder / "run.log").read_text()
+    (folder / "run.log").write_text(log.replace("site=B dither=1", "site=B dither=1 broken"))
+    with pytest.raises(figures.FigureError):
+        figures.system(folder, 27.0)
+    (folder / "run.log").write_text(log.replace("system: run 2\n", ""))
+    with pytest.raises(figures.FigureError):
+        figures.system(folder, 27.0)
+    (folder / "run.log").unlink()
+    with pytest.raises(figures.FigureError):
+        figures.system(folder, 27.0)
+
+
+# NOISE
+def test_noise_gradient_estimate(tmp_path):
+    (tmp_path / "run.log").write_text("noise_low_uv = 40\nnoise_white_uv = 100\n")
+    result = dict(figures.noise(tmp_path, 27.0))
+    sigma = math.sqrt(2 * 100 ** 2 + 4 * 40 ** 2)
+    assert result["noise_gradient_uv"] == pytest.approx(sigma)
+    assert result["noise_gradient_c"] == pytest.approx(3 * sigma * 1e-3 / 0.903, rel=1e-4)
+    (tmp_path / "run.log").write_text("noise_low_uv = 100\nnoise_white_uv = 40\n")
+    swapped = dict(figures.noise(tmp_path, 27.0))
+    assert swapped["noise_gradient_uv"] > result["noise_gradient_uv"]
+
+
+def test_noise_missing_or_garbled_fails(tmp_path):
+    (tmp_path / "run.log").write_text("noise_white_uv = 100\n")
+    with pytest.raises(figures.FigureError):
+        figures.noise(tmp_path, 27.0)
+    (tmp_path / "run.log").write_text("noise_low_uv = nan\nnoise_white_uv = 100\n")
+    with pytest.raises(figures.FigureError):
+        figures.noise(tmp_path, 27.0)

@@ -1,0 +1,344 @@
+#!/usr/bin/env python3
+"""Figures of the Gyrat benches, from the files that their decks write in the run folder.
+
+Each subcommand reads what one deck wrote (wrdata tables and the run log) and prints the
+bench's figures as `name = number` lines. Any missing, short or garbled input is an error.
+"""
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+# SITE SLOPE S, DERIVED FROM THE LOOP EQUATIONS
+# typical process, from tools/loop_table.py (mV/C against the selected site's temperature)
+DERIVED_SITE_SLOPE = ((-40.0, 0.722), (27.0, 0.903), (125.0, 1.204))
+LSB_MV = 1.0
+SETTLE_BAND_MV = 1.0
+
+
+class FigureError(Exception):
+    pass
+
+
+def derived_slope(temp):
+    """S in mV/C at a die temperature, by the quadratic through the derived points."""
+    if not -40.0 <= temp <= 125.0:
+        raise FigureError(f"die temperature {temp} C is outside -40 to 125 C")
+    total = 0.0
+    for i, (ti, si) in enumerate(DERIVED_SITE_SLOPE):
+        weight = 1.0
+        for j, (tj, _) in enumerate(DERIVED_SITE_SLOPE):
+            if j != i:
+                weight *= (temp - tj) / (ti - tj)
+        total += weight * si
+    return total
+
+
+def read_table(path, columns, least=3):
+    """Rows of floats from a wrdata file, checked for width and count."""
+    path = Path(path)
+    if not path.is_file():
+        raise FigureError(f"{path} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise FigureError(f"{path}:{number} is not a row of numbers: {line[:60]!r}")
+        if len(values) != columns:
+            raise FigureError(f"{path}:{number} has {len(values)} columns, not {columns}")
+        if not all(math.isfinite(value) for value in values):
+            raise FigureError(f"{path}:{number} holds a value that is not finite")
+        rows.append(values)
+    if len(rows) < least:
+        raise FigureError(f"{path} holds {len(rows)} rows, too few to measure")
+    return rows
+
+
+def line_deviation(xs, ys):
+    """Largest distance of ys from their least-squares line, and the line's slope."""
+    count = len(xs)
+    mean_x, mean_y = sum(xs) / count, sum(ys) / count
+    spread = sum((x - mean_x) ** 2 for x in xs)
+    if spread == 0:
+        raise FigureError("the sweep has a single x value")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
+    worst = max(abs(y - (mean_y + slope * (x - mean_x))) for x, y in zip(xs, ys))
+    return worst, slope
+
+
+def settle_time(times, values, start, band, hold=2e-6):
+    """Time from start until values stay within band of their last value for at least hold."""
+    if times[-1] <= start:
+        raise FigureError(f"the run ends at {times[-1]} s, before the start at {start} s")
+    final = values[-1]
+    last_out = None
+    for time, value in zip(times, values):
+        if time >= start and abs(value - final) > band:
+            last_out = time
+    if last_out is None:
+        return 0.0
+    if last_out > times[-1] - hold:
+        raise FigureError("the signal had not settled when the run ended")
+    return last_out - start
+
+
+def crossing_time(times, values, level):
+    """First time a rising signal reaches level, interpolated."""
+    for (t0, v0), (t1, v1) in zip(zip(times, values), zip(times[1:], values[1:])):
+        if v0 < level <= v1:
+            return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    raise FigureError(f"the supply never reaches {level} V")
+
+
+# LINEARITY
+def linearity(folder, temp):
+    slope_c = derived_slope(temp)
+    figures = []
+    worst_c, low, high = 0.0, math.inf, -math.inf
+    for site in "abcd":
+        rows = read_table(folder / f"linearity_{site}.txt", 2)
+        temps = [row[0] for row in rows]
+        vo1_mv = [row[1] * 1e3 for row in rows]
+        if min(temps) > -40 or max(temps) < 125:
+            raise FigureError(f"site {site}: the sweep spans {min(temps)} to {max(temps)} C, not -40 to 125 C")
+        deviation, _ = line_deviation(temps, vo1_mv)
+        worst_c = max(worst_c, deviation / derived_slope(27.0))
+        low, high = min(low, min(vo1_mv)), max(high, max(vo1_mv))
+    step = read_table(folder / "site_step.txt", 3, least=1)
+    measured = [(row[1] - row[2]) * 1e3 / row[0] for row in step if row[0] != 0]
+    if not measured:
+        raise FigureError("site_step.txt holds no temperature step")
+    figures.append(("nonlinearity_c", worst_c))
+    figures.append(("site_slope_mv_c", sum(measured) / len(measured)))
+    figures.append(("derived_slope_mv_c", slope_c))
+    figures.append(("slope_error_pct", 100 * (sum(measured) / len(measured) - slope_c) / slope_c))
+    figures.append(("vo1_min_mv", low))
+    figures.append(("vo1_max_mv", high))
+    return figures
+
+
+# SUPPLY
+def supply(folder, temp):
+    rows = read_table(folder / "supply.txt", 2)
+    supplies = [row[0] for row in rows]
+    if min(supplies) > 2.97 + 1e-6 or max(supplies) < 3.63 - 1e-6:
+        raise FigureError(f"the sweep spans {min(supplies)} to {max(supplies)} V, not 2.97 to 3.63 V")
+    inside = [row[1] for row in rows if 2.97 - 1e-6 <= row[0] <= 3.63 + 1e-6]
+    shift_mv = (max(inside) - min(inside)) * 1e3
+    return [("supply_shift_c", shift_mv / derived_slope(temp)), ("supply_shift_mv", shift_mv)]
+
+
+# STARTUP
+def startup(folder, low_supply):
+    figures = []
+    for case in ("fast", "slow"):
+        rows = read_table(folder / f"startup_{case}.txt", 3)
+        times = [row[0] for row in rows]
+        start = crossing_time(times, [row[1] for row in rows], low_supply)
+        settle = settle_time(times, [row[2] * 1e3 for row in rows], start, SETTLE_BAND_MV)
+        figures.append(("settle_us", settle * 1e6))
+    rows = read_table(folder / "startup_novddl.txt", 2)
+    figures.append(("off_without_vddl_mv", max(abs(row[1]) for row in rows) * 1e3))
+    return figures
+
+
+# SYSTEM
+SITES = "ABCD"
+CODE_TOLERANCE = 3          # half-LSB between a conversion's code and VO1 settled at its end
+REPEAT_TOLERANCE = 2        # half-LSB between the unheated site's codes in the two runs
+EVENT = re.compile(r"seq: (\w+)((?: \w+=\S+)*)\s*$")
+
+
+def parse_events(text):
+    """The sequencer's event lines of each transient, split at the deck's run markers."""
+    runs, current = [], None
+    for line in text.splitlines():
+        line = line.strip()
+        marker = re.fullmatch(r"system: run (\d)", line)
+        if marker:
+            current = []
+            runs.append(current)
+            continue
+        if not line.startswith("seq:"):
+            continue
+        found = EVENT.fullmatch(line)
+        if not found or current is None:
+            raise FigureError(f"unreadable sequencer line: {line[:80]!r}")
+        fields = {}
+        for pair in found[2].split():
+            key, value = pair.split("=", 1)
+            fields[key] = value if key in ("site", "p", "q") else float(value)
+        current.append((found[1], fields))
+    if len(runs) != 2:
+        raise FigureError(f"the log holds {len(runs)} runs, not 2")
+    return runs
+
+
+def conversions(events):
+    """Pairs of searches on one site, plain then dithered, with their end time."""
+    searches = [fields for kind, fields in events if kind == "search"]
+    result = []
+    index = 0
+    while index < len(searches):
+        first = searches[index]
+        if index + 1 >= len(searches):
+            raise FigureError(f"a search on site {first['site']} has no dithered partner")
+        second = searches[index + 1]
+        if first["dither"] != 0 or second["dither"] != 1 or first["site"] != second["site"]:
+            raise FigureError(f"searches at {first['t_ns']} ns and {second['t_ns']} ns are not one conversion")
+        result.append({"site": first["site"], "plain": int(first["code"]), "dithered": int(second["code"]),
+                       "code": int(first["code"] + second["code"]), "t_ns": second["t_ns"]})
+        index += 2
+    return result
+
+
+def value_at(rows, time):
+    """Columns of a wrdata table at a time, linearly interpolated."""
+    if not rows[0][0] <= time <= rows[-1][0]:
+        raise FigureError(f"no waveform at {time} s")
+    for before, after in zip(rows, rows[1:]):
+        if before[0] <= time <= after[0]:
+            share = 0.0 if after[0] == before[0] else (time - before[0]) / (after[0] - before[0])
+            return [b + share * (a - b) for b, a in zip(before[1:], after[1:])]
+    raise FigureError(f"no waveform at {time} s")
+
+
+def code_misses(found, rows):
+    """Conversions whose code disagrees with VO1 at their end, or whose two searches differ by more than a step."""
+    misses = 0
+    for conversion in found:
+        vo1, vrefl, vrefh = value_at(rows, conversion["t_ns"] * 1e-9)
+        expected = 2 * (vo1 - vrefl) / ((vrefh - vrefl) / 512)
+        if abs(conversion["code"] - expected) > CODE_TOLERANCE:
+            misses += 1
+        elif conversion["dithered"] - conversion["plain"] not in (0, 1):
+            misses += 1
+    return misses
+
+
+def single(events, kind):
+    found = [fields for name, fields in events if name == kind]
+    if len(found) != 1:
+        raise FigureError(f"the run holds {len(found)} '{kind}' events, not 1")
+    return found[0]
+
+
+def offsets_of(events):
+    table = {fields["site"]: int(fields["value"]) for name, fields in events if name == "offset"}
+    if sorted(table) != ["B", "C", "D"]:
+        raise FigureError(f"offsets read out for {sorted(table)}, not B, C and D")
+    table["A"] = 0
+    return table
+
+
+def reading_misses(reading, codes, offsets):
+    """The gradient and reading outputs against the arithmetic of the codes and offsets."""
+    p, q = reading["p"], reading["q"]
+    gradient = (codes[q] - offsets[q]) - (codes[p] - offsets[p])
+    value = codes[p] - offsets[p]
+    return int(int(reading["gradient"]) != gradient) + int(int(reading["reading"]) != value)
+
+
+def system(folder, temp):
+    log = folder / "run.log"
+    if not log.is_file():
+        raise FigureError(f"{log} is missing")
+    first, second = parse_events(log.read_text())
+    waves = [read_table(folder / f"system_run{run}.txt", 4) for run in (1, 2)]
+    misses = 0
+
+    # calibration and isothermal reading
+    found = conversions(first)
+    if [c["site"] for c in found[:4]] != list(SITES):
+        raise FigureError(f"the first run starts with conversions of {[c['site'] for c in found[:4]]}, not A to D")
+    misses += code_misses(found, waves[0])
+    calibration = {c["site"]: c["code"] for c in found[:4]}
+    offsets = offsets_of(first)
+    misses += sum(int(offsets[site] != calibration[site] - calibration["A"]) for site in "BCD")
+    reading_first = single(first, "reading")
+    codes_first = {c["site"]: c["code"] for c in found[4:]}
+    misses += reading_misses(reading_first, codes_first, offsets)
+
+    # heated reading with the offsets written back
+    found_second = conversions(second)
+    misses += code_misses(found_second, waves[1])
+    if offsets_of(second) != offsets:
+        misses += 1
+    reading_second = single(second, "reading")
+    codes_second = {c["site"]: c["code"] for c in found_second}
+    misses += reading_misses(reading_second, codes_second, offsets)
+    heated, unheated = ("A", "B") if temp > 115 else ("B", "A")
+    if unheated not in codes_first or unheated not in codes_second:
+        raise FigureError(f"site {unheated} was not read in both runs")
+    repeat = abs(codes_second[unheated] - codes_first[unheated])
+    misses += int(repeat > REPEAT_TOLERANCE)
+
+    lsb_mv = [(row[3] - row[2]) / 512 * 1e3 for row in waves[1][-1:]][0]
+    gradient_c = int(reading_second["gradient"]) * 0.5 * lsb_mv / derived_slope(temp)
+    isothermal_c = int(reading_first["gradient"]) * 0.5 * lsb_mv / derived_slope(temp)
+    return [("wrong_codes", misses), ("gradient_c", gradient_c), ("isothermal_gradient_c", isothermal_c),
+            ("unheated_repeat_half_lsb", repeat), ("gradient_half_lsb", int(reading_second["gradient"]))]
+
+
+# NOISE
+def noise(folder, temp):
+    """Three-sigma gradient error from the input-referred noise, an estimate from .noise.
+
+    A conversion averages two searches, so its white noise is sigma/sqrt(2), and a gradient
+    takes four conversions. The low band (below 1 kHz) is taken as independent between
+    calibration and reading, which is the pessimistic case for flicker noise.
+    """
+    log = folder / "run.log"
+    if not log.is_file():
+        raise FigureError(f"{log} is missing")
+    values = {}
+    for line in log.read_text().splitlines():
+        found = re.fullmatch(r"\s*(noise_low_uv|noise_white_uv) = (\S+)\s*", line)
+        if found:
+            try:
+                values[found[1]] = float(found[2])
+            except ValueError:
+                raise FigureError(f"unreadable noise line: {line!r}")
+    if sorted(values) != ["noise_low_uv", "noise_white_uv"]:
+        raise FigureError(f"the run printed {sorted(values)}, not both noise bands")
+    if not all(math.isfinite(value) and value > 0 for value in values.values()):
+        raise FigureError(f"noise figures are not positive: {values}")
+    sigma_uv = math.sqrt(2 * values["noise_white_uv"] ** 2 + 4 * values["noise_low_uv"] ** 2)
+    return [("noise_gradient_c", 3 * sigma_uv * 1e-3 / derived_slope(temp)), ("noise_gradient_uv", sigma_uv)]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=("linearity", "supply", "startup", "system", "noise"))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    folder = Path(args.folder)
+    try:
+        temp = float(os.environ.get("SIGNOFF_TDIE", os.environ.get("SIGNOFF_TEMP", "nan")))
+        if math.isnan(temp):
+            raise FigureError("SIGNOFF_TDIE is not set")
+        if args.bench == "linearity":
+            figures = linearity(folder, temp)
+        elif args.bench == "supply":
+            figures = supply(folder, temp)
+        elif args.bench == "startup":
+            figures = startup(folder, 2.97)
+        elif args.bench == "noise":
+            figures = noise(folder, temp)
+        else:
+            figures = system(folder, temp)
+    except FigureError as error:
+        print(f"{args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
