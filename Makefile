@@ -1,13 +1,20 @@
 SIGNOFF_CONFIG := signoff/gyrat.toml
 
-.PHONY: all build test signoff table clean
+.PHONY: all build dac test signoff table clean
 
 all: build
-	signoff sim $(SIGNOFF_CONFIG) system --corner tt
+	signoff sim $(SIGNOFF_CONFIG) system --corner tt --samples 0
 
 include rtl/seq.mk
 
-build: seq-synth seq-cosim
+build: seq-synth seq-cosim dac
+
+# The committed DAC netlist is generated; signoff compares it with this fresh copy.
+dac: build/dac/gyrat_dac.spice
+
+build/dac/gyrat_dac.spice: tools/make_dac.py
+	mkdir -p build/dac
+	python3 tools/make_dac.py $@
 
 test: build
 	python3 -m pytest -q tests

@@ -36,19 +36,24 @@ xseq clk rst high high read low low low low low low low low low low low low low 
 xtop vdda vddl 0 vrefl vrefh sel0 sel1 sel2 sel3 dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8
 + strobe dither ena decision vo1 gyrat_top
 
-* SOLVER SETTINGS, AS IN THE SYSTEM BENCH
-.option klu trtol=20 chgtol=1e-13
+* SOLVER SETTINGS
+* ngspice's defaults through the supply ramp and reset, where looser tolerances stop the run with
+* "timestep too small"; then a looser truncation test and a charge tolerance of 0.1 pC.
+.option klu
 
 .control
 set num_threads=1
-save v(busy) v(valid) v(vo1) i(vdda) i(vddl)
-tran 20n 6u 0 100n
-rusage all
-quit
-meas tran done when v(busy)={0.5*vddl} fall=1 td=29u
-meas tran ia avg i(vdda) from=29u to=done
-meas tran il avg i(vddl) from=29u to=done
-let conversion = (done - 28.1u)*1e6
+save v(busy) v(valid) v(vo1) v(vddl) i(vdda) i(vddl)
+stop when time=3.5u
+tran 20n 50u 0 100n
+option trtol=20 chgtol=1e-13
+resume
+let half = 0.5*v(vddl)[length(v(vddl))-1]
+meas tran start when v(busy)=$&half rise=1 td=28u
+meas tran done when v(busy)=$&half fall=1 td=29u
+meas tran ia avg i(vdda) from=$&start to=$&done
+meas tran il avg i(vddl) from=$&start to=$&done
+let conversion = (done - start)*1e6
 let total = -(ia + il)*1e6
 let analog = -ia*1e6
 let logic = -il*1e6

@@ -72,14 +72,16 @@ module gyrat_seq_cosim (
   // FIRMWARE MODEL
   // The first run reads site B against site A once calibrated and saves the offsets; the second
   // run, started with skip_cal, writes them back before its reading.
-  integer file, index, count;
-  integer saved [1:3];
+  // $fopen inside the Verilator shim aborts ngspice with a double free, so the offsets travel
+  // through $writememh and $readmemh. Bit 11 marks a stored word, which a missing file leaves clear.
+  integer index;
+  reg [11:0] saved [1:3];
 
   task automatic read_offsets;
     for (index = 1; index <= 3; index = index + 1) begin
       @(negedge clk) offset_sel = index[1:0];
       @(negedge clk) $display("seq: offset site=%0s value=%0d", letter(index[1:0]), $signed(offset_rdata));
-      saved[index] = $signed(offset_rdata);
+      saved[index] = {1'b1, offset_rdata};
     end
     offset_sel = 2'd0;
   endtask
@@ -87,19 +89,15 @@ module gyrat_seq_cosim (
   initial begin
     @(posedge rst_n);
     if (second_run) begin
-      file = $fopen("offsets.txt", "r");
-      if (file == 0) begin
-        $display("seq: error no offsets.txt from the first run");
-        $finish;
+      for (index = 1; index <= 3; index = index + 1)
+        saved[index] = 12'd0;
+      $readmemh("offsets.txt", saved);
+      if (!(saved[1][11] && saved[2][11] && saved[3][11])) begin
+        // $finish leaves ngspice waiting on the d_cosim thread, so the harness reports and
+        // idles, and the unreadable line fails the system figures.
+        $display("seq: error no offsets from the first run");
+        wait (0);
       end
-      for (index = 1; index <= 3; index = index + 1) begin
-        count = $fscanf(file, "%d\n", saved[index]);
-        if (count != 1) begin
-          $display("seq: error offsets.txt is garbled");
-          $finish;
-        end
-      end
-      $fclose(file);
       repeat (4) @(negedge clk);
       for (index = 1; index <= 3; index = index + 1) begin
         @(negedge clk);
@@ -125,10 +123,7 @@ module gyrat_seq_cosim (
 
     if (!second_run) begin
       read_offsets();
-      file = $fopen("offsets.txt", "w");
-      for (index = 1; index <= 3; index = index + 1)
-        $fwrite(file, "%0d\n", saved[index]);
-      $fclose(file);
+      $writememh("offsets.txt", saved);
     end
     $display("seq: done t_ns=%0.1f", $realtime);
   end

@@ -35,7 +35,7 @@ tran 20n 40u
 wrdata startup_fast.txt v(vdda) v(vo1)
 alterparam ramp = 1m
 reset
-tran 2u 940u 0 1u
+tran 2u 1040u 0 1u
 wrdata startup_slow.txt v(vdda) v(vo1)
 alterparam ramp = 1u
 alterparam logic = 0

@@ -62,10 +62,12 @@ xtop vdda vddl 0 vrefl vrefh sel0 sel1 sel2 sel3 dac0 dac1 dac2 dac3 dac4 dac5 d
 + strobe dither ena decision vo1 gyrat_top trise_a={trise_a} trise_b={trise_b}
 
 * SOLVER SETTINGS
-* The DAC's 1534 devices take 80 % of each iteration, and every clock edge of a search needs about
-* 130 time points. KLU, a looser truncation test and a charge tolerance of 0.1 pC cut the run by
-* about 3.5 times; a probe search gave the same decisions as with the defaults.
-.option klu trtol=20 chgtol=1e-13
+* The DAC's 1022 switches take 85 % of every Newton iteration, and a search cycle needs about 200
+* time points. A charge tolerance of 0.1 pC and a looser truncation test (xtrtol, since XSPICE
+* otherwise forces trtol to 1) keep a run near 30 minutes, but during the supply ramp they stop
+* some mismatch samples with "timestep too small", so the first 1.2 us of each run keep ngspice's
+* defaults.
+.option klu
 
 .control
 set num_threads=1
@@ -75,14 +77,35 @@ save v(vo1) v(vrefl) v(vrefh)
 
 * FIRST RUN: CALIBRATION AND AN ISOTHERMAL READING
 echo "system: run 1"
-tran 20n 140u 0 100n
+stop when time=1.2u
+tran 20n 141u 0 100n
+option chgtol=1e-13
+set xtrtol=20
+resume
+let tend = time[length(time)-1]
+if tend < 140.9u
+  echo "system: run 1 stopped at $&tend s"
+  quit 1
+end
 wrdata system_run1.txt v(vo1) v(vrefl) v(vrefh)
 
 * SECOND RUN: SAME MISMATCH DRAW, ONE SITE MOVED BY 10 C, SKIP_CAL AND OFFSETS WRITTEN BACK
+delete all
 alterparam second = 1
 reset
+option chgtol=1e-14
+set xtrtol=1
 echo "system: run 2"
+stop when time=1.2u
 tran 20n 70u 0 100n
+option chgtol=1e-13
+set xtrtol=20
+resume
+let tend = time[length(time)-1]
+if tend < 69.9u
+  echo "system: run 2 stopped at $&tend s"
+  quit 1
+end
 wrdata system_run2.txt v(vo1) v(vrefl) v(vrefh)
 .endc
 .end

@@ -68,6 +68,7 @@ seq-cosim: $(SEQ_COSIM_SO)
 
 # Verilator ignores specify blocks, so the delayed_* nets of the timing checks would stay
 # undriven and no flip-flop would clock. They are tied to their pins in a copy of the cells.
+# The library is installed by a rename, so that a running simulation keeps the one it mapped.
 # ngspice passes options on to vlnggen only after "--", and vlnggen names the library after
 # the first .v file, hence the copy of the wrapper.
 $(SEQ_COSIM_SO): benches/gyrat_seq_cosim.sv $(SEQ_GATES_V) $(SEQ_ICARUS_V)
@@ -81,7 +82,7 @@ $(SEQ_COSIM_SO): benches/gyrat_seq_cosim.sv $(SEQ_GATES_V) $(SEQ_ICARUS_V)
 	  $(abspath $(SEQ_GATES_V)) cells.v $(SEQ_UDP_V) > vlnggen.log 2>&1 \
 	  || { tail -20 vlnggen.log; exit 1; }
 	test -f $(SEQ_BUILD)/verilator/gyrat_seq_cosim.so || { tail -20 $(SEQ_BUILD)/verilator/vlnggen.log; exit 1; }
-	cp $(SEQ_BUILD)/verilator/gyrat_seq_cosim.so $@
+	cp $(SEQ_BUILD)/verilator/gyrat_seq_cosim.so $@.new && mv $@.new $@
 
 # MODE TEST
 # The same testbench runs on the RTL and on the synthesised netlist.

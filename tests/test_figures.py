@@ -66,6 +66,14 @@ def test_crossing_time_interpolates():
         figures.crossing_time([0, 1, 2], [0, 1, 2], 3)
 
 
+def test_crossing_time_of_a_supply_ending_at_the_level():
+    times = [i * 1e-7 for i in range(21)]
+    ramp = [min(2.97 * 0.9999999, 2.97 * t / 1e-6) for t in times]
+    assert figures.crossing_time(times, ramp, 2.97) == pytest.approx(1e-6, rel=1e-3)
+    with pytest.raises(figures.FigureError):
+        figures.crossing_time(times, [min(2.96, v) for v in ramp], 2.97)
+
+
 # LINEARITY
 def linearity_folder(tmp_path, bows):
     for site, bow in zip("abcd", bows):
@@ -101,6 +109,35 @@ def test_linearity_missing_site_fails(tmp_path):
     (tmp_path / "linearity_b.txt").unlink()
     with pytest.raises(figures.FigureError):
         figures.linearity(tmp_path, 27.0)
+
+def test_offset_drift_of_a_tilted_site_in_either_order(tmp_path):
+    # site b (or d) gains 1.65 mV against a over -40..125 C: the worst case stores the offset at
+    # 125 C and uses it at -40 C, where S is lowest (0.722 mV/C)
+    def tilted(site_rows):
+        return [(t, v + (t + 40) / 165 * 1.65e-3) for t, v in site_rows]
+    expected = 1.65 / 0.722
+    for tilted_site in ("b", "d"):
+        for site in "abcd":
+            rows = sweep()
+            write(tmp_path / f"linearity_{site}.txt", tilted(rows) if site == tilted_site else rows)
+        write(tmp_path / "site_step.txt", [(2, 0.63, 0.63 - 1.8e-3)])
+        result = dict(figures.linearity(tmp_path, 27.0))
+        assert result["offset_drift_c"] == pytest.approx(expected, rel=0.02)
+
+
+def test_offset_drift_ignores_a_constant_offset(tmp_path):
+    for site in "abcd":
+        write(tmp_path / f"linearity_{site}.txt", sweep(offset_v=0.63 + (0.008 if site == "c" else 0)))
+    write(tmp_path / "site_step.txt", [(2, 0.63, 0.63 - 1.8e-3)])
+    assert dict(figures.linearity(tmp_path, 27.0))["offset_drift_c"] == pytest.approx(0, abs=1e-6)
+
+
+def test_offset_drift_needs_matching_sweeps(tmp_path):
+    linearity_folder(tmp_path, [0, 0, 0, 0])
+    write(tmp_path / "linearity_d.txt", [row for row in sweep() if row[0] != 50])
+    with pytest.raises(figures.FigureError):
+        figures.linearity(tmp_path, 27.0)
+
 
 
 # SUPPLY

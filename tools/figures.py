@@ -87,11 +87,18 @@ def settle_time(times, values, start, band, hold=2e-6):
     return last_out - start
 
 
-def crossing_time(times, values, level):
-    """First time a rising signal reaches level, interpolated."""
+def crossing_time(times, values, level, tolerance=1e-4):
+    """First time a rising signal reaches level, interpolated.
+
+    A supply whose final value is exactly the level (2.97 V at the slow corner) reaches it
+    within the tolerance at the end of its ramp.
+    """
+    if values and values[0] >= level - tolerance:
+        return times[0]
     for (t0, v0), (t1, v1) in zip(zip(times, values), zip(times[1:], values[1:])):
-        if v0 < level <= v1:
-            return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        if v0 < level - tolerance <= v1:
+            target = min(level, v1)
+            return t0 + (target - v0) * (t1 - t0) / (v1 - v0)
     raise FigureError(f"the supply never reaches {level} V")
 
 
@@ -100,6 +107,7 @@ def linearity(folder, temp):
     slope_c = derived_slope(temp)
     figures = []
     worst_c, low, high = 0.0, math.inf, -math.inf
+    sweeps = {}
     for site in "abcd":
         rows = read_table(folder / f"linearity_{site}.txt", 2)
         temps = [row[0] for row in rows]
@@ -109,17 +117,38 @@ def linearity(folder, temp):
         deviation, _ = line_deviation(temps, vo1_mv)
         worst_c = max(worst_c, deviation / derived_slope(27.0))
         low, high = min(low, min(vo1_mv)), max(high, max(vo1_mv))
+        sweeps[site] = (temps, vo1_mv)
     step = read_table(folder / "site_step.txt", 3, least=1)
     measured = [(row[1] - row[2]) * 1e3 / row[0] for row in step if row[0] != 0]
     if not measured:
         raise FigureError("site_step.txt holds no temperature step")
     figures.append(("nonlinearity_c", worst_c))
+    figures.append(("offset_drift_c", offset_drift(sweeps)))
     figures.append(("site_slope_mv_c", sum(measured) / len(measured)))
     figures.append(("derived_slope_mv_c", slope_c))
     figures.append(("slope_error_pct", 100 * (sum(measured) / len(measured) - slope_c) / slope_c))
     figures.append(("vo1_min_mv", low))
     figures.append(("vo1_max_mv", high))
     return figures
+
+
+def offset_drift(sweeps):
+    """Largest error of an offset stored at one die temperature and used at another, in C.
+
+    The offset of site X against A is VO1(X) - VO1(A). Stored at Tc and applied at To, it
+    misreads a gradient by the change of that difference over S at To.
+    """
+    temps = sweeps["a"][0]
+    for site in "bcd":
+        if sweeps[site][0] != temps:
+            raise FigureError(f"site {site} is swept at other temperatures than site a")
+    worst = 0.0
+    for site in "bcd":
+        difference = [x - a for x, a in zip(sweeps[site][1], sweeps["a"][1])]
+        for stored in difference:
+            for used, temp in zip(difference, temps):
+                worst = max(worst, abs(used - stored) / derived_slope(temp))
+    return worst
 
 
 # SUPPLY

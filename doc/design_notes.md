@@ -38,5 +38,23 @@ We fix S from the typical rows as the derived slope: 0.722, 0.903 and 1.204 mV/C
 
 VO1 runs from 0.51 V (ff, 125 C) to 0.72 V (ss, -40 C) at the nominal supplies. With Sdie at most 1.05 mV/C the die sweep is 175 mV and the process spread about 80 mV, so VO1 uses 255 mV of the 512 mV window plus site mismatch and comparator offset. We centre the window on 0.606 V: VREFL is 0.35 V and VREFH 0.862 V, each a bench tap with 1 kohm of source resistance.
 
+## Site offset drift
+
+The offsets are stored at power-up and used at whatever temperature the die reaches later. A site's threshold mismatch reaches VO1 through k, which rises from 1.07 to 1.14 over the range, and a mismatch of the current factor adds n·Ut·ln(β ratio), which grows with absolute temperature. The linearity bench therefore prints offset_drift_c, the largest error of an offset stored at one temperature of its -40 to 125 C sweep and used at another, divided by S at the temperature of use. We hold it to 0.1 C, the share of the gradient budget that is left beside quantisation, slope error, slope mismatch and wire drift, split with the noise estimate.
+
+On five mismatch samples at tt (linearity bench, schematic) the drift is 0.39 to 0.96 C with M3 at W/L = 5 um / 1 um, so the row is unmet. A first attempt with M3 at 20 um / 4 um, sixteen times the area, gave 0.07 to 0.32 C. It also raised S at 27 C from 0.90 to 1.08 mV/C, lowered VO1 by about 40 mV and raised the nonlinearity from 6.1 to 6.8 C. We have not adopted it yet, because it moves the derived slope, the loop table and the reference window, and it still misses the row.
+
+## Noise
+
+ngspice has no periodic noise analysis, so the noise bench is an estimate from .noise with the core, the DAC at mid-scale and the preamplifier at their operating point. At tt the preamplifier input sees 54 uV rms below 1 kHz and 240 uV rms from 1 kHz to 1 GHz. A conversion averages two searches and a gradient takes four conversions, so the white part gives sqrt(2) times its value on a gradient. The low band is taken as uncorrelated between calibration and reading, which is the pessimistic case for flicker noise. The three-sigma estimate is 1.18 C at tt against the 0.15 C we allow, so this row is unmet. VO1 alone carries 65 uV, so most of the noise comes from the DAC tree's resistance and the preamplifier, whose shares we have not separated yet.
+
 ## Design failures
 
+We keep each failure that cost a rerun, with its cause and the fix that stands now.
+
+- **Loop gain above 100 MHz.** The first core had no capacitor at VO2. The Middlebrook probe at M1's gate showed the loop gain rising to +16 dB above 100 MHz, where the mirror's and M2's capacitances stop loading VO2 and M1 sees VO2 almost unattenuated. A 20 um by 20 um MIM capacitor (about 0.6 pF) on VO2 holds the loop gain under its DC value at every frequency. The loop bench now reports the peak over 1 Hz to 10 GHz.
+- **Start-up stall.** The kill device of the start-up first had its gate on VO2. The injector raises VO2 itself, so the kill device turned the injector off as soon as it acted. The startup bench settled in 18 us at tt and 29 us at ss_cold (schematic), over the 20 us limit. The kill device now senses VO1, which only rises once the selected M3 conducts, and settling takes 2.3 to 2.5 us at the three corners. The planted start-up fault repeats the slip.
+- **VO1 noise.** With only the line and device capacitance on VO1 the noise bench gave 170 uV rms of white noise there. About 2 pF of MIM on VO1 brings it to 65 uV. A site change still settles to 0.2 mV within 2 us of the 8 us settle period.
+- **Second transient in Icarus.** libvvp cannot be started twice in one ngspice process, so the second system transient after `reset` stopped. The system bench loads a Verilator build of the same gate netlist through d_cosim instead. The Icarus mode test still runs on the RTL and on the gate netlist.
+- **System run CPU.** With ngspice's default truncation and charge tolerances the system run needed about 3.5 times longer. The DAC's 1022 switches take 85 % of every Newton iteration, and a search cycle needs about 200 time points at the clock edges. KLU, trtol = 20 and chgtol = 1e-13 bring one search to about 1.5 minutes. A probe search with chgtol = 1e-12 gave wrong decisions, so we stopped there.
+- **Start-up at 2.97 V.** At the slow corner the supply ends exactly at 2.97 V. The 1 ms ramp of the startup bench ended at 940 us, before such a supply reached its level, and the measurement looked for a strict crossing. The slow run now lasts 1040 us and the crossing is found within 0.1 mV of the level.
