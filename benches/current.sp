@@ -4,8 +4,10 @@ Gyrat supply current over one dithered conversion, sequencer as kit cells at tra
 .include build/seq/gyrat_seq_gates.spice
 
 * SUPPLIES AND REFERENCE TAPS
+* VDDL is up from the start, with reset low, because the sequencer's cells stop ngspice with
+* "timestep too small" while a supply ramp holds them near 0.3 V. VDDA ramps after it.
 vdda vdda 0 pwl(0 0 1u 0 2u {vdd})
-vddl vddl 0 pwl(0 0 1u {vddl})
+vddl vddl 0 {vddl}
 vrefl reflsrc 0 0.35
 rrefl reflsrc vrefl 1k
 vrefh refhsrc 0 0.862
@@ -13,7 +15,7 @@ rrefh refhsrc vrefh 1k
 
 * CLOCK AND CONTROLS, 1 KOHM SOURCES WITH 2 NS EDGES
 * skip_cal high, then one reading with both sites A: a single conversion after the 49-cycle wait
-vclk clksrc 0 pulse(0 {vddl} 250n 2n 2n 248n 500n)
+vclk clksrc 0 pulse(0 {vddl} 1.25u 2n 2n 248n 500n)
 rclk clksrc clk 1k
 vrst rstsrc 0 pwl(0 0 3u 0 3.002u {vddl})
 rrst rstsrc rst 1k
@@ -37,8 +39,9 @@ xtop vdda vddl 0 vrefl vrefh sel0 sel1 sel2 sel3 dac0 dac1 dac2 dac3 dac4 dac5 d
 + strobe dither ena decision vo1 gyrat_top
 
 * SOLVER SETTINGS
-* ngspice's defaults through the supply ramp and reset, where looser tolerances stop the run with
-* "timestep too small"; then a looser truncation test and a charge tolerance of 0.1 pC.
+* ngspice's defaults through the VDDA ramp and the reset. After them a charge tolerance of 0.1 pC
+* and a relative tolerance of 1e-3 halve the Newton iterations of the sequencer's 8000 transistors.
+* No decision is judged here, so the coarser tolerance costs nothing in the figures.
 .option klu
 
 .control
@@ -46,7 +49,7 @@ set num_threads=1
 save v(busy) v(valid) v(vo1) v(vddl) i(vdda) i(vddl)
 stop when time=3.5u
 tran 20n 50u 0 100n
-option trtol=20 chgtol=1e-13
+option reltol=1e-3 chgtol=1e-13
 resume
 let half = 0.5*v(vddl)[length(v(vddl))-1]
 meas tran start when v(busy)=$&half rise=1 td=28u

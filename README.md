@@ -19,7 +19,35 @@ Gyrat is a multi-site die-temperature and thermal-gradient sensor for a microcon
 
 All figures are from ngspice on the schematic (first-cut transistors with estimated wire loads), at the typical corner unless a corner is named. None is from an extracted layout or from the model, neither of which exists yet. Each figure names the bench that printed it, run as `signoff sim signoff/gyrat.toml BENCH --corner CORNER`.
 
-RESULTS_TABLE
+| Row (limit) | Figure | Corner | Bench |
+|---|---|---|---|
+| gradient_typical, gradient between 8 and 12 C for site B 10 C above A | 9.93 C (18 half-LSB) | tt | system |
+| calibration_codes, no wrong code | 0 wrong codes; isothermal reading 0 C; unheated site repeats its code exactly | tt | system |
+| supply_shift, at most 4 C for 2.97 to 3.63 V | 0.16 C (0.14 mV) | tt | supply |
+| startup_settle, at most 20 us | 2.31 us | tt | startup |
+| startup_settle | 2.47 us | ss_cold | startup |
+| startup_settle | 2.42 us | ff_hot | startup |
+| loop_stability, peak loop gain at most -6 dB | -17.4 dB | tt | loop |
+| loop_stability | -13.3 dB (loop table, tools/loop_table.py) | ff, 125 C | loop |
+| supply_current, at most 60 uA | CURRENT_FIGURE | tt | current |
+| nonlinearity, at most 1.5 C | 6.07 C, unmet | tt | linearity |
+| offset_drift (project row), at most 0.1 C | 0.39 to 0.96 C on five mismatch samples, unmet | tt | linearity |
+| noise_gradient (project row, an estimate from .noise), at most 0.15 C | 1.18 C, unmet | tt | noise |
+
+Other bench figures at tt, all schematic:
+
+| Figure | Value | Bench |
+|---|---|---|
+| Site slope from a 2 C site-only step, against the derived 0.903 mV/C | 0.905 mV/C | linearity |
+| VO1 over -40 to 125 C, four sites | 544 to 679 mV | linearity |
+| Comparator offset, dither step, decision time | 0.30 mV, 0.49 LSB, 0.66 ns | comparator |
+| Comparator supply current | 9.0 uA | comparator |
+| DAC settling to 0.25 LSB after a step from code 0 to 511 | 21 ns | dac |
+| Up-shifter delay, down-shifter delay | 5.9 ns, 0.96 ns | levels |
+| VDDL level at which the core is released | 0.79 V | levels |
+| VO1 with VDDL absent | 20 mV | startup |
+
+The system run takes about 28 minutes of CPU at tt, against our aim of 20 minutes.
 
 Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 

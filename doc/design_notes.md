@@ -56,5 +56,7 @@ We keep each failure that cost a rerun, with its cause and the fix that stands n
 - **Start-up stall.** The kill device of the start-up first had its gate on VO2. The injector raises VO2 itself, so the kill device turned the injector off as soon as it acted. The startup bench settled in 18 us at tt and 29 us at ss_cold (schematic), over the 20 us limit. The kill device now senses VO1, which only rises once the selected M3 conducts, and settling takes 2.3 to 2.5 us at the three corners. The planted start-up fault repeats the slip.
 - **VO1 noise.** With only the line and device capacitance on VO1 the noise bench gave 170 uV rms of white noise there. About 2 pF of MIM on VO1 brings it to 65 uV. A site change still settles to 0.2 mV within 2 us of the 8 us settle period.
 - **Second transient in Icarus.** libvvp cannot be started twice in one ngspice process, so the second system transient after `reset` stopped. The system bench loads a Verilator build of the same gate netlist through d_cosim instead. The Icarus mode test still runs on the RTL and on the gate netlist.
-- **System run CPU.** With ngspice's default truncation and charge tolerances the system run needed about 3.5 times longer. The DAC's 1022 switches take 85 % of every Newton iteration, and a search cycle needs about 200 time points at the clock edges. KLU, trtol = 20 and chgtol = 1e-13 bring one search to about 1.5 minutes. A probe search with chgtol = 1e-12 gave wrong decisions, so we stopped there.
+- **System run CPU.** With the default charge tolerance a probe of the first search ran 2.2 times slower, which puts the whole run near an hour. The DAC's 1022 switches take 85 % of every Newton iteration (a probe with the 512 rppd segments replaced by plain resistors ran no faster), and a search cycle needs about 200 time points at its two clock edges. KLU and a charge tolerance of 0.1 pC bring the whole run to about 28 minutes of CPU at tt. A probe search with chgtol = 1e-12 gave wrong decisions, so we stopped there. This misses our aim of 20 minutes.
+- **Timestep too small in the supply ramp.** With the loose charge tolerance from t = 0, two of five mismatch samples stopped at about 0.37 us, while the supplies ramp, and one more stopped at 62 us. ngspice's defaults through the first 1.2 us, and the loose tolerance after it, ran all five samples through 65 us. XSPICE forces trtol to 1, which ngspice only lifts through the xtrtol variable, so the deck sets it there.
+- **Offsets across the reset.** The firmware model first saved the offsets with $fopen, which aborts ngspice with a double free inside the Verilator shim at the end of the first run. They now travel through $writememh and $readmemh, and an ngspice run that stops early quits with an error instead of going on to the second run.
 - **Start-up at 2.97 V.** At the slow corner the supply ends exactly at 2.97 V. The 1 ms ramp of the startup bench ended at 940 us, before such a supply reached its level, and the measurement looked for a strict crossing. The slow run now lasts 1040 us and the crossing is found within 0.1 mV of the level.
