@@ -39,18 +39,16 @@ xtop vdda vddl 0 vrefl vrefh sel0 sel1 sel2 sel3 dac0 dac1 dac2 dac3 dac4 dac5 d
 + strobe dither ena decision vo1 gyrat_top
 
 * SOLVER SETTINGS
-* ngspice's defaults through the VDDA ramp and the reset. After them a charge tolerance of 0.1 pC
-* and a relative tolerance of 1e-3 halve the Newton iterations of the sequencer's 8000 transistors.
-* No decision is judged here, so the coarser tolerance costs nothing in the figures.
-.option klu
+* A relative tolerance of 1e-3 halves the Newton iterations of the sequencer's 8000 transistors.
+* No decision is judged here, so the coarser tolerance costs nothing in the figure. Switching
+* tolerances after the reset with stop and resume ended the run with "timestep too small" at
+* the next clock edges, as did ngspice's defaults.
+.option klu reltol=1e-3
 
 .control
 set num_threads=1
 save v(busy) v(valid) v(vo1) v(vddl) i(vdda) i(vddl)
-stop when time=3.5u
 tran 20n 50u 0 100n
-option reltol=1e-3 chgtol=1e-13
-resume
 let half = 0.5*v(vddl)[length(v(vddl))-1]
 meas tran start when v(busy)=$&half rise=1 td=28u
 meas tran done when v(busy)=$&half fall=1 td=29u

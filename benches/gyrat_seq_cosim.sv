@@ -23,13 +23,13 @@ module gyrat_seq_cosim (
 
   assign {clk, rst_n, enable, skip_cal, second_run, decision} = from_spice;
 
-  // Every output is held low until VDDL has ramped up (1 us in the testbench), because the output
-  // bridges drive a fixed 1.2 V that the kit buffers must not see above their supply. The hold also
-  // makes the first real level an event after an ngspice reset, across which the Verilator shim
-  // keeps the last outputs it sent.
+  // The Verilator shim keeps the last outputs it sent across an ngspice reset, so every output is
+  // held low for the first nanosecond of each run to make the first real level an event.
+  // The output bridges drive a fixed 1.2 V while VDDL still ramps. Holding the outputs low through
+  // the ramp instead stopped the ff_hot run with "timestep too small" at their release.
   wire [19:0] outputs = {en_a, sel, dac, strobe, dither, busy, cal_done, valid, overrange};
   assign to_spice = started ? outputs : 20'd0;
-  initial #1100 started = 1'b1;
+  initial #1 started = 1'b1;
 
   gyrat_seq_gates sequencer (
     .clk          (clk),
