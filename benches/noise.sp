@@ -28,11 +28,28 @@ set num_threads=1
 ac lin 1 1k 1k
 let gain = mag(v(xcmp.pre_p) - v(xcmp.pre_n))
 set gain = "$&gain"
-noise v(xcmp.pre_p, xcmp.pre_n) vprobe dec 10 1m 1k
-let low = onoise_total/$gain*1e6
+
+* one sweep, split at 1 kHz by a trapezoidal sum of the output density
+noise v(xcmp.pre_p, xcmp.pre_n) vprobe dec 10 1m 1g
+setplot noise1
+let f = real(frequency)
+let density = onoise_spectrum*onoise_spectrum
+let count = length(f)
+let index = 0
+let low_sq = 0
+let white_sq = 0
+while index < count - 1
+  let piece = (density[index] + density[index + 1])/2*(f[index + 1] - f[index])
+  if f[index + 1] < 1001
+    let low_sq = low_sq + piece
+  else
+    let white_sq = white_sq + piece
+  end
+  let index = index + 1
+end
+let low = sqrt(low_sq)/$gain*1e6
+let white = sqrt(white_sq)/$gain*1e6
 echo "noise_low_uv = $&low"
-noise v(xcmp.pre_p, xcmp.pre_n) vprobe dec 10 1k 1g
-let white = onoise_total/$gain*1e6
 echo "noise_white_uv = $&white"
 echo "preamp_gain = $gain"
 .endc

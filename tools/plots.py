@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots of Gyrat from the run folders of signoff sim (schematic runs)."""
+"""Datasheet plots of Gyrat from the run folders of a signoff run (schematic runs)."""
 import argparse
 import sys
 from pathlib import Path
@@ -12,22 +12,17 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from figures import FigureError, read_table  # noqa: E402
 
-RUNS = Path("build/signoff")
-
-
-def run_folder(bench, corner):
-    folder = RUNS / f"gyrat.sim.{bench}" / "spec" / bench / corner
+def run_folder(runs, bench, corner):
+    folder = runs / bench / corner
     if not folder.is_dir():
-        raise FigureError(f"{folder} is missing: run signoff sim signoff/gyrat.toml {bench} --corner {corner}")
+        raise FigureError(f"{folder} is missing: run signoff run signoff/gyrat.toml first")
     return folder
 
 
-def vo1_against_temperature(out):
+def vo1_against_temperature(runs, out):
     figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
     for corner in ("tt", "ss_cold", "ff_hot"):
-        folder = RUNS / "gyrat.sim.linearity" / "spec" / "linearity" / corner
-        if not folder.is_dir():
-            continue
+        folder = run_folder(runs, "linearity", corner)
         for site in "abcd":
             rows = read_table(folder / f"linearity_{site}.txt", 2)
             label = f"{corner}" if site == "a" else None
@@ -43,8 +38,8 @@ def vo1_against_temperature(out):
     plt.close(figure)
 
 
-def system_run(out):
-    folder = run_folder("system", "tt")
+def system_run(runs, out):
+    folder = run_folder(runs, "system", "tt")
     figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
     for run, colour in ((1, "C0"), (2, "C3")):
         rows = read_table(folder / f"system_run{run}.txt", 4)
@@ -63,12 +58,13 @@ def system_run(out):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--runs", default="build/signoff/gyrat/spec", help="the spec folder of a signoff run")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args(argv)
-    out = Path(args.out)
+    runs, out = Path(args.runs), Path(args.out)
     try:
-        vo1_against_temperature(out)
-        system_run(out)
+        vo1_against_temperature(runs, out)
+        system_run(runs, out)
     except FigureError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -17,29 +17,28 @@ Gyrat is a multi-site die-temperature and thermal-gradient sensor for a microcon
 
 ## Results
 
-All figures are from ngspice on the schematic (first-cut transistors with estimated wire loads), at the typical corner unless a corner is named. None is from an extracted layout or from the model, neither of which exists yet. Each figure names the bench that printed it, run as `signoff sim signoff/gyrat.toml BENCH --corner CORNER`.
+All figures are from ngspice on the schematic (first-cut transistors with estimated wire loads). None is from an extracted layout or from the model, neither of which exists yet. Unless a line says otherwise they come from the CI run of `signoff run signoff/gyrat.toml` on commit 131f352, whose bench is named in the last column.
 
-| Row (limit) | Figure | Corner | Bench |
-|---|---|---|---|
-| gradient_typical, gradient between 8 and 12 C for site B 10 C above A | 9.93 C (18 half-LSB) | tt | system |
-| calibration_codes, no wrong code | 0 wrong codes; isothermal reading 0 C; unheated site repeats its code exactly | tt | system |
-| supply_shift, at most 4 C for 2.97 to 3.63 V | 0.16 C (0.14 mV) | tt | supply |
-| startup_settle, at most 20 us | 2.31 us | tt | startup |
-| startup_settle | 2.47 us | ss_cold | startup |
-| startup_settle | 2.42 us | ff_hot | startup |
-| loop_stability, peak loop gain at most -6 dB | -17.4 dB | tt | loop |
-| loop_stability | -13.3 dB (loop table, tools/loop_table.py) | ff, 125 C | loop |
-| supply_current, at most 60 uA | CURRENT_FIGURE | tt | current |
-| nonlinearity, at most 1.5 C | 6.07 C, unmet | tt | linearity |
-| offset_drift (project row), at most 0.1 C | 0.39 to 0.96 C on five mismatch samples, unmet | tt | linearity |
-| noise_gradient (project row, an estimate from .noise), at most 0.15 C | 1.18 C, unmet | tt | noise |
+| Row (limit) | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|
+| gradient_typical and gradient_corners, site B 10 C above A (8 to 12 C) | 9.93 C | 10.35 C | 9.51 C | system |
+| Gradient in half-LSB counts | 18 | 15 | 23 | system |
+| calibration_codes, wrong codes (0) | 0 | 0 | 0 | system |
+| Isothermal reading, and repeat of the unheated site's code | 0 C, 0 | 0 C, 0 | 0 C, 0 | system |
+| supply_shift, VDDA 2.97 to 3.63 V (at most 4 C) | 0.16 C | 0.53 C | 0.10 C | supply |
+| startup_settle (at most 20 us) | 2.31 us | 2.47 us | 2.42 us | startup |
+| loop_stability, peak loop gain (at most -6 dB) | -17.4 dB | -21.4 dB | -13.3 dB | loop |
+| nonlinearity (at most 1.5 C), unmet | 6.07 C | 6.07 C | 6.07 C | linearity |
+| Site slope from a site-only step, against the derived S | 0.905 / 0.903 mV/C | 0.741 / 0.722 mV/C | 1.181 / 1.204 mV/C | linearity |
+| VO1 range over -40 to 125 C | 544 to 679 mV | 580 to 718 mV | 512 to 640 mV | linearity |
+| noise_gradient, project row, an estimate from .noise (at most 0.15 C), unmet | 1.18 C | 4.30 C | 1.30 C | noise |
 
-Other bench figures at tt, all schematic:
+With mismatch (five samples at tt, system bench) the gradient read 10.48, 9.93, 9.93 and 10.48 C; the fourth sample stopped with "timestep too small" at a latch decision. The row gradient_mismatch needs the extracted core, so it stays open. The project row offset_drift (at most 0.1 C) reads 0.39 to 0.96 C on the five samples of the linearity bench. The current bench (supply_current, at most 60 uA) stops with "timestep too small" during the power-up wait, so there is no current figure yet.
+
+Other bench figures at tt, from `signoff sim signoff/gyrat.toml BENCH --corner tt` on the same sources:
 
 | Figure | Value | Bench |
 |---|---|---|
-| Site slope from a 2 C site-only step, against the derived 0.903 mV/C | 0.905 mV/C | linearity |
-| VO1 over -40 to 125 C, four sites | 544 to 679 mV | linearity |
 | Comparator offset, dither step, decision time | 0.30 mV, 0.49 LSB, 0.66 ns | comparator |
 | Comparator supply current | 9.0 uA | comparator |
 | DAC settling to 0.25 LSB after a step from code 0 to 511 | 21 ns | dac |
@@ -47,7 +46,7 @@ Other bench figures at tt, all schematic:
 | VDDL level at which the core is released | 0.79 V | levels |
 | VO1 with VDDL absent | 20 mV | startup |
 
-The system run takes about 28 minutes of CPU at tt, against our aim of 20 minutes.
+One system run takes about 25 to 28 minutes of CPU, against our aim of 20 minutes. The CI run took 38 minutes of wall time on 8 cores.
 
 Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 

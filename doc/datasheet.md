@@ -1,6 +1,6 @@
 # Gyrat datasheet
 
-Gyrat reads the temperature difference between any two of four sites on an IHP SG13G2 die. It calibrates the offsets of sites B, C and D against site A at power-up, with the die isothermal, and returns each later reading as a signed gradient in half-LSB counts of a 1 mV DAC step. This is the first-cut circuit. Every figure below is from ngspice on the schematic with estimated wire loads, at the corner named, from the run named beside it (`signoff sim signoff/gyrat.toml BENCH --corner CORNER`). No figure is from an extracted layout or from the model yet.
+Gyrat reads the temperature difference between any two of four sites on an IHP SG13G2 die. It calibrates the offsets of sites B, C and D against site A at power-up, with the die isothermal, and returns each later reading as a signed gradient in half-LSB counts of a 1 mV DAC step. This is the first-cut circuit. Every figure below is from ngspice on the schematic with estimated wire loads, at the corner named, from the run named with it. No figure is from an extracted layout or from the model yet.
 
 ## Operating conditions
 
@@ -33,26 +33,30 @@ These are derived from the loop equations at the typical corner. The kit's thick
 
 ## Characteristics
 
-| Parameter | Limit | Result | Corner | Bench |
-|---|---|---|---|---|
-| Gradient, site B 10 C above site A | 8 to 12 C | 9.93 C | tt | system |
-| Wrong codes in calibration and readings | 0 | 0 | tt | system |
-| VO1 change, VDDA 2.97 to 3.63 V | at most 4 C | 0.16 C | tt | supply |
-| Core settling after VDDA reaches 2.97 V | at most 20 us | 2.31 / 2.47 / 2.42 us | tt / ss_cold / ff_hot | startup |
-| Peak loop gain of the core | at most -6 dB | -17.4 dB | tt | loop |
-| Deviation of VO1 from its best-fit line | at most 1.5 C | 6.07 C (unmet) | tt | linearity |
-| Offset drift, stored and used at different temperatures | at most 0.1 C | 0.39 to 0.96 C on five samples (unmet) | tt | linearity |
-| Three-sigma gradient noise, an estimate from .noise | at most 0.15 C | 1.18 C (unmet) | tt | noise |
-| Supply current while converting, references excluded | at most 60 uA | SUPPLY_CURRENT | tt | current |
+From the CI run of `signoff run signoff/gyrat.toml` on commit 131f352 (schematic).
+
+| Parameter | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Gradient, site B 10 C above site A | 8 to 12 C | 9.93 C | 10.35 C | 9.51 C | system |
+| Wrong codes in calibration and readings | 0 | 0 | 0 | 0 | system |
+| VO1 change, VDDA 2.97 to 3.63 V | at most 4 C | 0.16 C | 0.53 C | 0.10 C | supply |
+| Core settling after VDDA reaches 2.97 V | at most 20 us | 2.31 us | 2.47 us | 2.42 us | startup |
+| Peak loop gain of the core | at most -6 dB | -17.4 dB | -21.4 dB | -13.3 dB | loop |
+| Deviation of VO1 from its best-fit line | at most 1.5 C | 6.07 C | 6.07 C | 6.07 C | linearity |
+| Three-sigma gradient noise, an estimate from .noise | at most 0.15 C | 1.18 C | 4.30 C | 1.30 C | noise |
+| Offset drift, stored and used at different temperatures, five mismatch samples | at most 0.1 C | 0.39 to 0.96 C | | | linearity |
+| Supply current while converting, references excluded | at most 60 uA | not measured yet | | | current |
+
+The last four rows are not met. The current bench stops with "timestep too small" during the power-up wait.
 
 ## Curves
 
 ![VO1 against die temperature](vo1_temperature.png)
 
-VO1 of each site selected alone against the die temperature, from the linearity bench. The four sites lie on one another without mismatch.
+VO1 of each site selected alone against the die temperature, at the process and supplies of each corner, from the linearity bench of the CI run on commit 131f352. The four sites lie on one another without mismatch.
 
 ![VO1 through the system bench](system_vo1.png)
 
-VO1 through both transients of the system bench at tt. The first run waits, calibrates sites A to D and reads B against A. The second run heats site B by 10 C, skips the calibration, writes the stored offsets back and reads B against A again.
+VO1 through both transients of the system bench at tt, from the same CI run. The first run waits, calibrates sites A to D and reads B against A. The second run heats site B by 10 C, skips the calibration, writes the stored offsets back and reads B against A again.
 
-The plots are written by `python3 tools/plots.py` from the run folders of the benches named above.
+The plots are written by `python3 tools/plots.py --runs build/signoff/gyrat/spec` after a whole sign-off run.
