@@ -142,12 +142,13 @@ def offset_drift(sweeps):
     for site in "bcd":
         if sweeps[site][0] != temps:
             raise FigureError(f"site {site} is swept at other temperatures than site a")
+    slopes = [derived_slope(temp) for temp in temps]
     worst = 0.0
     for site in "bcd":
         difference = [x - a for x, a in zip(sweeps[site][1], sweeps["a"][1])]
-        for stored in difference:
-            for used, temp in zip(difference, temps):
-                worst = max(worst, abs(used - stored) / derived_slope(temp))
+        low, high = min(difference), max(difference)
+        for used, slope in zip(difference, slopes):
+            worst = max(worst, max(used - low, high - used) / slope)
     return worst
 
 

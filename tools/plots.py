@@ -12,6 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from figures import FigureError, read_table  # noqa: E402
 
+
 def run_folder(runs, bench, corner):
     folder = runs / bench / corner
     if not folder.is_dir():
@@ -25,7 +26,7 @@ def vo1_against_temperature(runs, out):
         folder = run_folder(runs, "linearity", corner)
         for site in "abcd":
             rows = read_table(folder / f"linearity_{site}.txt", 2)
-            label = f"{corner}" if site == "a" else None
+            label = corner if site == "a" else None
             axes.plot([r[0] for r in rows], [r[1] * 1e3 for r in rows], lw=1, label=label,
                       color={"tt": "C0", "ss_cold": "C1", "ff_hot": "C3"}[corner])
     axes.set_xlabel("die temperature (C)")
