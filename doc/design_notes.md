@@ -46,7 +46,7 @@ On five mismatch samples at tt (linearity bench, schematic) the drift is 0.39 to
 
 ## Noise
 
-ngspice has no periodic noise analysis, so the noise bench is an estimate from .noise with the core, the DAC at mid-scale and the preamplifier at their operating point. At tt the preamplifier input sees 54 uV rms below 1 kHz and 240 uV rms from 1 kHz to 1 GHz. A conversion averages two searches and a gradient takes four conversions, so the white part gives sqrt(2) times its value on a gradient. The low band is taken as uncorrelated between calibration and reading, which is the pessimistic case for flicker noise. The three-sigma estimate is 1.18 C at tt against the 0.15 C we allow, so this row is unmet. VO1 alone carries 65 uV, so most of the noise comes from the DAC tree's resistance and the preamplifier, whose shares we have not separated yet.
+ngspice has no periodic noise analysis, so the noise bench is an estimate from .noise with the core, the DAC at mid-scale and the preamplifier at their operating point. At tt (noise bench, schematic, signoff sim) the preamplifier input sees 54 uV rms below 1 kHz and 240 uV rms from 1 kHz to 1 GHz. A conversion averages two searches and a gradient takes four conversions, so the white part gives sqrt(2) times its value on a gradient. The low band is taken as uncorrelated between calibration and reading, which is the pessimistic case for flicker noise. The three-sigma estimate is 1.18 C at tt against the 0.15 C we allow, so this row is unmet. VO1 alone carries 65 uV, so most of the noise comes from the DAC tree's resistance and the preamplifier, whose shares we have not separated yet.
 
 ## Design failures
 
@@ -58,7 +58,7 @@ We keep each failure that cost a rerun, with its cause and the fix that stands n
 - **Second transient in Icarus.** libvvp cannot be started twice in one ngspice process, so the second system transient after `reset` stopped. The system bench loads a Verilator build of the same gate netlist through d_cosim instead. The Icarus mode test still runs on the RTL and on the gate netlist.
 - **System run CPU.** With the default charge tolerance a probe of the first search ran 2.2 times slower, which puts the whole run near an hour. The DAC's 1022 switches take 85 % of every Newton iteration (a probe with the 512 rppd segments replaced by plain resistors ran no faster), and a search cycle needs about 200 time points at its two clock edges. KLU and a charge tolerance of 0.1 pC bring the whole run to about 28 minutes of CPU at tt. A probe search with chgtol = 1e-12 gave wrong decisions, so we stopped there. This misses our aim of 20 minutes.
 - **Timestep too small in the supply ramp.** With the loose charge tolerance from t = 0, two of five mismatch samples stopped at about 0.37 us, while the supplies ramp, and one more stopped at 62 us. ngspice's defaults through the first 1.2 us, and the loose tolerance after it, ran all five samples through 65 us. XSPICE forces trtol to 1, which ngspice only lifts through the xtrtol variable, so the deck sets it there. Holding the sequencer's outputs low until VDDL was up, so that no kit buffer saw an input above its supply, stopped the ff_hot run at the release of the outputs, so the outputs are released after 1 ns as before and the buffers see the fixed 1.2 V of the output bridges during the 1 us ramp.
-- **Offsets across the reset.** The firmware model first saved the offsets with $fopen, which aborts ngspice with a double free inside the Verilator shim at the end of the first run. They now travel through $writememh and $readmemh, and an ngspice run that stops early quits with an error instead of going on to the second run.
+- **Offsets across the reset.** The firmware model first saved the offsets with $fopen, which aborts ngspice with a double free inside the Verilator shim at the end of the first run. They now travel through $writememh and $readmemh. A $finish in the firmware model's error path left ngspice waiting on the d_cosim thread until the bench timed out, so the model now reports and idles, and an ngspice run that stops early quits with an error instead of going on to the second run.
 - **Start-up at 2.97 V.** At the slow corner the supply ends exactly at 2.97 V. The 1 ms ramp of the startup bench ended at 940 us, before such a supply reached its level, and the measurement looked for a strict crossing. The slow run now lasts 1040 us and the crossing is found within 0.1 mV of the level.
 - **Current bench start.** The current bench simulates the sequencer's 8000 transistors with the analog blocks, 46,000 equations at about 58 ms a Newton iteration. With VDDL ramping from zero, ngspice stopped with "timestep too small" while the cells sat near 0.3 V, and an input or clock above VDDL made it worse. VDDL is now up from the start with reset low, and VDDA ramps after it. With ngspice's defaults the run still stopped at the second clock edge after reset, and so did every attempt to loosen the tolerances after the reset with stop and resume. A relative tolerance of 1e-3 from the start, which halves the sequencer's Newton iterations in a probe of the logic alone, ran further but stopped the same way at 18 us in CI, and 10 pF on the reference taps did not help. The bench has no figure yet and supply_current stays open.
 - **Noise bench at ss_cold.** The bench first ran two .noise analyses, one for each band. At ss_cold the second one's operating point spent over ten minutes in gmin stepping. One sweep from 1 mHz to 1 GHz is now split at 1 kHz by a trapezoidal sum of the output density, which agrees with ngspice's own integral within 0.5 % at tt.
