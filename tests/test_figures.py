@@ -94,7 +94,46 @@ def test_linearity_worst_site_in_either_order(tmp_path):
 def test_linearity_site_slope_sign(tmp_path):
     result = dict(figures.linearity(linearity_folder(tmp_path, [0, 0, 0, 0]), 27.0))
     assert result["site_slope_mv_c"] == pytest.approx(0.9, abs=1e-6)
-    assert result["slope_error_pct"] == pytest.approx(100 * (0.9 - 0.903) / 0.903, abs=1e-3)
+    derived = figures.derived_slope(27.0)
+    assert result["slope_error_pct"] == pytest.approx(100 * (0.9 - derived) / derived, abs=1e-3)
+    assert result["slope_error_abs_pct"] == pytest.approx(abs(result["slope_error_pct"]), abs=1e-9)
+
+
+def test_linearity_window_margins(tmp_path):
+    result = dict(figures.linearity(linearity_folder(tmp_path, [0, 0, 0, 0]), 27.0))
+    # sweep(): 0.63 V at 27 C falling 0.8 mV/C, so 0.6836 V at -40 C and 0.5516 V at 125 C
+    assert result["window_floor_margin_mv"] == pytest.approx(551.6 - 1e3 * figures.WINDOW_V[0], abs=0.01)
+    assert result["window_ceiling_margin_mv"] == pytest.approx(1e3 * figures.WINDOW_V[1] - 683.6, abs=0.01)
+
+
+def test_linearity_flat_vo1_fails(tmp_path):
+    # a core that never started: VO1 flat (at 0 V, or held anywhere) and no site step
+    for site in "abcd":
+        write(tmp_path / f"linearity_{site}.txt", [(t, 0.0) for t, _ in sweep()])
+    write(tmp_path / "site_step.txt", [(2, 0.0, 0.0)])
+    with pytest.raises(figures.FigureError):
+        figures.linearity(tmp_path, 27.0)
+    for site in "abcd":
+        write(tmp_path / f"linearity_{site}.txt", [(t, 0.6) for t, _ in sweep()])
+    with pytest.raises(figures.FigureError):
+        figures.linearity(tmp_path, 27.0)
+
+
+def test_linearity_fails_outside_the_window(tmp_path):
+    linearity_folder(tmp_path, [0, 0, 0, 0])
+    write(tmp_path / "linearity_d.txt", sweep(offset_v=figures.WINDOW_V[1] - 0.02))
+    with pytest.raises(figures.FigureError):
+        figures.linearity(tmp_path, 27.0)
+    write(tmp_path / "linearity_d.txt", sweep(offset_v=figures.WINDOW_V[0] + 0.02))
+    with pytest.raises(figures.FigureError):
+        figures.linearity(tmp_path, 27.0)
+
+
+def test_linearity_site_step_of_wrong_sign_fails(tmp_path):
+    linearity_folder(tmp_path, [0, 0, 0, 0])
+    write(tmp_path / "site_step.txt", [(2, 0.6312, 0.6330)])
+    with pytest.raises(figures.FigureError):
+        figures.linearity(tmp_path, 27.0)
 
 
 def test_linearity_needs_the_whole_range(tmp_path):
@@ -146,7 +185,13 @@ def test_supply_shift_in_degrees(tmp_path):
     result = dict(figures.supply(tmp_path, 27.0))
     inside = 0.002 * (68 - 2) / 70 * 1e3
     assert result["supply_shift_mv"] == pytest.approx(inside, rel=1e-3)
-    assert result["supply_shift_c"] == pytest.approx(inside / 0.903, rel=1e-3)
+    assert result["supply_shift_c"] == pytest.approx(inside / figures.derived_slope(27.0), rel=1e-3)
+
+
+def test_supply_of_a_dead_core_fails(tmp_path):
+    write(tmp_path / "supply.txt", [(2.95 + i * 0.01, 0.0) for i in range(71)])
+    with pytest.raises(figures.FigureError):
+        figures.supply(tmp_path, 27.0)
 
 
 def test_supply_garbled_fails(tmp_path):
@@ -180,6 +225,16 @@ def test_startup_settle_from_supply_crossing(tmp_path):
     assert result[2][1] == pytest.approx(1.0)
 
 
+def test_startup_of_a_dead_core_fails(tmp_path):
+    # VO1 never leaves 0 V: it is settled from the start, but outside the DAC window
+    dead = [(t, supply, 0.0) for t, supply, _ in startup_rows(0)]
+    write(tmp_path / "startup_fast.txt", dead)
+    write(tmp_path / "startup_slow.txt", startup_rows(4e-6))
+    write(tmp_path / "startup_novddl.txt", [(i * 1e-6, 0.001) for i in range(10)])
+    with pytest.raises(figures.FigureError):
+        figures.startup(tmp_path, 2.97)
+
+
 def test_startup_missing_case_fails(tmp_path):
     write(tmp_path / "startup_fast.txt", startup_rows(10e-6))
     with pytest.raises(figures.FigureError):
@@ -192,20 +247,40 @@ def test_main_fails_without_temperature(tmp_path, monkeypatch):
     assert figures.main(["supply", "--folder", str(tmp_path)]) == 1
 
 
+# DECKS AGAINST THE WINDOW
+def test_every_deck_uses_the_window():
+    decks = sorted((Path(__file__).resolve().parent.parent / "benches").glob("*.sp"))
+    seen = 0
+    for deck in decks:
+        for line in deck.read_text().splitlines():
+            words = line.split()
+            if len(words) >= 4 and words[0].lower() in ("vrefl", "vrefh"):
+                expected = figures.WINDOW_V[0] if words[0].lower() == "vrefl" else figures.WINDOW_V[1]
+                assert float(words[3]) == pytest.approx(expected), f"{deck.name}: {line}"
+                seen += 1
+    assert seen >= 2
+
+
 # SYSTEM
-VREFL, VREFH = 0.35, 0.862
+VREFL, VREFH = figures.WINDOW_V
 LSB = (VREFH - VREFL) / 512
 
 
-def conversion_lines(site, vo1, t_ns):
-    x = (vo1 - VREFL) / LSB
+def conversion_lines(site, vo1, t_ns, vrefl=VREFL, lsb=LSB):
+    x = (vo1 - vrefl) / lsb
     plain, dithered = math.floor(x), math.floor(x + 0.5)
     return [f"seq: search t_ns={t_ns - 5000:.1f} site={site} dither=0 code={plain}",
             f"seq: search t_ns={t_ns:.1f} site={site} dither=1 code={dithered}"], plain + dithered
 
 
-def system_folder(tmp_path, vo1_first, vo1_second, gradient_shift=0, offset_shift=0, temp=27.0):
+def system_folder(tmp_path, vo1_first, vo1_second, gradient_shift=0, offset_shift=0, vrefl=VREFL,
+                  span=VREFH - VREFL):
     # vo1_*: site -> VO1 in volts, held for the whole run
+    vrefh = vrefl + span
+
+    def conversion_lines(site, vo1, t_ns):
+        return globals()["conversion_lines"](site, vo1, t_ns, vrefl, span / 512)
+
     lines, waves, codes = ["system: run 1"], [], {}
     t_ns, times = 30000.0, []
     for site in "ABCD":
@@ -242,8 +317,8 @@ def system_folder(tmp_path, vo1_first, vo1_second, gradient_shift=0, offset_shif
     for run, held in enumerate(waves, 1):
         rows = []
         for (t_end, vo1), start in zip(held, [0.0] + [t for t, _ in held[:-1]]):
-            rows.append((start * 1e-9 + 1e-9, vo1, VREFL, VREFH))
-            rows.append((t_end * 1e-9 + 1e-9, vo1, VREFL, VREFH))
+            rows.append((start * 1e-9 + 1e-9, vo1, vrefl, vrefh))
+            rows.append((t_end * 1e-9 + 1e-9, vo1, vrefl, vrefh))
         (tmp_path / f"system_run{run}.txt").write_text("".join(" ".join(f"{v:.9g}" for v in r) + "\n" for r in rows))
     return tmp_path
 
@@ -269,6 +344,32 @@ def test_system_cooled_site_gives_a_positive_gradient(tmp_path):
     # site A moved, so with the cold reference at 27 C the unheated site B still repeats
     assert result["unheated_repeat_half_lsb"] > 2
     assert result["wrong_codes"] == 1
+
+
+def test_system_cooled_reference_above_115_c(tmp_path):
+    # at 125 C the deck cools site A instead of heating B, so B is the site that must repeat
+    slope = figures.derived_slope(125.0) * 1e-3
+    cooled = dict(ISOTHERMAL, A=ISOTHERMAL["A"] + 10 * slope)
+    result = dict(figures.system(system_folder(tmp_path, ISOTHERMAL, cooled), 125.0))
+    assert result["gradient_c"] == pytest.approx(10, abs=0.6)
+    assert result["unheated_repeat_half_lsb"] == 0
+    assert result["wrong_codes"] == 0
+    # a heated B at 125 C is the wrong branch, and B then fails to repeat
+    heated = dict(ISOTHERMAL, B=ISOTHERMAL["B"] - 10 * slope)
+    result = dict(figures.system(system_folder(tmp_path, ISOTHERMAL, heated), 125.0))
+    assert result["unheated_repeat_half_lsb"] > 2
+    assert result["wrong_codes"] == 1
+
+
+def test_system_half_span_reference(tmp_path):
+    # a 256 mV span from 0.5 V halves the LSB: the codes double and the gradient in C must not
+    slope = figures.derived_slope(27.0) * 1e-3
+    heated = dict(ISOTHERMAL, B=ISOTHERMAL["B"] - 10 * slope)
+    result = dict(figures.system(system_folder(tmp_path, ISOTHERMAL, heated, vrefl=0.5, span=0.256), 27.0))
+    full = dict(figures.system(system_folder(tmp_path, ISOTHERMAL, heated), 27.0))
+    assert result["wrong_codes"] == 0
+    assert result["gradient_c"] == pytest.approx(10, abs=0.5)
+    assert result["gradient_half_lsb"] == pytest.approx(2 * full["gradient_half_lsb"], abs=2)
 
 
 def test_system_counts_a_wrong_gradient_and_offset(tmp_path):
@@ -307,7 +408,7 @@ def test_noise_gradient_estimate(tmp_path):
     result = dict(figures.noise(tmp_path, 27.0))
     sigma = math.sqrt(2 * 100 ** 2 + 4 * 40 ** 2)
     assert result["noise_gradient_uv"] == pytest.approx(sigma)
-    assert result["noise_gradient_c"] == pytest.approx(3 * sigma * 1e-3 / 0.903, rel=1e-4)
+    assert result["noise_gradient_c"] == pytest.approx(3 * sigma * 1e-3 / figures.derived_slope(27.0), rel=1e-4)
     (tmp_path / "run.log").write_text("noise_low_uv = 100\nnoise_white_uv = 40\n")
     swapped = dict(figures.noise(tmp_path, 27.0))
     assert swapped["noise_gradient_uv"] > result["noise_gradient_uv"]

@@ -17,6 +17,10 @@ DERIVED_SITE_SLOPE = ((-40.0, 0.722), (27.0, 0.903), (125.0, 1.204))
 LSB_MV = 1.0
 SETTLE_BAND_MV = 1.0
 
+# DAC WINDOW
+# the reference taps of every deck (V); tests/test_figures.py checks the decks against it
+WINDOW_V = (0.35, 0.862)
+
 
 class FigureError(Exception):
     pass
@@ -102,6 +106,14 @@ def crossing_time(times, values, level, tolerance=1e-4):
     raise FigureError(f"the supply never reaches {level} V")
 
 
+def check_window(vo1_mv, what):
+    """A VO1 outside the DAC window is a core that failed, not a figure."""
+    low, high = WINDOW_V[0] * 1e3, WINDOW_V[1] * 1e3
+    outside = [value for value in vo1_mv if not low <= value <= high]
+    if outside:
+        raise FigureError(f"{what}: VO1 reaches {outside[0]:.1f} mV, outside the DAC window {low:.0f} to {high:.0f} mV")
+
+
 # LINEARITY
 def linearity(folder, temp):
     slope_c = derived_slope(temp)
@@ -114,7 +126,10 @@ def linearity(folder, temp):
         vo1_mv = [row[1] * 1e3 for row in rows]
         if min(temps) > -40 or max(temps) < 125:
             raise FigureError(f"site {site}: the sweep spans {min(temps)} to {max(temps)} C, not -40 to 125 C")
-        deviation, _ = line_deviation(temps, vo1_mv)
+        check_window(vo1_mv, f"site {site}")
+        deviation, die_slope = line_deviation(temps, vo1_mv)
+        if die_slope >= 0:
+            raise FigureError(f"site {site}: VO1 does not fall with die temperature ({die_slope:.3g} mV/C)")
         worst_c = max(worst_c, deviation / derived_slope(27.0))
         low, high = min(low, min(vo1_mv)), max(high, max(vo1_mv))
         sweeps[site] = (temps, vo1_mv)
@@ -122,13 +137,20 @@ def linearity(folder, temp):
     measured = [(row[1] - row[2]) * 1e3 / row[0] for row in step if row[0] != 0]
     if not measured:
         raise FigureError("site_step.txt holds no temperature step")
+    site_slope = sum(measured) / len(measured)
+    if site_slope <= 0:
+        raise FigureError(f"the site-only step gives a slope of {site_slope:.3g} mV/C, not positive")
+    slope_error = 100 * (site_slope - slope_c) / slope_c
     figures.append(("nonlinearity_c", worst_c))
     figures.append(("offset_drift_c", offset_drift(sweeps)))
-    figures.append(("site_slope_mv_c", sum(measured) / len(measured)))
+    figures.append(("site_slope_mv_c", site_slope))
     figures.append(("derived_slope_mv_c", slope_c))
-    figures.append(("slope_error_pct", 100 * (sum(measured) / len(measured) - slope_c) / slope_c))
+    figures.append(("slope_error_pct", slope_error))
+    figures.append(("slope_error_abs_pct", abs(slope_error)))
     figures.append(("vo1_min_mv", low))
     figures.append(("vo1_max_mv", high))
+    figures.append(("window_floor_margin_mv", low - WINDOW_V[0] * 1e3))
+    figures.append(("window_ceiling_margin_mv", WINDOW_V[1] * 1e3 - high))
     return figures
 
 
@@ -159,6 +181,7 @@ def supply(folder, temp):
     if min(supplies) > 2.97 + 1e-6 or max(supplies) < 3.63 - 1e-6:
         raise FigureError(f"the sweep spans {min(supplies)} to {max(supplies)} V, not 2.97 to 3.63 V")
     inside = [row[1] for row in rows if 2.97 - 1e-6 <= row[0] <= 3.63 + 1e-6]
+    check_window([value * 1e3 for value in inside], "supply sweep")
     shift_mv = (max(inside) - min(inside)) * 1e3
     return [("supply_shift_c", shift_mv / derived_slope(temp)), ("supply_shift_mv", shift_mv)]
 
@@ -170,7 +193,9 @@ def startup(folder, low_supply):
         rows = read_table(folder / f"startup_{case}.txt", 3)
         times = [row[0] for row in rows]
         start = crossing_time(times, [row[1] for row in rows], low_supply)
-        settle = settle_time(times, [row[2] * 1e3 for row in rows], start, SETTLE_BAND_MV)
+        vo1_mv = [row[2] * 1e3 for row in rows]
+        check_window(vo1_mv[-1:], f"{case} ramp, end of run")
+        settle = settle_time(times, vo1_mv, start, SETTLE_BAND_MV)
         figures.append(("settle_us", settle * 1e6))
     rows = read_table(folder / "startup_novddl.txt", 2)
     figures.append(("off_without_vddl_mv", max(abs(row[1]) for row in rows) * 1e3))
