@@ -107,7 +107,8 @@ module gyrat_seq (
   assign en_a   = enable & started;
 
   // The trial flag changes only at the rising edge, while the inverted clock is low, so strobe cannot glitch.
-  assign strobe = trial & ~clk;
+  // Enable falling mid-trial ends the strobe at once instead of at the next edge.
+  assign strobe = trial & ~clk & enable;
 
   // SEQUENCE
   always_ff @(posedge clk or negedge rst_n) begin

@@ -176,8 +176,32 @@ module seq_modes;
   end
 
   // STIMULUS TASKS
+  int edges = 0;            // rising clock edges since time 0
+  int release_edge = 0;     // edges before the last reset release
+  int enable_edge = 0;      // edges before the last rise of enable
+
+  always @(posedge clk) edges++;
+
   task automatic cycles(input int count);
     repeat (count) @(negedge clk);
+  endtask
+
+  task automatic raise_enable();
+    @(negedge clk);
+    enable = 1'b1;
+    enable_edge = edges;
+  endtask
+
+  // Returns the rising edges since `since` once sel leaves all four sites, or -1 on timeout.
+  task automatic wait_site(input int limit, input int since, output int taken);
+    taken = -1;
+    for (int n = 1; n <= limit; n++) begin
+      @(negedge clk);
+      if (sel != 4'b1111) begin
+        taken = edges - since;
+        return;
+      end
+    end
   endtask
 
   task automatic apply_reset(input bit skip, input bit enabled);
@@ -191,6 +215,7 @@ module seq_modes;
     check(sel == 4'b1111 && !en_a && !cal_done && !valid && !overrange, "reset values");
     cycles(3);
     rst_n = 1'b1;
+    release_edge = edges;
     @(posedge clk);
     #1 released = 1'b1;
   endtask
@@ -275,8 +300,11 @@ module seq_modes;
     test_name = "calibration";
     apply_reset(1'b0, 1'b1);
     check(busy && en_a && sel == 4'b1111, "wait with all sites and en_a");
-    cycles(44);
-    check(busy && sel == 4'b1111 && searches == 0, "still waiting after 45 cycles");
+    wait_site(100, release_edge, taken);
+    // enable is high, so the first edge sees it rise and restarts the wait: 1 + 48 wait edges,
+    // then one to leave the wait and one to start site A's settling
+    check(taken == 51, $sformatf("site A selected %0d edges after reset release, expected 51", taken));
+    check(busy && searches == 0, "busy and no search through the wait");
     wait_idle(400, taken);
     check(taken > 0 && cal_done, $sformatf("calibration done after %0d cycles", taken));
     code_a = expected_code(0);
@@ -325,13 +353,14 @@ module seq_modes;
     check(!busy && !valid && searches == count_before, "read ignored while disabled");
 
     test_name = "enable toggled";
-    @(negedge clk);
-    enable = 1'b1;
+    raise_enable();
     cycles(1);
     check(busy && en_a && sel == 4'b1111, "wait after enable rises");
     start_read(2'd0, 2'd1);
     wait_idle(100, taken);
-    check(taken >= 44 && taken <= 50, $sformatf("wait of %0d cycles after enable", taken + 3));
+    // one edge sees enable rise, then 48 wait edges
+    check(edges - enable_edge == 49,
+          $sformatf("busy fell %0d edges after enable rose, expected 49", edges - enable_edge));
     check(!valid && searches == count_before, "read during wait ignored, no calibration owed");
     checked_read(2'd0, 2'd1, 0, 21, 1'b0);
     start_read(2'd2, 2'd3);
@@ -369,8 +398,17 @@ module seq_modes;
 
     test_name = "skip_cal";
     count_before = searches;
+    cycles(10);
+    site_p = 2'd0;
+    site_q = 2'd1;
+    read = 1'b1;                                          // held across the fall of busy
     wait_idle(100, taken);
+    check(edges - release_edge == 49,
+          $sformatf("busy fell %0d edges after reset release, expected 49", edges - release_edge));
     check(taken > 0 && !cal_done && searches == count_before, "no calibration with skip_cal");
+    cycles(40);
+    check(!busy && !valid && searches == count_before, "read raised while busy and held is ignored");
+    read = 1'b0;
     write_offset(2'd1, -5);
     write_offset(2'd2, 300);
     write_offset(2'd3, -1024);
@@ -379,6 +417,22 @@ module seq_modes;
     write_offset(2'd3, 11);
     checked_read(2'd3, 2'd1, 11, -5, 1'b0);
     check(reading == 600 && gradient == 606 - 600, "reading with written offsets");
+
+    // offsets at both ends of their 11 bits, codes near both ends of the DAC
+    test_name = "offset extremes";
+    write_offset(2'd1, 1023);
+    write_offset(2'd3, -1024);
+    check_offsets(1023, 300, -1024, "extremes written");
+    site_uv[1] = 205300;                                  // codes 5 + 5
+    site_uv[3] = 705300;                                  // codes 505 + 505
+    checked_read(2'd1, 2'd3, 1023, -1024, 1'b0);
+    check(gradient == 3047 && reading == -1013, $sformatf("gradient %0d, reading %0d at the extremes",
+          gradient, reading));
+    checked_read(2'd3, 2'd1, -1024, 1023, 1'b0);
+    check(gradient == -3047 && reading == 2034, $sformatf("gradient %0d, reading %0d reversed",
+          gradient, reading));
+    site_uv[1] = 500800;
+    site_uv[3] = 505550;
 
     // enable dropped in the middle of a calibration
     test_name = "enable drop mid-calibration";
@@ -409,18 +463,43 @@ module seq_modes;
     check(taken > 0 && !busy && !cal_done && !en_a, "wait ends with enable low");
     cycles(100);
     check(searches == count_before && !cal_done, "no calibration while disabled");
-    @(negedge clk);
-    enable = 1'b1;
+    raise_enable();
     cycles(1);
     check(busy, "busy after enable rises");
-    wait_idle(60, taken);
-    check(taken < 0 && busy, "calibration follows the wait without a gap");
+    wait_site(60, enable_edge, taken);
+    check(taken == 51, $sformatf("site A selected %0d edges after enable rose, expected 51", taken));
+    check(busy, "calibration follows the wait without a gap");
     start_read(2'd0, 2'd1);
     wait_idle(300, taken);
     check(taken > 0 && cal_done && !valid, "pending calibration runs first, read ignored");
     check(searches - count_before == 8, "one calibration only");
     check_offsets(21, -10, 11, "pending calibration");
     checked_read(2'd0, 2'd1, 0, 21, 1'b0);
+
+    // enable dropped while site D converts, with other offsets already stored
+    test_name = "abort during site D";
+    apply_reset(1'b0, 1'b0);
+    wait_idle(100, taken);
+    write_offset(2'd1, 100);
+    write_offset(2'd2, 200);
+    write_offset(2'd3, 300);
+    check_offsets(100, 200, 300, "written before calibration");
+    raise_enable();
+    for (int n = 0; n < 400 && sel != 4'b1000; n++)
+      @(negedge clk);
+    check(sel == 4'b1000 && busy, "site D converting");
+    cycles(20);
+    check(busy && trials > 0, "site D search running");
+    @(posedge clk);
+    #10 enable = 1'b0;
+    cycles(3);
+    check(!busy && !cal_done && !valid, "calibration aborted during site D");
+    check_offsets(100, 200, 300, "abort during site D stores nothing");
+    raise_enable();
+    count_before = searches;
+    wait_idle(400, taken);
+    check(taken > 0 && cal_done && searches - count_before == 8, "calibration rerun whole");
+    check_offsets(21, -10, 11, "rerun after the abort");
 
     // closing
     test_name = "monitors";
