@@ -57,6 +57,10 @@ xbuf_dac8 dac8 dac8_q vddl 0 sg13g2_buf_1
 xbuf_strobe strobe strobe_q vddl 0 sg13g2_buf_1
 xbuf_dither dither dither_q vddl 0 sg13g2_buf_1
 
+* DECISION LOAD
+* the sequencer's input seen by the down-shifter, as in the gate netlist
+xdecision_load decision_b decision vddl 0 sg13g2_inv_1
+
 * GYRAT
 xtop vdda vddl 0 vrefl vrefh sel0 sel1 sel2 sel3 dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8
 + strobe dither ena decision vo1 gyrat_top trise_a={trise_a} trise_b={trise_b}
