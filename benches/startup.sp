@@ -16,7 +16,7 @@ vlow lowsrc 0 0
 rlow lowsrc low 1k
 
 * DAC OUTPUT AS SEEN BY THE COMPARATOR: MID-SCALE TAP THROUGH THE TREE
-vdacsrc dacsrc 0 0.606
+vdacsrc dacsrc 0 0.496
 rdac dacsrc vdac 140k
 
 * ENABLE CHAIN, CORE, SITES AND THE COMPARATOR AS VO1'S LOAD
@@ -35,7 +35,7 @@ tran 20n 40u
 wrdata startup_fast.txt v(vdda) v(vo1)
 alterparam ramp = 1m
 reset
-tran 2u 1040u 0 1u
+tran 2u 1040u 0 0.2u
 wrdata startup_slow.txt v(vdda) v(vo1)
 alterparam ramp = 1u
 alterparam logic = 0

@@ -14,13 +14,13 @@ xmc_out2 vo2 vpc ncas vdda sg13_hv_pmos w=2u l=1u
 * vpc sits one unit VSG plus I1 times rbias below the supply, so each unit keeps about
 * 0.25 V across it; a copy of M1 on the shared degeneration draws the leg's current
 xmp_bias nbias nbias vdda vdda sg13_hv_pmos w=2u l=4u
-xrbias nbias vpc vss rhigh w=0.5u l=200u              ; tracks rdeg, so the unit's VDS is a resistor ratio times VX
+xrbias nbias vpc vss rhigh w=0.5u l=167u              ; tracks rdeg, so the unit's VDS is a resistor ratio times VX
 xm1_bias vpc g1 ndeg vss sg13_hv_nmos w=2u l=2u
 
 * LOOP
 * g1 is M1's gate, joined to vo2 at the top level; the loop bench opens the loop there
 xm1 vpb g1 ndeg vss sg13_hv_nmos w=2u l=2u           ; inverse-Widlar device
-xrdeg ndeg vss vss rhigh w=0.5u l=200u               ; carries M1 and its bias copy, about 0.55 Mohm
+xrdeg ndeg vss vss rhigh w=0.5u l=167u               ; carries M1 and its bias copy, about 0.46 Mohm
 xm2 vo2 vo2 vo1 vss sg13_hv_nmos w=5u l=1u            ; bulk grounded, sees VO1 as source-bulk bias
 
 * SITE SWITCHES
@@ -35,9 +35,9 @@ xsd vo1 seld sd vss sg13_hv_nmos w=2u l=0.45u
 * resistor ratio times VX, and md, mk and mr share their threshold.
 xmf_p nf vpb vdda vdda sg13_hv_pmos w=2u l=4u         ; feed, one mirror unit
 xmf_c gd vpc nf vdda sg13_hv_pmos w=2u l=1u
-xmd gd gd vss vss sg13_hv_nmos w=8u l=4u
-xmk gr gd vss vss sg13_hv_nmos w=8u l=4u              ; sinks half the feed through rcorr
-xrcorr gd gr vss rhigh w=0.5u l=225u                  ; sets dV, hence the curvature
+xmd gd gd vss vss sg13_hv_nmos w=16u l=8u             ; long pair, so its split sets dV within 1 %
+xmk gr gd vss vss sg13_hv_nmos w=16u l=8u              ; sinks half the feed through rcorr
+xrcorr gd gr vss rhigh w=0.5u l=170u                  ; sets dV, hence the curvature
 xmr nsh gr vss vss sg13_hv_nmos w=66u l=4u ng=3       ; weakly inverted, gate dV below md's
 xms_d nsh nsh vdda vdda sg13_hv_pmos w=2u l=4u
 xms_o1 vo2 nsh vdda vdda sg13_hv_pmos w=2u l=4u       ; eight units return the share to vo2
@@ -59,10 +59,10 @@ xoff_o2 vo2 enb vss vss sg13_hv_nmos w=0.5u l=0.5u
 
 * START-UP
 * weak pull-up on nx; the injector follows nx into VO2 until the mirror runs and feeds md,
-* whose copy then pulls nx down by 7.5 times md's current whatever the number of sites selected
+* whose copy then pulls nx down whatever the number of sites selected
 xst_pu1 nst1 enb vdda vdda sg13_hv_pmos w=0.3u l=100u
 xst_pu2 nx enb nst1 vdda sg13_hv_pmos w=0.3u l=100u
-xst_kill nx gd vss vss sg13_hv_nmos w=60u l=4u ng=3  ; 7.5 times md
+xst_kill nx gd vss vss sg13_hv_nmos w=60u l=4u ng=3  ; about four times md's current
 xst_inj vdda nx vo2 vss sg13_hv_nmos w=1u l=1u
 xst_off nx enb vss vss sg13_hv_nmos w=0.5u l=0.5u
 
