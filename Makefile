@@ -24,7 +24,7 @@ signoff: build
 	signoff run $(SIGNOFF_CONFIG)
 
 table:
-	python3 tools/loop_table.py
+	python3 tools/loop_table.py --notes doc/design_notes.md
 
 clean:
 	rm -rf build

@@ -17,7 +17,7 @@ iinj 0 g1 dc 0 ac 0
 xlines sa sb sc sd 0 gyrat_lines
 
 * NEXT STAGE: COMPARATOR ON VO1 AND THE BIAS LINES, DAC TREE AS 100 KOHM
-vdac dacsrc 0 0.496
+vdac dacsrc 0 0.510
 rdac dacsrc vdac 100k
 vstrobe strobe 0 0
 vdither dither 0 0

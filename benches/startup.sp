@@ -16,7 +16,7 @@ vlow lowsrc 0 0
 rlow lowsrc low 1k
 
 * DAC OUTPUT AS SEEN BY THE COMPARATOR: MID-SCALE TAP THROUGH THE TREE
-vdacsrc dacsrc 0 0.496
+vdacsrc dacsrc 0 0.510
 rdac dacsrc vdac 140k
 
 * ENABLE CHAIN, CORE, SITES AND THE COMPARATOR AS VO1'S LOAD

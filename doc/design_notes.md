@@ -2,47 +2,117 @@
 
 ## Core loop
 
-The core is an inverse-Widlar loop. M1 senses VO2 through a degeneration resistor and drives the diode side of a cascoded PMOS mirror, whose output (M = 2) feeds VO2. M2 is diode connected from VO2 to VO1, and the selected site's M3 carries I2 = M·I1 from VO1 to ground through its switch and its sense and return lines. M2's bulk is grounded, so with η = gmb2/gm2
+The core is an inverse-Widlar loop. M1 senses VO2 through a degeneration resistor and drives the diode side of a cascoded PMOS mirror, whose output (M = 2) feeds VO2. M2 is diode connected from VO2 to VO1, and the selected site's M3 carries I2 from VO1 to ground through its switch and its sense and return lines. A curvature correction adds a share of current to VO2 (next section), so I2 = M·I1 + Ishare. M2's bulk is grounded, so with η = gmb2/gm2
 
-L = M·gm1'·[1/gm2 + (1+η)·(1/gm3 + Rsw + 2Rw)], with gm1' = gm1/(1 + (gm1 + gmb1)·Rdeg)
+L = M'·gm1'·[1/gm2 + (1+η)·(1/gm3 + Rsw + 2Rw)], with gm1' = gm1/(1 + 2(gm1 + gmb1)·Rdeg)
 
-k = 1 + (1+η)·M·gm1'·(1/gm3 + Rsw + 2Rw)/(1 - L)
+k = 1 + (1+η)·M'·gm1'·(1/gm3 + Rsw + 2Rw)/(1 - L)
 
 S = k·|dVGS3/dT| at fixed current.
 
-We degenerate M1 with about 1.1 Mohm of rhigh. The loop then sets I1 close to (VGS2 + VGS3 - VGS1)/Rdeg. That difference falls by roughly 0.2 %/K and rhigh's sheet resistance falls by 0.23 %/K, so I2 stays within ±8 % from -40 to 125 C instead of falling by over 1 %/K as the plain loop does. The price is a small k (about 1.1), so S is mostly the sensing device's own slope.
+M1 and a bias copy of it share the degeneration, hence the factor 2 in gm1'. M' is the mirror gain seen by the loop. The share falls when I1 rises, so M' = M + (Ishare/I1)·(gm_r/I_r)·(I_d/gm_d - ΔV), with the correction's devices named as below. Where the share is large M' turns negative and the loop is net negative feedback at DC.
+
+We degenerate M1 with 167 um of rhigh (about 0.46 Mohm, carrying both M1 and its copy). The loop then sets I1 close to (VGS2 + VGS3 - VGS1)/(2·Rdeg), 0.47 uA at tt and 27 C, which is also the current of one mirror unit for the comparator's bias. M3 is W/L = 160 um / 4 um in eight fingers, deep in weak inversion at 1 to 4 uA, where its VGS falls fastest with temperature and its 640 um² gate keeps the site mismatch small.
+
+M1 drains into vpb, one PMOS VSG below the supply, through a low-voltage cascode. The cascode gate vpc comes from a bias leg (a unit PMOS diode, 167 um of rhigh and a copy of M1), so every mirror unit keeps I1 times that resistor, about 0.25 V, across it, and the ratio of two rhigh resistors sets it. At ss, -40 C and 2.97 V M1 has 1.40 V across it against a saturation voltage of 0.11 V (loop table below), where the stacked diodes of the first cut left it at 0.09 V against 0.12 V.
+
+The start-up pulls nx up through two 0.3 um / 100 um PMOS devices, and an NMOS follower from nx injects current into VO2. Once the mirror runs it feeds the correction's diode md, and a 60 um / 4 um copy of md pulls nx down. That copy does not depend on how many sites are selected. With all four sites selected it carries 5.3 to 20 times the pull-up's current (1.2 to 1.9 uA against 0.08 to 0.25 uA, operating point with the kit's models at tt, ss_cold, ff_hot and the crossings ss and ff at -40 C and 3.63 V, and ss and ff at 125 C and 2.97 V). The injector then leaks less than 1e-16 of I2 at ff_hot.
+
+A site change onto a discharged line dips VO1 by up to 120 mV and settles to 0.25 mV within 1.7, 2.3 and 1.3 us at tt, ss_cold and ff_hot (transient with our own deck, make-before-break, schematic), well inside the 8 us the sequencer waits.
+
+The core draws 3.06 uA at tt and 27 C, 2.10 uA at ss_cold and 6.59 uA at ff_hot (operating point, site A selected), within its 8 uA budget at typical.
 
 ### Loop solution
 
-We solve the loop with ngspice on the kit's models at each process corner and temperature, at the nominal supply of each corner, with site A selected on its 200 ohm lines. `python3 tools/loop_table.py` writes the table below. "L sim" is the Middlebrook probe at M1's gate at 1 Hz, "L eq" is the closed form above with the operating point's gm and gmb, and k is S divided by M3's own slope at the same fixed current. S comes from a 1 K site-only trise step and Sdie from a 1 K whole-die step (schematic, typical supply per corner).
+We solve the loop with ngspice on the kit's models at each process corner and temperature, at the corner's supply (3.3, 2.97 and 3.63 V), with site A selected on its 200 ohm lines. `make table` (tools/loop_table.py) writes the tables below. "L sim" is the loop gain at 1 Hz with a voltage injected at M1's gate, "L eq" the closed form above with the operating point's gm and gmb, and "(neg)" marks a loop that is net negative feedback. k is S divided by M3's own slope at the same fixed current. S comes from a 1 K site-only trise step and Sdie from a 1 K whole-die step. "I2 site step" is the change of I2 for that site-only step. The second table takes a whole-die sweep from -40 to 125 C at each corner (schematic, corner supply).
 
-| process | T (C) | I2 (uA) | L sim (dB) | L eq (dB) | k | S (mV/C) | Sdie (mV/C) | VO1 (V) | VO2 (V) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 0.860 | -19.5 | -19.3 | 1.068 | 0.722 | 0.620 | 0.6789 | 1.522 |
-| tt | 27 | 0.928 | -17.4 | -17.2 | 1.089 | 0.903 | 0.775 | 0.6322 | 1.427 |
-| tt | 125 | 0.995 | -14.1 | -14.0 | 1.141 | 1.204 | 1.029 | 0.5445 | 1.246 |
-| ss | -40 | 0.723 | -21.4 | -20.1 | 1.054 | 0.739 | 0.636 | 0.7180 | 1.613 |
-| ss | 27 | 0.787 | -18.2 | -18.0 | 1.082 | 0.927 | 0.801 | 0.6698 | 1.515 |
-| ss | 125 | 0.850 | -14.9 | -14.7 | 1.129 | 1.225 | 1.053 | 0.5795 | 1.330 |
-| ff | -40 | 1.078 | -18.6 | -18.4 | 1.074 | 0.695 | 0.588 | 0.6403 | 1.432 |
-| ff | 27 | 1.161 | -16.5 | -16.4 | 1.099 | 0.874 | 0.740 | 0.5959 | 1.341 |
-| ff | 125 | 1.237 | -13.3 | -13.2 | 1.159 | 1.178 | 0.996 | 0.5116 | 1.168 |
+<!-- loop table: written by tools/loop_table.py -->
+| process | T (C) | I2 (uA) | I2 site step (%/K) | L sim (dB) | L eq (dB) | k | S (mV/C) | Sdie (mV/C) | M1 VDS / VDSAT (V) | VO1 (V) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 0.999 | -0.09 | -25.5 | -25.7 | 1.028 | 1.036 | 0.883 | 1.81 / 0.11 | 0.5762 |
+| tt | 27 | 1.435 | +0.02 | -35.7 (neg) | -35.2 (neg) | 0.992 | 1.156 | 0.881 | 1.89 / 0.14 | 0.5169 |
+| tt | 125 | 2.886 | +0.07 | -23.2 (neg) | -23.0 (neg) | 0.969 | 1.301 | 0.896 | 2.00 / 0.18 | 0.4305 |
+| ss | -40 | 0.825 | -0.11 | -24.2 | -24.4 | 1.032 | 1.073 | 0.941 | 1.40 / 0.11 | 0.6150 |
+| ss | 27 | 1.127 | +0.00 | -68.8 (neg) | -60.5 (neg) | 1.001 | 1.206 | 0.949 | 1.49 / 0.14 | 0.5512 |
+| ss | 125 | 2.224 | +0.07 | -23.4 (neg) | -23.3 (neg) | 0.970 | 1.348 | 0.954 | 1.62 / 0.17 | 0.4587 |
+| ff | -40 | 1.315 | -0.05 | -28.3 | -28.6 | 1.018 | 0.986 | 0.805 | 2.20 / 0.12 | 0.5379 |
+| ff | 27 | 1.994 | +0.04 | -29.1 (neg) | -28.6 (neg) | 0.985 | 1.098 | 0.798 | 2.27 / 0.14 | 0.4841 |
+| ff | 125 | 4.058 | +0.06 | -23.2 (neg) | -22.8 (neg) | 0.970 | 1.246 | 0.818 | 2.35 / 0.18 | 0.4054 |
 
-L and the closed form agree within 1.3 dB, so we trust the equations for sizing. L reaches -13.3 dB at ff_hot against the -6 dB limit.
+| process | bow (mV) | bow (C at typical S, 27 C) | Sdie, best-fit line (mV/C) | ln I2 linear b | ln I2 square c | curvature c + b^2/2 | n*Ut*ln I2 square (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.30 | 0.26 | 0.883 | 0.546 | 0.062 | 0.211 | 7.2 |
+| ss | 0.40 | 0.35 | 0.948 | 0.511 | 0.086 | 0.216 | 7.8 |
+| ff | 0.20 | 0.17 | 0.802 | 0.578 | 0.034 | 0.201 | 6.5 |
+<!-- end of loop table -->
+
+L and the closed form agree within 1 dB except near 27 C, where the share and the mirror nearly cancel and L is below -28 dB anyway. A site-only step moves I2 by at most 0.11 %/K, so a 10 C gradient changes I2 by about 1 % and VO1 by under 0.5 mV, which k already contains. The loop bench's Middlebrook probe peaks at -19.2, -21.0 and -18.7 dB at tt, ss_cold and ff_hot (`signoff sim signoff/gyrat.toml loop --corner tt`, schematic).
 
 ### Site slope
 
-We fix S from the typical rows as the derived slope: 0.722, 0.903 and 1.204 mV/C at -40, 27 and 125 C. Gradients and every C-equivalent figure use S at the die temperature, by the quadratic through those three points (tools/figures.py). Process moves S by less than 4 %, but temperature moves it by a factor of 1.67. This is not loop gain: M3 alone at a fixed 0.93 uA falls by 0.68, 0.84 and 1.08 mV/K at the same three temperatures. The kit's hv NMOS has a strongly curved VGS(T) at fixed current, and the curvature is the same from 0.1 to 3 uA and from W/L = 2/1 to 20/1 (a whole-die sweep of the lone diode bows 4.0 to 4.8 C from its best-fit line in every case we ran). A single S would therefore misread a 10 C gradient by up to 33 % at the hot end, so the slope must be given against temperature, and the customer's one-point trim is what places a reading on that curve.
+We fix S from the typical rows as the derived slope: 1.036, 1.156 and 1.301 mV/C at -40, 27 and 125 C. Gradients and every C-equivalent figure use S at the die temperature, by the quadratic through those three points (tools/figures.py). The linearity bench's site-only step gives 1.158 mV/C at tt, 1.075 at ss_cold and 1.247 at ff_hot (schematic), so the derived slope misses the slow corner by +3.8 % and the fast one by -4.2 %. Most of that comes from I2, which is 21 % lower at ss and 39 % higher at ff than at tt (27 C), mostly because of rhigh's process spread. On five mismatch samples at tt the site slope spreads with a sigma of 0.65 %, since the core's own mismatch moves k and I2 for every site alike.
 
 ### Reference window
 
-VO1 runs from 0.51 V (ff, 125 C) to 0.72 V (ss, -40 C) at the nominal supplies. With Sdie at most 1.05 mV/C the die sweep is 175 mV and the process spread about 80 mV, so VO1 uses 255 mV of the 512 mV window plus site mismatch and comparator offset. We centre the window on 0.606 V: VREFL is 0.35 V and VREFH 0.862 V, each a bench tap with 1 kohm of source resistance.
+VO1 runs from 405 mV (ff_hot) to 615 mV (ss_cold) on the linearity bench (schematic, corner supply). Five mismatch samples at tt move its ends by a sigma of 1.5 mV at most, so we add 4.5 mV for mismatch, 10 mV of comparator offset (three sigma) and 5 LSB of guard at each end. That needs 386 to 635 mV, which we centre in the 512 mV span: VREFL is 0.254 V and VREFH 0.766 V, each a bench tap with 1 kohm of source resistance. This leaves about 150 mV of the span unused at each end and keeps the DAC output between 0.254 and 0.766 V, inside the comparator's 0.15 to 0.9 V. The core's own benches hold the comparator's other input at the mid-scale value, 0.510 V.
+
+### Gradient budget
+
+The budget below is a bound, every line added linearly, for a 10 C step between A and B at each corner's die temperature. Quantisation is ±1.3 LSB over the derived S. Slope error is the corner's measured S against the derived one, plus the change of S over the heated 10 C. The core mismatch line is three sigma of the site slope's spread on five samples.
+
+| Gradient error (C) | tt, 27 C | ss_cold, -40 C | ff_hot, 125 C |
+|---|---|---|---|
+| Derived S (mV/C) | 1.156 | 1.036 | 1.301 |
+| Quantisation, ±1.3 LSB | 1.12 | 1.25 | 1.00 |
+| Slope error, corner and heated 10 C | 0.08 | 0.47 | 0.47 |
+| Slope spread from core mismatch, three sigma | 0.20 | 0.20 | 0.20 |
+| Site slope mismatch and DAC INL | 0.10 | 0.10 | 0.10 |
+| Wire and switch drift | 0.05 | 0.05 | 0.05 |
+| Noise, three sigma | 0.15 | 0.15 | 0.15 |
+| Total (of 2) | 1.70 | 2.22 | 1.97 |
+
+At ss_cold the bound exceeds 2 C by 0.22 C. Quantisation and the slope error at the corner are most of it, and both lines are worst cases that do not occur together with the others.
+
+## Curvature correction
+
+The kit's hv NMOS threshold bows concave over temperature, and M3 at a fixed current bows 6.9 mV from its best-fit line (5.7 C). In weak inversion VGS3 moves by n·Ut·ln I2, so what straightens VO1 is a convex n·Ut·ln I2(T), with a square term of about 10 mV in x = (T - 42.5 C)/82.5 C. A current Iref·exp(ΔV/(n·Ut)) with a fixed ΔV does not help on its own, because M3 turns it back into the constant ΔV. The sum of a flat current and a share that rises as exp(-ΔV/(n·Ut)) does, since the share takes over at the hot end.
+
+The share is made by three NMOS devices at the core's temperature. A mirror unit feeds the diode md, whose copy mk sinks half that current through rcorr (170 um of rhigh), so mr's gate sits ΔV = 112 to 152 mV below md's. Because ΔV is a copy of I1 across a resistor of the same kind as the degeneration, it is a resistor ratio times VGS2 + VGS3 - VGS1, and md, mk and mr share their threshold, so neither the resistor's process spread nor the threshold's reaches the exponent. Eight PMOS units return mr's current to VO2, where it joins I2. The share is 0.11 uA at -40 C, 0.49 uA at 27 C and 1.8 uA at 125 C, out of an I2 of 1.0, 1.4 and 2.9 uA (tt).
+
+We first repeated the ideal-current probe with the new M3 (I2 = 1 uA·exp(b·x + c·x²) into M3 alone, `.dc temp`, typical model).
+
+| b | c | bow tt (mV) | bow ff (mV) |
+|---|---|---|---|
+| 0 | 0 | 6.95 | 6.93 |
+| 0 | 0.2 | 2.29 | 2.23 |
+| -0.3 | 0.3 | 1.38 | 1.34 |
+| -0.5 | 0.2 | 4.79 | 4.75 |
+| -0.7 | 0.3 | 2.92 | 2.97 |
+
+A steeply falling current no longer helps, unlike the 5/1 device in moderate inversion, because in weak inversion a falling current adds a concave term. We then probed two-share currents I2 ∝ 1 + E0·exp(±A·(1/T - 1/T0)), T0 = 315.65 K, which is the form the devices above can make. A falling share reached 1.5 to 1.7 mV at A = 1500 K, E0 = 1 to 2, and a rising share 1.0 to 1.1 mV at A = 2000 K, E0 = 0.5 (tt and ff alike). We chose the rising share, because it also lowers I2 at the cold end, where S is smallest.
+
+Attempts on the transistor-level core:
+
+| Attempt | rcorr (um) | mr | md, mk | bow, tt / ss / ff |
+|---|---|---|---|---|
+| Own probe deck, first sizes | 300 | 88/4 | 8/4 | 1.91 mV (1.54 C) at tt |
+| Own probe deck, scan of rcorr from 150 to 500 um | 250 | 44/4 | 8/4 | 0.57 / 1.01 / 0.24 mV |
+| Own probe deck | 225 | 66/4 | 8/4 | 0.51 / 0.47 / 0.43 mV |
+| Linearity bench, that core | 225 | 66/4 | 8/4 | 0.44 C at tt, 0.16 to 0.76 C on five samples |
+| Linearity bench, every correction device at L = 8 um, 4/8 PMOS units | 225 | 132/8 | 16/8 | 0.40 C at tt, 0.20 to 0.66 C on five samples |
+| Linearity bench, md and mk at 16/8 | 225 | 66/4 | 16/8 | 0.18 / 0.20 / 0.19 C, 0.14 to 0.45 C on five samples at tt |
+| Resistors scaled by 1/1.2 for I1 = 0.465 uA, rcorr 188 um | 188 | 66/4 | 16/8 | 0.29 / 0.36 / 0.37 C |
+| Final, rcorr retuned (164 to 200 um scanned) | 170 | 66/4 | 16/8 | 0.14 / 0.16 / 0.20 C, 0.25 to 0.46 C on five samples at tt |
+
+The linearity bench gives 0.138 C at tt, 0.164 C at ss_cold and 0.196 C at ff_hot (`signoff sim signoff/gyrat.toml linearity --corner tt`, schematic), under both the 1.5 C limit and the 0.75 C stretch. The crossings give 0.134 C at ff, 125 C and 2.97 V and 0.146 C at ss, -40 C and 3.63 V. Over rcorr from 164 to 176 um the bow stays under 0.31 C at all three corners, so ±3.5 % on the exponent costs little. The curvature of ln I2, c + b²/2, is 0.211, 0.216 and 0.201 at tt, ss and ff (loop table), within ±5 % of its typical value. Mismatch in the core moves the bow more than process does, because a 1 % error in ΔV changes the share by 4 to 7 %.
 
 ## Site offset drift
 
-The offsets are stored at power-up and used at whatever temperature the die reaches later. A site's threshold mismatch reaches VO1 through k, which rises from 1.07 to 1.14 over the range, and a mismatch of the current factor adds n·Ut·ln(β ratio), which grows with absolute temperature. The linearity bench therefore prints offset_drift_c, the largest error of an offset stored at one temperature of its -40 to 125 C sweep and used at another, divided by S at the temperature of use. We hold it to 0.1 C, the share of the gradient budget that is left beside quantisation, slope error, slope mismatch and wire drift, split with the noise estimate.
+The offsets are stored at power-up and used at whatever temperature the die reaches later. A site's threshold mismatch reaches VO1 through k, which runs from 1.03 to 0.97 over the range, and a mismatch of the current factor adds n·Ut·ln(β ratio), which grows with absolute temperature. The linearity bench therefore prints offset_drift_c, the largest error of an offset stored at one temperature of its -40 to 125 C sweep and used at another, divided by S at the temperature of use. We hold it to 0.1 C, the share of the gradient budget that is left beside quantisation, slope error, slope mismatch and wire drift, split with the noise estimate.
 
-On five mismatch samples at tt (linearity bench, schematic) the drift is 0.39 to 0.96 C with M3 at W/L = 5 um / 1 um, so the row is unmet. A first attempt with M3 at 20 um / 4 um, sixteen times the area, gave 0.07 to 0.32 C. It also raised S at 27 C from 0.90 to 1.08 mV/C, lowered VO1 by about 40 mV and raised the nonlinearity from 6.1 to 6.8 C. We have not adopted it yet, because it moves the derived slope, the loop table and the reference window, and it still misses the row.
+On five mismatch samples at tt (`signoff sim signoff/gyrat.toml linearity --corner tt`, schematic) the drift is 0.006 to 0.092 C with M3 at 160 um / 4 um, so the row is met. The first cut's 5 um / 1 um M3 drifted 0.39 to 0.96 C and a 20 um / 4 um M3 0.07 to 0.32 C.
+
+The larger M3 lowers VO1's flicker noise. From 1 Hz to 1 kHz VO1 alone carries 8.9 uV rms against 28.2 uV with the first cut, but from 1 kHz to 1 GHz it carries 81.6 uV against 61.7 uV, because I2 is higher and the correction's share adds its own noise (.noise on the core and the sites at tt with our own deck, schematic, 2 pF of MIM on VO1 in both).
 
 ## Noise
 
@@ -53,7 +123,7 @@ ngspice has no periodic noise analysis, so the noise bench is an estimate from .
 We keep each failure that cost a rerun, with its cause and the fix that stands now.
 
 - **Loop gain above 100 MHz.** The first core had no capacitor at VO2. The Middlebrook probe at M1's gate showed the loop gain rising to +16 dB above 100 MHz, where the mirror's and M2's capacitances stop loading VO2 and M1 sees VO2 almost unattenuated. A 20 um by 20 um MIM capacitor (about 0.6 pF) on VO2 holds the loop gain under its DC value at every frequency. The loop bench now reports the peak over 1 Hz to 10 GHz.
-- **Start-up stall.** The kill device of the start-up first had its gate on VO2. The injector raises VO2 itself, so the kill device turned the injector off as soon as it acted. The startup bench settled in 18 us at tt and 29 us at ss_cold (schematic), over the 20 us limit. The kill device now senses VO1, which only rises once the selected M3 conducts, and settling takes 2.3 to 2.5 us at the three corners. The planted start-up fault repeats the slip.
+- **Start-up stall.** The kill device of the start-up first had its gate on VO2. The injector raises VO2 itself, so the kill device turned the injector off as soon as it acted. The startup bench settled in 18 us at tt and 29 us at ss_cold (schematic), over the 20 us limit. The kill device then sensed VO1, which only rises once the selected M3 conducts, and now senses the correction's diode md, which only conducts once the mirror runs. Settling takes 3.5, 5.9 and 3.3 us at tt, ss_cold and ff_hot (`signoff sim signoff/gyrat.toml startup --corner tt`, schematic). The planted start-up fault puts the kill device back on VO2 and settles in 34 us at tt and 36 us at ss_cold.
 - **VO1 noise.** With only the line and device capacitance on VO1 the noise bench gave 170 uV rms of white noise there. About 2 pF of MIM on VO1 brings it to 65 uV. A site change still settles to 0.2 mV within 2 us of the 8 us settle period.
 - **Second transient in Icarus.** libvvp cannot be started twice in one ngspice process, so the second system transient after `reset` stopped. The system bench loads a Verilator build of the same gate netlist through d_cosim instead. The Icarus mode test still runs on the RTL and on the gate netlist.
 - **System run CPU.** With the default charge tolerance a probe of the first search ran 2.2 times slower, which puts the whole run near an hour. The DAC's 1022 switches take 85 % of every Newton iteration (a probe with the 512 rppd segments replaced by plain resistors ran no faster), and a search cycle needs about 200 time points at its two clock edges. KLU and a charge tolerance of 0.1 pC bring the whole run to about 28 minutes of CPU at tt. A probe search with chgtol = 1e-12 gave wrong decisions, so we stopped there. This misses our aim of 20 minutes.
@@ -62,3 +132,7 @@ We keep each failure that cost a rerun, with its cause and the fix that stands n
 - **Start-up at 2.97 V.** At the slow corner the supply ends exactly at 2.97 V. The 1 ms ramp of the startup bench ended at 940 us, before such a supply reached its level, and the measurement looked for a strict crossing. The slow run now lasts 1040 us and the crossing is found within 0.1 mV of the level.
 - **Current bench start.** The current bench simulates the sequencer's 8000 transistors with the analog blocks, 46,000 equations at about 58 ms a Newton iteration. With VDDL ramping from zero, ngspice stopped with "timestep too small" while the cells sat near 0.3 V, and an input or clock above VDDL made it worse. VDDL is now up from the start with reset low, and VDDA ramps after it. With ngspice's defaults the run still stopped at the second clock edge after reset, and so did every attempt to loosen the tolerances after the reset with stop and resume. A relative tolerance of 1e-3 from the start, which halves the sequencer's Newton iterations in a probe of the logic alone, ran further but stopped the same way at 18 us in CI, and 10 pF on the reference taps did not help. The bench has no figure yet and supply_current stays open.
 - **Noise bench at ss_cold.** The bench first ran two .noise analyses, one for each band. At ss_cold the second one's operating point spent over ten minutes in gmin stepping. One sweep from 1 mHz to 1 GHz is now split at 1 kHz by a trapezoidal sum of the output density, which agrees with ngspice's own integral within 0.5 % at tt.
+- **Start-up left on with the larger M3.** With M3 at 160 um / 4 um, VO1 sits about 0.1 V lower, and the first kill device on VO1 (10 um / 1 um) lost to its pull-up. The injector stayed on and fed VO2, so a site-only step at -40 C moved VO1 by only 0.13 mV/C (own probe deck, tt). With four sites selected at ff, -40 C and 3.63 V a 100 um / 1 um kill device still lost, and the injector carried 11.6 % of I2. The short kill devices also proved four times weaker per square than an L = 4 um copy of M3 at ss and -40 C, where their threshold is higher.
+- **Slow pull-up.** Six 0.3 um / 100 um PMOS devices in series brought the pull-up under 0.09 uA, so that an L = 4 um kill device on VO1 won by 3.4 times, but the 600 um of channel charges so slowly that the core settled in 16.6 us at tt and the ss_cold run stopped with "timestep too small". The kill device now senses md instead, whose current does not fall with the number of sites selected, so the pull-up could go back to two such devices.
+- **Timestep too small in the slow ramp.** At ss_cold the 1 ms supply ramp stopped at 478 us, with VDDA at 1.42 V, where the mirror first turns on and vpb falls quickly. A maximum step of 0.2 us instead of 1 us runs it through (startup bench), at about 7 s of CPU instead of 2 s.
+- **Falling current in weak inversion.** The plan's ideal-current probe found I2 = I0·exp(-0.5x + 0.2x²) good for 0.3 to 0.6 C with the 5/1 M3. With M3 deep in weak inversion the same current bowed 4.8 mV (3.3 C), because n·Ut·ln I2 then turns a falling current into a concave term. A first estimate also showed that a share of the form exp(ΔV/(n·Ut)) alone is cancelled by M3, which led to the two-share form of the correction.
