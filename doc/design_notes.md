@@ -77,7 +77,7 @@ At ss_cold the bound exceeds 2 C by 0.22 C. Quantisation and the slope error at 
 
 The kit's hv NMOS threshold bows concave over temperature, and M3 at a fixed current bows 6.9 mV from its best-fit line (5.7 C). In weak inversion VGS3 moves by n·Ut·ln I2, so what straightens VO1 is a convex n·Ut·ln I2(T), with a square term of about 10 mV in x = (T - 42.5 C)/82.5 C. A current Iref·exp(ΔV/(n·Ut)) with a fixed ΔV does not help on its own, because M3 turns it back into the constant ΔV. The sum of a flat current and a share that rises as exp(-ΔV/(n·Ut)) does, since the share takes over at the hot end.
 
-The share is made by three NMOS devices at the core's temperature. A mirror unit feeds the diode md, whose copy mk sinks half that current through rcorr (170 um of rhigh), so mr's gate sits ΔV = 112 to 152 mV below md's. Because ΔV is a copy of I1 across a resistor of the same kind as the degeneration, it is a resistor ratio times VGS2 + VGS3 - VGS1, and md, mk and mr share their threshold, so neither the resistor's process spread nor the threshold's reaches the exponent. Eight PMOS units return mr's current to VO2, where it joins I2. The share is 0.11 uA at -40 C, 0.49 uA at 27 C and 1.8 uA at 125 C, out of an I2 of 1.0, 1.4 and 2.9 uA (tt).
+The share is made by three NMOS devices at the core's temperature. A mirror unit feeds the diode md, whose copy mk sinks half that current through rcorr (170 um of rhigh), so mr's gate sits ΔV = 112 to 152 mV below md's. Because ΔV is a copy of I1 across a resistor of the same kind as the degeneration, it is a resistor ratio times VGS2 + VGS3 - VGS1, so the resistor's process spread does not reach the exponent. md and mr are of one type, so most of the threshold's process shift cancels too (md and mk are 16 um / 8 um for matching, mr is 66 um / 4 um). Eight PMOS units return mr's current to VO2, where it joins I2. The share is 0.11 uA at -40 C, 0.49 uA at 27 C and 1.8 uA at 125 C, out of an I2 of 1.0, 1.4 and 2.9 uA (tt).
 
 We first repeated the ideal-current probe with the new M3 (I2 = 1 uA·exp(b·x + c·x²) into M3 alone, `.dc temp`, typical model).
 
