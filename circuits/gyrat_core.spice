@@ -12,9 +12,9 @@ xmc_out2 vo2 vpc ncas vdda sg13_hv_pmos w=2u l=1u
 
 * CASCODE BIAS
 * vpc sits one unit VSG plus I1 times rbias below the supply, so each unit keeps about
-* 0.25 V across it; a copy of M1 on the shared degeneration draws the leg's current
+* 0.37 V across it; a copy of M1 on the shared degeneration draws the leg's current
 xmp_bias nbias nbias vdda vdda sg13_hv_pmos w=2u l=4u
-xrbias nbias vpc vss rhigh w=0.5u l=167u              ; tracks rdeg, so the unit's VDS is a resistor ratio times VX
+xrbias nbias vpc vss rhigh w=0.5u l=250u              ; 1.5 times rdeg, so each unit keeps a resistor ratio times VX
 xm1_bias vpc g1 ndeg vss sg13_hv_nmos w=2u l=2u
 
 * LOOP

@@ -14,9 +14,9 @@ M1 and a bias copy of it share the degeneration, hence the factor 2 in gm1'. M' 
 
 We degenerate M1 with 167 um of rhigh (about 0.46 Mohm, carrying both M1 and its copy). The loop then sets I1 close to (VGS2 + VGS3 - VGS1)/(2·Rdeg), 0.47 uA at tt and 27 C, which is also the current of one mirror unit for the comparator's bias. M3 is W/L = 160 um / 4 um in eight fingers, deep in weak inversion at 1 to 4 uA, where its VGS falls fastest with temperature and its 640 um² gate keeps the site mismatch small.
 
-M1 drains into vpb, one PMOS VSG below the supply, through a low-voltage cascode. The cascode gate vpc comes from a bias leg (a unit PMOS diode, 167 um of rhigh and a copy of M1), so every mirror unit keeps I1 times that resistor, about 0.25 V, across it, and the ratio of two rhigh resistors sets it. At ss, -40 C and 2.97 V M1 has 1.40 V across it against a saturation voltage of 0.11 V (loop table below), where the stacked diodes of the first cut left it at 0.09 V against 0.12 V.
+M1 drains into vpb, one PMOS VSG below the supply, through a low-voltage cascode. The cascode gate vpc comes from a bias leg (a unit PMOS diode, 250 um of rhigh and a copy of M1), so every mirror unit keeps about I1 times that resistor across it, set by the ratio of two rhigh resistors. That is 0.37 to 0.39 V at tt, ss_cold and ff_hot, against PSP's saturation voltage of 0.16 to 0.28 V. At ss, -40 C and 2.97 V M1 has 1.40 V across it against a saturation voltage of 0.11 V (loop table below), where the stacked diodes of the first cut left it at 0.09 V against 0.12 V.
 
-The start-up pulls nx up through two 0.3 um / 100 um PMOS devices, and an NMOS follower from nx injects current into VO2. Once the mirror runs it feeds the correction's diode md, and a 60 um / 4 um copy of md pulls nx down. That copy does not depend on how many sites are selected. With all four sites selected it carries 5.3 to 20 times the pull-up's current (1.2 to 1.9 uA against 0.08 to 0.25 uA, operating point with the kit's models at tt, ss_cold, ff_hot and the crossings ss and ff at -40 C and 3.63 V, and ss and ff at 125 C and 2.97 V). The injector then leaks less than 1e-16 of I2 at ff_hot.
+The start-up pulls nx up through two 0.3 um / 100 um PMOS devices, and an NMOS follower from nx injects current into VO2. Once the mirror runs it feeds the correction's diode md, and a 60 um / 4 um copy of md pulls nx down. That copy does not depend on how many sites are selected. With all four sites selected it carries 5.3 to 20 times the pull-up's current (1.2 to 1.9 uA against 0.08 to 0.25 uA, operating point with the kit's models at tt, ss_cold, ff_hot and the crossings ss and ff at -40 C and 3.63 V, and ss and ff at 125 C and 2.97 V). The injector's off-state current at ff_hot is then far below 1 fA in the model, against 0.1 % of I2 (4 nA).
 
 A site change onto a discharged line dips VO1 by up to 120 mV and settles to 0.25 mV within 1.7, 2.3 and 1.3 us at tt, ss_cold and ff_hot (transient with our own deck, make-before-break, schematic), well inside the 8 us the sequencer waits.
 
@@ -29,28 +29,28 @@ We solve the loop with ngspice on the kit's models at each process corner and te
 <!-- loop table: written by tools/loop_table.py -->
 | process | T (C) | I2 (uA) | I2 site step (%/K) | L sim (dB) | L eq (dB) | k | S (mV/C) | Sdie (mV/C) | M1 VDS / VDSAT (V) | VO1 (V) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 0.999 | -0.09 | -25.5 | -25.7 | 1.028 | 1.036 | 0.883 | 1.81 / 0.11 | 0.5762 |
-| tt | 27 | 1.435 | +0.02 | -35.7 (neg) | -35.2 (neg) | 0.992 | 1.156 | 0.881 | 1.89 / 0.14 | 0.5169 |
-| tt | 125 | 2.886 | +0.07 | -23.2 (neg) | -23.0 (neg) | 0.969 | 1.301 | 0.896 | 2.00 / 0.18 | 0.4305 |
-| ss | -40 | 0.825 | -0.11 | -24.2 | -24.4 | 1.032 | 1.073 | 0.941 | 1.40 / 0.11 | 0.6150 |
-| ss | 27 | 1.127 | +0.00 | -68.8 (neg) | -60.5 (neg) | 1.001 | 1.206 | 0.949 | 1.49 / 0.14 | 0.5512 |
-| ss | 125 | 2.224 | +0.07 | -23.4 (neg) | -23.3 (neg) | 0.970 | 1.348 | 0.954 | 1.62 / 0.17 | 0.4587 |
-| ff | -40 | 1.315 | -0.05 | -28.3 | -28.6 | 1.018 | 0.986 | 0.805 | 2.20 / 0.12 | 0.5379 |
-| ff | 27 | 1.994 | +0.04 | -29.1 (neg) | -28.6 (neg) | 0.985 | 1.098 | 0.798 | 2.27 / 0.14 | 0.4841 |
-| ff | 125 | 4.058 | +0.06 | -23.2 (neg) | -22.8 (neg) | 0.970 | 1.246 | 0.818 | 2.35 / 0.18 | 0.4054 |
+| tt | -40 | 1.001 | -0.09 | -25.3 | -25.5 | 1.028 | 1.035 | 0.884 | 1.81 / 0.11 | 0.5763 |
+| tt | 27 | 1.434 | +0.02 | -36.0 (neg) | -35.6 (neg) | 0.992 | 1.156 | 0.881 | 1.89 / 0.14 | 0.5168 |
+| tt | 125 | 2.885 | +0.07 | -23.1 (neg) | -23.0 (neg) | 0.969 | 1.301 | 0.896 | 2.00 / 0.18 | 0.4304 |
+| ss | -40 | 0.828 | -0.11 | -24.0 | -24.3 | 1.033 | 1.073 | 0.942 | 1.40 / 0.11 | 0.6151 |
+| ss | 27 | 1.127 | +0.00 | -66.0 | -82.1 (neg) | 1.001 | 1.206 | 0.950 | 1.49 / 0.14 | 0.5512 |
+| ss | 125 | 2.222 | +0.07 | -23.4 (neg) | -23.3 (neg) | 0.970 | 1.348 | 0.954 | 1.62 / 0.17 | 0.4586 |
+| ff | -40 | 1.317 | -0.06 | -28.1 | -28.4 | 1.019 | 0.987 | 0.807 | 2.20 / 0.12 | 0.5380 |
+| ff | 27 | 1.993 | +0.04 | -29.2 (neg) | -28.7 (neg) | 0.985 | 1.098 | 0.798 | 2.27 / 0.14 | 0.4841 |
+| ff | 125 | 4.056 | +0.06 | -23.2 (neg) | -22.8 (neg) | 0.970 | 1.246 | 0.818 | 2.35 / 0.18 | 0.4054 |
 
 | process | bow (mV) | bow (C at typical S, 27 C) | Sdie, best-fit line (mV/C) | ln I2 linear b | ln I2 square c | curvature c + b^2/2 | n*Ut*ln I2 square (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.30 | 0.26 | 0.883 | 0.546 | 0.062 | 0.211 | 7.2 |
-| ss | 0.40 | 0.35 | 0.948 | 0.511 | 0.086 | 0.216 | 7.8 |
-| ff | 0.20 | 0.17 | 0.802 | 0.578 | 0.034 | 0.201 | 6.5 |
+| tt | 0.32 | 0.27 | 0.883 | 0.545 | 0.064 | 0.212 | 7.3 |
+| ss | 0.43 | 0.37 | 0.949 | 0.509 | 0.088 | 0.217 | 7.8 |
+| ff | 0.21 | 0.18 | 0.802 | 0.577 | 0.035 | 0.201 | 6.6 |
 <!-- end of loop table -->
 
-L and the closed form agree within 1 dB except near 27 C, where the share and the mirror nearly cancel and L is below -28 dB anyway. A site-only step moves I2 by at most 0.11 %/K, so a 10 C gradient changes I2 by about 1 % and VO1 by under 0.5 mV, which k already contains. The loop bench's Middlebrook probe peaks at -19.2, -21.0 and -18.7 dB at tt, ss_cold and ff_hot (`signoff sim signoff/gyrat.toml loop --corner tt`, schematic).
+L and the closed form agree within 1 dB except near 27 C, where the share and the mirror nearly cancel and L is below -28 dB anyway. A site-only step moves I2 by at most 0.11 %/K, so a 10 C gradient changes I2 by about 1 % and VO1 by under 0.5 mV, which k already contains. The loop bench's Middlebrook probe peaks at -19.1, -20.9 and -18.6 dB at tt, ss_cold and ff_hot (`signoff sim signoff/gyrat.toml loop --corner tt`, schematic).
 
 ### Site slope
 
-We fix S from the typical rows as the derived slope: 1.036, 1.156 and 1.301 mV/C at -40, 27 and 125 C. Gradients and every C-equivalent figure use S at the die temperature, by the quadratic through those three points (tools/figures.py). The linearity bench's site-only step gives 1.158 mV/C at tt, 1.075 at ss_cold and 1.247 at ff_hot (schematic), so the derived slope misses the slow corner by +3.8 % and the fast one by -4.2 %. Most of that comes from I2, which is 21 % lower at ss and 39 % higher at ff than at tt (27 C), mostly because of rhigh's process spread. On five mismatch samples at tt the site slope spreads with a sigma of 0.65 %, since the core's own mismatch moves k and I2 for every site alike.
+We fix S from the typical rows as the derived slope: 1.035, 1.156 and 1.301 mV/C at -40, 27 and 125 C. Gradients and every C-equivalent figure use S at the die temperature, by the quadratic through those three points (tools/figures.py). The linearity bench's site-only step gives 1.158 mV/C at tt, 1.075 at ss_cold and 1.247 at ff_hot (schematic), so the derived slope misses the slow corner by +3.9 % and the fast one by -4.2 %. Most of that comes from I2, which is 21 % lower at ss and 39 % higher at ff than at tt (27 C). At 27 C the loop solution gives S = 1.174 mV/C with the ss transistors and typical resistors, and 1.188 mV/C with typical transistors and wcs resistors, so rhigh's process spread causes about two thirds of the slope error. On five mismatch samples at tt the site slope spreads with a sigma of 0.65 %, since the core's own mismatch moves k and I2 for every site alike.
 
 ### Reference window
 
@@ -62,16 +62,16 @@ The budget below is a bound, every line added linearly, for a 10 C step between 
 
 | Gradient error (C) | tt, 27 C | ss_cold, -40 C | ff_hot, 125 C |
 |---|---|---|---|
-| Derived S (mV/C) | 1.156 | 1.036 | 1.301 |
-| Quantisation, ±1.3 LSB | 1.12 | 1.25 | 1.00 |
-| Slope error, corner and heated 10 C | 0.08 | 0.47 | 0.47 |
+| Derived S (mV/C) | 1.156 | 1.035 | 1.301 |
+| Quantisation, ±1.3 LSB | 1.12 | 1.26 | 1.00 |
+| Slope error, corner and heated 10 C | 0.08 | 0.48 | 0.46 |
 | Slope spread from core mismatch, three sigma | 0.20 | 0.20 | 0.20 |
 | Site slope mismatch and DAC INL | 0.10 | 0.10 | 0.10 |
 | Wire and switch drift | 0.05 | 0.05 | 0.05 |
 | Noise, three sigma | 0.15 | 0.15 | 0.15 |
-| Total (of 2) | 1.70 | 2.22 | 1.97 |
+| Total (of 2) | 1.70 | 2.23 | 1.96 |
 
-At ss_cold the bound exceeds 2 C by 0.22 C. Quantisation and the slope error at the corner are most of it, and both lines are worst cases that do not occur together with the others.
+At ss_cold the bound exceeds 2 C by 0.23 C. Quantisation and the slope error at the corner are most of it, and both lines are worst cases that do not occur together with the others.
 
 ## Curvature correction
 
@@ -102,9 +102,10 @@ Attempts on the transistor-level core:
 | Linearity bench, every correction device at L = 8 um, 4/8 PMOS units | 225 | 132/8 | 16/8 | 0.40 C at tt, 0.20 to 0.66 C on five samples |
 | Linearity bench, md and mk at 16/8 | 225 | 66/4 | 16/8 | 0.18 / 0.20 / 0.19 C, 0.14 to 0.45 C on five samples at tt |
 | Resistors scaled by 1/1.2 for I1 = 0.465 uA, rcorr 188 um | 188 | 66/4 | 16/8 | 0.29 / 0.36 / 0.37 C |
-| Final, rcorr retuned (164 to 200 um scanned) | 170 | 66/4 | 16/8 | 0.14 / 0.16 / 0.20 C, 0.25 to 0.46 C on five samples at tt |
+| rcorr retuned (164 to 200 um scanned) | 170 | 66/4 | 16/8 | 0.14 / 0.16 / 0.20 C, 0.25 to 0.46 C on five samples at tt |
+| Final, cascode bias resistor 167 to 250 um | 170 | 66/4 | 16/8 | 0.165 / 0.188 / 0.178 C, 0.27 to 0.48 C on five samples at tt |
 
-The linearity bench gives 0.138 C at tt, 0.164 C at ss_cold and 0.196 C at ff_hot (`signoff sim signoff/gyrat.toml linearity --corner tt`, schematic), under both the 1.5 C limit and the 0.75 C stretch. The crossings give 0.134 C at ff, 125 C and 2.97 V and 0.146 C at ss, -40 C and 3.63 V. Over rcorr from 164 to 176 um the bow stays under 0.31 C at all three corners, so ±3.5 % on the exponent costs little. The curvature of ln I2, c + b²/2, is 0.211, 0.216 and 0.201 at tt, ss and ff (loop table), within ±5 % of its typical value. Mismatch in the core moves the bow more than process does, because a 1 % error in ΔV changes the share by 4 to 7 %.
+The linearity bench gives 0.165 C at tt, 0.188 C at ss_cold and 0.178 C at ff_hot (`signoff sim signoff/gyrat.toml linearity --corner tt`, schematic), under both the 1.5 C limit and the 0.75 C stretch. The crossings give 0.162 C at ff, 125 C and 2.97 V and 0.161 C at ss, -40 C and 3.63 V. Over rcorr from 164 to 176 um the bow stayed under 0.31 C at all three corners, so ±3.5 % on the exponent costs little. The curvature of ln I2, c + b²/2, is 0.212, 0.217 and 0.201 at tt, ss and ff (loop table), within ±6 % of its typical value. Mismatch in the core moves the bow more than process does, because a 1 % error in ΔV changes the share by 4 to 7 %.
 
 ## Site offset drift
 
@@ -123,7 +124,7 @@ ngspice has no periodic noise analysis, so the noise bench is an estimate from .
 We keep each failure that cost a rerun, with its cause and the fix that stands now.
 
 - **Loop gain above 100 MHz.** The first core had no capacitor at VO2. The Middlebrook probe at M1's gate showed the loop gain rising to +16 dB above 100 MHz, where the mirror's and M2's capacitances stop loading VO2 and M1 sees VO2 almost unattenuated. A 20 um by 20 um MIM capacitor (about 0.6 pF) on VO2 holds the loop gain under its DC value at every frequency. The loop bench now reports the peak over 1 Hz to 10 GHz.
-- **Start-up stall.** The kill device of the start-up first had its gate on VO2. The injector raises VO2 itself, so the kill device turned the injector off as soon as it acted. The startup bench settled in 18 us at tt and 29 us at ss_cold (schematic), over the 20 us limit. The kill device then sensed VO1, which only rises once the selected M3 conducts, and now senses the correction's diode md, which only conducts once the mirror runs. Settling takes 3.5, 5.9 and 3.3 us at tt, ss_cold and ff_hot (`signoff sim signoff/gyrat.toml startup --corner tt`, schematic). The planted start-up fault puts the kill device back on VO2 and settles in 34 us at tt and 36 us at ss_cold.
+- **Start-up stall.** The kill device of the start-up first had its gate on VO2. The injector raises VO2 itself, so the kill device turned the injector off as soon as it acted. The startup bench settled in 18 us at tt and 29 us at ss_cold (schematic), over the 20 us limit. The kill device then sensed VO1, which only rises once the selected M3 conducts, and now senses the correction's diode md, which only conducts once the mirror runs. Settling takes 3.5, 6.0 and 3.3 us at tt, ss_cold and ff_hot (`signoff sim signoff/gyrat.toml startup --corner tt`, schematic). The planted start-up fault puts the kill device back on VO2 and settles in 34 us at tt and 36 us at ss_cold.
 - **VO1 noise.** With only the line and device capacitance on VO1 the noise bench gave 170 uV rms of white noise there. About 2 pF of MIM on VO1 brings it to 65 uV. A site change still settles to 0.2 mV within 2 us of the 8 us settle period.
 - **Second transient in Icarus.** libvvp cannot be started twice in one ngspice process, so the second system transient after `reset` stopped. The system bench loads a Verilator build of the same gate netlist through d_cosim instead. The Icarus mode test still runs on the RTL and on the gate netlist.
 - **System run CPU.** With the default charge tolerance a probe of the first search ran 2.2 times slower, which puts the whole run near an hour. The DAC's 1022 switches take 85 % of every Newton iteration (a probe with the 512 rppd segments replaced by plain resistors ran no faster), and a search cycle needs about 200 time points at its two clock edges. KLU and a charge tolerance of 0.1 pC bring the whole run to about 28 minutes of CPU at tt. A probe search with chgtol = 1e-12 gave wrong decisions, so we stopped there. This misses our aim of 20 minutes.
