@@ -24,7 +24,7 @@ signoff: build
 	signoff run $(SIGNOFF_CONFIG)
 
 table:
-	python3 tools/loop_table.py
+	python3 tools/loop_table.py --notes doc/design_notes.md
 
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI.
 # Two runs at a time; every log is kept in build/crossings and a failed run fails the target.
