@@ -9,9 +9,9 @@ Gyrat whole circuit: calibration, an isothermal reading, then site B 10 C above 
 * SUPPLIES AND REFERENCE TAPS
 vdda vdda 0 pwl(0 0 1u {vdd})
 vddl vddl 0 pwl(0 0 1u {vddl})
-vrefl reflsrc 0 0.35
+vrefl reflsrc 0 0.254
 rrefl reflsrc vrefl 1k
-vrefh refhsrc 0 0.862
+vrefh refhsrc 0 0.766
 rrefh refhsrc vrefh 1k
 
 * CLOCK AND CONTROLS, 1 KOHM SOURCES WITH 2 NS EDGES

@@ -151,10 +151,10 @@ def test_linearity_missing_site_fails(tmp_path):
 
 def test_offset_drift_of_a_tilted_site_in_either_order(tmp_path):
     # site b (or d) gains 1.65 mV against a over -40..125 C: the worst case stores the offset at
-    # 125 C and uses it at -40 C, where S is lowest (0.722 mV/C)
+    # 125 C and uses it at -40 C, where S is lowest
     def tilted(site_rows):
         return [(t, v + (t + 40) / 165 * 1.65e-3) for t, v in site_rows]
-    expected = 1.65 / 0.722
+    expected = 1.65 / figures.derived_slope(-40.0)
     for tilted_site in ("b", "d"):
         for site in "abcd":
             rows = sweep()

@@ -19,7 +19,7 @@ SETTLE_BAND_MV = 1.0
 
 # DAC WINDOW
 # the reference taps of every deck (V); tests/test_figures.py checks the decks against it
-WINDOW_V = (0.35, 0.862)
+WINDOW_V = (0.254, 0.766)
 
 
 class FigureError(Exception):
