@@ -6,8 +6,9 @@ all: build
 	signoff sim $(SIGNOFF_CONFIG) system --corner tt --samples 0
 
 include rtl/seq.mk
+include layout/layout.mk
 
-build: seq-synth seq-cosim dac
+build: seq-synth seq-cosim dac layout
 
 # The committed DAC netlist is generated; signoff compares it with this fresh copy.
 dac: build/dac/gyrat_dac.spice

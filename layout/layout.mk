@@ -1,0 +1,20 @@
+# DRAWN BLOCKS
+MAGIC_RC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_GDS   := build/gds/gyrat_site.gds
+SITE_NETLIST := build/site/gyrat_site.spice
+
+.PHONY: layout
+layout: $(LAYOUT_GDS) $(SITE_NETLIST)
+
+# Magic carries on after a script error, so a missing GDS or an error line fails the step.
+build/gds/%.gds: layout/%.tcl
+	mkdir -p build/gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< </dev/null >build/gds/$*.log 2>&1
+	! grep -E '^Error|error parsing' build/gds/$*.log
+	test -s $@
+
+# The site's own extraction: Magic's, with trise restored on M3 and its dummies.
+$(SITE_NETLIST): build/gds/gyrat_site.gds tools/site_extraction.py circuits/gyrat_site.spice layout/magic_site.toml
+	signoff extract layout/magic_site.toml gyrat_site
+	python3 tools/site_extraction.py build/extracted/gyrat_site.spice $@ circuits/gyrat_site.spice
