@@ -1,6 +1,6 @@
 # DRAWN BLOCKS
 MAGIC_RC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_GDS   := build/gds/gyrat_site.gds
+LAYOUT_GDS   := build/gds/gyrat_site.gds build/gds/gyrat_core.gds
 SITE_NETLIST := build/site/gyrat_site.spice
 
 .PHONY: layout
@@ -18,3 +18,11 @@ build/gds/%.gds: layout/%.tcl
 $(SITE_NETLIST): build/gds/gyrat_site.gds tools/site_extraction.py circuits/gyrat_site.spice layout/magic_site.toml
 	signoff extract layout/magic_site.toml gyrat_site
 	python3 tools/site_extraction.py build/extracted/gyrat_site.spice $@ circuits/gyrat_site.spice
+
+# The core's resistors get the implant layers that Magic leaves out.
+build/gds/gyrat_core.gds: layout/gyrat_core.tcl tools/resistor_layers.py
+	mkdir -p build/gds
+	rm -f $@ build/gds/gyrat_core.magic.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< </dev/null >build/gds/gyrat_core.log 2>&1
+	! grep -E '^Error|error parsing' build/gds/gyrat_core.log
+	python3 tools/resistor_layers.py build/gds/gyrat_core.magic.gds $@ --expect 2
