@@ -26,3 +26,9 @@ build/gds/gyrat_core.gds: layout/gyrat_core.tcl tools/resistor_layers.py
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< </dev/null >build/gds/gyrat_core.log 2>&1
 	! grep -E '^Error|error parsing' build/gds/gyrat_core.log
 	python3 tools/resistor_layers.py build/gds/gyrat_core.magic.gds $@ --expect 2
+
+# Committed pictures of the drawn blocks, remade by hand after a layout change
+.PHONY: layout-png
+layout-png: $(LAYOUT_GDS)
+	python3 tools/layout_png.py build/gds/gyrat_site.gds doc/layout_site.png --width 800 --height 480
+	python3 tools/layout_png.py build/gds/gyrat_core.gds doc/layout_core.png --width 900 --height 800
