@@ -48,6 +48,54 @@ On five mismatch samples at tt (linearity bench, schematic) the drift is 0.39 to
 
 ngspice has no periodic noise analysis, so the noise bench is an estimate from .noise with the core, the DAC at mid-scale and the preamplifier at their operating point. At tt (noise bench, schematic, signoff sim) the preamplifier input sees 54 uV rms below 1 kHz and 240 uV rms from 1 kHz to 1 GHz. A conversion averages two searches and a gradient takes four conversions, so the white part gives sqrt(2) times its value on a gradient. The low band is taken as uncorrelated between calibration and reading, which is the pessimistic case for flicker noise. The three-sigma estimate is 1.18 C at tt against the 0.15 C we allow, so this row is unmet. VO1 alone carries 65 uV, so most of the noise comes from the DAC tree's resistance and the preamplifier, whose shares we have not separated yet.
 
+## Layout
+
+The core and the site are drawn in Magic by one Tcl script each (layout/gyrat_core.tcl, layout/gyrat_site.tcl), which places the kit's device generators and wires them. `make layout` builds both GDS files into build/gds and the site's own extraction into build/site. doc/layout_site.png and doc/layout_core.png are drawn from those files by tools/layout_png.py (`make layout-png`).
+
+### Site
+
+M3 is eight 20 um fingers of 4 um length, with one finger-sized dummy on each side at a 0.6 um gap, all inside one substrate ring. Gate contacts sit on top only. A Metal1 bar joins the gates, a short bridge ties each drain column to it, and the sources and all dummy terminals drop to a Metal2 return strap below the devices. The finger width, finger count and length are set at the top of the script.
+
+Magic's flat extraction carries no instance parameters, so an extracted site could not be heated. tools/site_extraction.py takes Magic's netlist (`signoff extract` on layout/magic_site.toml) and adds trise=0 to the subcircuit and trise={trise} to every MOS in it. It refuses a netlist whose MOS count differs from the schematic's finger count. Both signoff/gyrat_site.toml and signoff/gyrat.toml give this file through the `extracted` key. In signoff/gyrat_site.toml the site is the only cell, and the core, comparator, level shifter and VDDL detector enter the linearity bench as included schematics, so the row is judged on the extracted site.
+
+### Core
+
+Devices sit in ten rows: the three rhigh resistors, the start-up and curvature-correction NMOS, the switches with M1 and M2 in the middle of the NMOS rows, then the PMOS rows. Every terminal leaves its device on a vertical Metal2 stub (gates and resistor heads upwards, sources and drains downwards) to a Metal3 track of its net in the channel next to the row. Every track ends on a Metal4 spine of its net left of the rows, and the ports are labelled on the spines. The filter capacitors stand left of the spines and reach them on Metal5.
+
+The mirror is split into half units (1 um by 4 um), so that each of two rows holds an output, a reference and an output half (B A B), with a dummy at both ends. The cascode rows repeat the pattern. The resistors are ten straight strips each (20 um for rdeg and rbias, 22.5 um for rcorr), joined head to head and foot to foot. The NMOS rows sit in a substrate ring and the PMOS rows in one well with its own tie ring, and every channel holds a tie strip.
+
+### Schematic changes for LVS
+
+- The estimated wire loads cw_vo2, cw_vo1 and cw_vpb are removed from the core, because ideal capacitors fail LVS and the extraction now carries the wiring.
+- The 36 um by 36 um VO1 capacitor is four 18 um by 18 um units in parallel. The kit's MIM generator stops at 30 um.
+
+### Results
+
+DRC (the kit's KLayout deck) finds no error in either block, and LVS matches both. Each figure below is from the typical, slow-cold and fast-hot corners of the named run.
+
+| Figure | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|
+| Site nonlinearity, extracted site (at most 1.5 C) | 0.235 C | 0.268 C | 0.246 C | `signoff run signoff/gyrat_site.toml` |
+| Site-only slope S, extracted site | 1.208 mV/C | 1.109 mV/C | 1.291 mV/C | `signoff sim signoff/gyrat_site.toml linearity --corner X` |
+| Site-only slope S, schematic site | 1.208 mV/C | 1.109 mV/C | 1.291 mV/C | the same with `--schematic` |
+| startup_settle, extracted core (at most 20 us) | 4.77 us | 5.58 us | 3.86 us | `signoff run signoff/gyrat_core.toml` |
+| startup_settle, schematic core | 4.15 us | 7.57 us | 3.55 us | `signoff sim signoff/gyrat_core.toml startup --corner X --schematic` |
+| Nonlinearity, extracted core and site | 0.274 C | 0.386 C | 0.409 C | `signoff sim signoff/gyrat.toml linearity --corner X --samples 0` |
+
+The extracted site holds 108 fF of wiring and the core 926 fF, and the blocks take 1,163 um2 and 22,084 um2. The site's own extraction keeps all of Magic's capacitors. With the extracted core, two of the five mismatch samples of the linearity bench at tt (samples 1 and 5) stop in the operating point of the site B sweep at -40 C, after gmin and source stepping fail. The same samples run through with the schematic core.
+
+### Failures met while drawing
+
+- **Gates left open in the site.** The generator centres its cell, so with gate contacts on top only the channel sits 0.095 um below the cell's centre. The first drain-to-gate bridges were placed from the cell's bounding box, missed the drain columns, and left three gate nets open (LVS) and a Metal1 notch (M1.b). The bridges are now placed from the channel's edge.
+- **Thick-oxide ring.** A substrate ring of thick-oxide diffusion gave ThickGateOx strips under the 0.86 um minimum width (TGO.f). The rings are thin-oxide taps.
+- **Generator's gate strap.** The generator's conn_gates option brings its Metal2 0.15 um from the contact columns (M2.b). The scripts join the gates with their own Metal1 bar.
+- **Resistors not recognised.** Magic writes rhigh without EXTBlock and nSD, so the kit's LVS saw no resistor. tools/resistor_layers.py adds both layers over each resistor, grown by 0.18 um, when the core's GDS is built.
+- **Stubs joined across a channel.** A net with a track in both halves of one channel (a resistor head below and a drain above) first had every stub run to both tracks, which put stubs 0.1 um apart (M2.b). Each track now takes only the stubs from its own side. Vias from the capacitor links to the Metal3 layer also shorted vo1, vo2 and vpb through tracks at the same height, so those links now land on Metal4 only.
+- **Latch-up spacing.** The 110 um rows left diffusion more than 20 um from a tie (LU.a, LU.b). A tie strip runs across every channel.
+- **Area rules.** The 0.3 um wide start-up PMOS, the resistor heads and spines with one tap broke the Metal1 to Metal4 minimum areas (M1.d to M4.d). The script enlarges each of them.
+- **Row judged on the schematic.** With the other blocks listed as cells without layout, signoff judged the site's row on the schematic. They are included as schematics in the site's and core's configurations instead.
+- **Extraction before the file exists.** `signoff extract` refuses a configuration whose `extracted` file is missing, so the build step extracts through layout/magic_site.toml, which has no such key.
+
 ## Design failures
 
 We keep each failure that cost a rerun, with its cause and the fix that stands now.
