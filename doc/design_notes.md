@@ -82,7 +82,7 @@ DRC (the kit's KLayout deck) finds no error in either block, and LVS matches bot
 | startup_settle, schematic core | 4.15 us | 7.57 us | 3.55 us | `signoff sim signoff/gyrat_core.toml startup --corner X --schematic` |
 | Nonlinearity, extracted core and site | 0.274 C | 0.386 C | 0.409 C | `signoff sim signoff/gyrat.toml linearity --corner X --samples 0` |
 
-The extracted site holds 108 fF of wiring and the core 926 fF, and the blocks take 1,163 um2 and 22,084 um2. The site's own extraction keeps all of Magic's capacitors. With the extracted core, two of the five mismatch samples of the linearity bench at tt (samples 1 and 5) stop in the operating point of the site B sweep at -40 C, after gmin and source stepping fail. The same samples run through with the schematic core.
+The extracted site holds 108 fF of wiring and the core 926 fF, and the blocks take 1,163 um2 and 22,084 um2. The site's own extraction keeps all of Magic's capacitors. With the extracted core, two of the five mismatch samples of the linearity bench at tt (samples 1 and 5) stop in the operating point of the site B sweep at -40 C, after gmin and source stepping fail. The same samples run through with the schematic core, and sample 1 also runs through on the extracted core once its junction areas and perimeters are deleted (a hand-run copy of the deck). The operating point of the -40 C sweep is therefore marginal rather than lost to a layout error, and it needs a start current or node set in the bench before the offset_drift row can be taken on the extracted core.
 
 ### Failures met while drawing
 
