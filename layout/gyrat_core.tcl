@@ -1,8 +1,3 @@
-# Run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/gyrat_core.tcl
-# Devices sit in rows. Every terminal leaves its device on a vertical Metal2 stub (gates and
-# resistor heads upwards, sources and drains downwards) to a Metal3 track of its net in the channel
-# beside the row, and every track ends on a vertical Metal4 spine of its net left of the rows.
-
 set output build/gds/gyrat_core.magic.gds               ;# tools/resistor_layers.py writes gyrat_core.gds from it
 set gap 1.0                   ;# diffusion gap between neighbours in a row, um
 set pitch 0.6                 ;# track and spine pitch, um
@@ -200,6 +195,9 @@ for {set k 0} {$k < $rows_count} {incr k} {
 }
 
 # TRACKS, STUBS AND SPINES
+# Every terminal leaves its device on a vertical Metal2 stub (gates and resistor heads upwards,
+# sources and drains downwards) to a Metal3 track of its net in the channel beside the row, and
+# every track ends on a vertical Metal4 spine of its net left of the rows.
 # Each track of a net gathers the stubs that reach it: up from row k, or down from row k + 1.
 set tracks {}
 for {set k -1} {$k < $rows_count} {incr k} {

@@ -1,5 +1,3 @@
-# Run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/gyrat_site.tcl
-
 # SIZES
 set finger 20                           ;# M3 finger and dummy width, um
 set fingers 8                           ;# M3 fingers
