@@ -5,7 +5,7 @@ set pitch 0.6                 ;# track and spine pitch, um
 # ROWS, BOTTOM TO TOP
 # mos NAME TYPE W L NF D G S | res NAME L STRIPS A B | space WIDTH
 set rows {
-    {res xrdeg 16.7 10 ndeg vss  space 2  res xrbias 16.7 10 nbias vpc  space 2  res xrcorr 17 10 gd gr}
+    {res xrdeg 16.7 10 ndeg vss  space 2  res xrbias 25 10 nbias vpc  space 2  res xrcorr 17 10 gd gr}
     {mos xst_kill n 20 4 3 nx gd vss  mos xmr n 22 4 3 nsh gr vss  mos xmd n 16 8 1 gd gd vss
      mos xmk n 16 8 1 gr gd vss  mos xst_inj n 1 1 1 vdda nx vo2  mos xst_off n 0.5 0.5 1 nx enb vss
      mos xinv_n n 0.5 0.5 1 enb en vss  mos xoff_o2 n 0.5 0.5 1 vo2 enb vss}

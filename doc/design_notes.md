@@ -133,7 +133,7 @@ Magic's flat extraction carries no instance parameters, so an extracted site cou
 
 Devices sit in ten rows: the three rhigh resistors, the start-up and curvature-correction NMOS, the switches with M1 and M2 in the middle of the NMOS rows, then the PMOS rows. Every terminal leaves its device on a vertical Metal2 stub (gates and resistor heads upwards, sources and drains downwards) to a Metal3 track of its net in the channel next to the row. Every track ends on a Metal4 spine of its net left of the rows, and the ports are labelled on the spines. The filter capacitors stand left of the spines and reach them on Metal5.
 
-The mirror is split into half units (1 um by 4 um), so that each of two rows holds an output, a reference and an output half (B A B), with a dummy at both ends. The cascode rows repeat the pattern. The resistors are ten straight strips each (16.7 um for rdeg and rbias, 17 um for rcorr), joined head to head and foot to foot. The NMOS rows sit in a substrate ring and the PMOS rows in one well with its own tie ring, and every channel holds a tie strip.
+The mirror is split into half units (1 um by 4 um), so that each of two rows holds an output, a reference and an output half (B A B), with a dummy at both ends. The cascode rows repeat the pattern. The resistors are ten straight strips each (16.7 um for rdeg, 25 um for rbias and 17 um for rcorr), joined head to head and foot to foot. The NMOS rows sit in a substrate ring and the PMOS rows in one well with its own tie ring, and every channel holds a tie strip.
 
 ### Schematic changes for LVS
 
@@ -146,15 +146,15 @@ DRC (the kit's KLayout deck) finds no error in either block, and LVS matches bot
 
 | Figure | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|
-| Site nonlinearity, extracted site (at most 1.5 C) | 0.138 C | 0.164 C | 0.196 C | `signoff run signoff/gyrat_site.toml` |
+| Site nonlinearity, extracted site (at most 1.5 C) | 0.165 C | 0.187 C | 0.178 C | `signoff run signoff/gyrat_site.toml` |
 | Site-only slope S, extracted site | 1.158 mV/C | 1.075 mV/C | 1.247 mV/C | `signoff sim signoff/gyrat_site.toml linearity --corner X` |
 | Site-only slope S, schematic site | 1.158 mV/C | 1.075 mV/C | 1.247 mV/C | the same with `--schematic` |
-| startup_settle, extracted core (at most 20 us) | 4.31 us | 5.70 us | 3.40 us | `signoff run signoff/gyrat_core.toml` |
-| startup_settle, schematic core | 3.55 us | 5.97 us | 3.35 us | `signoff sim signoff/gyrat_core.toml startup --corner X --schematic` |
-| Nonlinearity, extracted core and site | 0.330 C | no operating point | 0.384 C | `signoff sim signoff/gyrat.toml linearity --corner X --samples 0` |
-| supply_shift, extracted core and site | 0.103 C | no operating point | 0.092 C | `signoff sim signoff/gyrat.toml supply --corner X` |
+| startup_settle, extracted core (at most 20 us) | 4.31 us | 5.61 us | 3.38 us | `signoff run signoff/gyrat_core.toml` |
+| startup_settle, schematic core | 3.54 us | 5.97 us | 3.34 us | `signoff sim signoff/gyrat_core.toml startup --corner X --schematic` |
+| Nonlinearity, extracted core and site | 0.309 C | no operating point | 0.369 C | `signoff sim signoff/gyrat.toml linearity --corner X --samples 0` |
+| supply_shift, extracted core and site | 0.105 C | no operating point | 0.090 C | `signoff sim signoff/gyrat.toml supply --corner X` |
 
-The extracted site holds 108 fF of wiring and the core 912 fF, and the blocks take 1,163 um2 and 21,204 um2. The site's own extraction keeps all of Magic's capacitors.
+The extracted site holds 108 fF of wiring and the core 923 fF, and the blocks take 1,163 um2 and 22,484 um2. The site's own extraction keeps all of Magic's capacitors.
 
 With the extracted core, the operating point of the linearity and supply benches at ss_cold is not found (gmin and source stepping fail, then the transient operating point), while the loop bench at ss_cold solves (-19.7 dB) and the startup bench's power-up reaches VO1 = 574 mV against 573 mV on the schematic. Hand-run copies of the supply deck at ss_cold isolate the cause. The schematic core solves, the schematic core with its resistors cut into the drawn ten strips solves, and the schematic core with the mirror and cascode units split into the drawn 1 um halves fails like the extracted one. The halves carry a different current per width from the 2 um units of the bias leg, the correction feed and the share mirror (narrow-width effect), so the drawn mirror is not the schematic's mirror in every respect that the model sees. The core's schematic must describe the units as drawn, with its other mirror units the same halves, and the design be checked again. Until then the rows stay listed as pending.
 
