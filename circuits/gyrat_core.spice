@@ -69,10 +69,10 @@ xst_off nx enb vss vss sg13_hv_nmos w=0.5u l=0.5u
 
 * FILTER CAPACITORS
 xcvo2 vo2 vss cap_cmim w=20u l=20u           ; 0.6 pF holds the loop gain under its DC value at high frequency
-xcvo1 vo1 vss cap_cmim w=36u l=36u           ; about 2 pF on VO1 for noise
+* about 2 pF on VO1 for noise, as four units because the kit's MIM generator stops at 30 um
+xcvo1a vo1 vss cap_cmim w=18u l=18u
+xcvo1b vo1 vss cap_cmim w=18u l=18u
+xcvo1c vo1 vss cap_cmim w=18u l=18u
+xcvo1d vo1 vss cap_cmim w=18u l=18u
 
-* ESTIMATED WIRE LOADS
-cw_vo2 vo2 vss 5f
-cw_vo1 vo1 vss 10f
-cw_vpb vpb vss 5f
 .ends
