@@ -1,21 +1,22 @@
 gyrat_comparator testbench
+.include circuits/gyrat_lines.spice
 
 * SUPPLIES
+* The core has its own source, so supply_ua counts the comparator alone.
 vdda vdda 0 {vdd}
-vbias vbias 0 {vdd}
+vcore vcore 0 {vdd}
 vddl vddl 0 {vddl}
 
-* BIAS STAND-IN
-* A 0.5 uA sink through a cascoded diode pair stands in for the core mirror (its own supply, so
-* supply_ua counts the comparator alone).
-xbias_b vpb vpb vbias vbias sg13_hv_pmos w=2u l=4u
-xbias_c vpc vpc vpb vbias sg13_hv_pmos w=2u l=1u
-ibias vpc 0 0.5u
+* CORE AS THE BIAS, SITE A SELECTED
+vlow low 0 0
+rsela vcore sela 1k
+xcore vcore 0 en sela low low low sa sb sc sd vo1 vo2 vo2 vpb vpc gyrat_core
+xlines sa sb sc sd 0 gyrat_lines
 
 * INPUTS
-* cm and diff set the input levels. kick adds a step to inp that ends at 600 ns, and toggle adds a
-* square wave that flips sign every strobe period.
-vcm cm 0 0.45
+* cm and diff set the input levels, cm at the centre of the 0.35 to 0.862 V reference window. kick adds
+* a step to inp that ends at 600 ns, and toggle adds a square wave that flips sign every strobe period.
+vcm cm 0 0.606
 vdiff diff 0 0
 vkick kick 0 0
 vtoggle toggle 0 0
@@ -67,7 +68,7 @@ let correct = 0
 let supply = -1
 
 * THRESHOLD SEARCH
-* Bisection on inp - inn at 0.45 V common mode. Each trial is one transient, judged on its second
+* Bisection on inp - inn at 0.606 V common mode. Each trial is one transient, judged on its second
 * decision so the first one sets a known history. decided is 1 when outb says inp is above inn, 0 when
 * below, and -1 for a level that is neither. Within tens of microvolts of the threshold the latch can
 * stop the transient with a timestep failure, so such a trial is retried at 30 % and then 70 % of the
@@ -181,7 +182,7 @@ end
 alter vkick dc = 0
 
 * COMMON-MODE RANGE
-* A correct decision for 2 mV either side of the threshold found at 0.45 V
+* A correct decision for 2 mV either side of the threshold found at 0.606 V
 let index = 0
 while index < 2 & fail = 0
   if index = 0
@@ -215,7 +216,7 @@ while index < 2 & fail = 0
   let works[index] = correct
   let index = index + 1
 end
-alter vcm dc = 0.45
+alter vcm dc = 0.606
 
 * SUPPLY CURRENT
 * Average over eight strobe periods with the decision flipping every period
@@ -240,8 +241,8 @@ end
 
 * FIGURES
 if fail = 0
-  let offset = abs(thresholds[0]) * 1e3
-  let offset_signed = thresholds[0] * 1e3
+  let offset = abs(thresholds[0] + thresholds[1]) / 2 * 1e3
+  let offset_signed = (thresholds[0] + thresholds[1]) / 2 * 1e3
   let dither = (thresholds[0] - thresholds[1]) / 1m
   let decision = decision_worst * 1e9
   let supply_micro = supply * 1e6

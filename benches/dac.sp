@@ -1,10 +1,11 @@
 gyrat_dac testbench
+.include circuits/gyrat_lines.spice
 
 * SUPPLIES AND REFERENCES
 vdda vdda 0 {vdd}
-vbias vbias 0 {vdd}
-vreflow reflow 0 0.2
-vrefhigh refhigh 0 0.712
+vcore vcore 0 {vdd}
+vreflow reflow 0 0.35
+vrefhigh refhigh 0 0.862
 rreflow reflow vrefl 1k
 rrefhigh refhigh vrefh 1k
 
@@ -51,11 +52,12 @@ rb8 sb8 d8b 2k
 xdac vrefl vrefh d0 d1 d2 d3 d4 d5 d6 d7 d8 d0b d1b d2b d3b d4b d5b d6b d7b d8b vdac 0 gyrat_dac
 
 * COMPARATOR LOAD
-* The comparator with its bias stand-in, enabled, strobe low and inp at mid-scale
-xbias_b vpb vpb vbias vbias sg13_hv_pmos w=2u l=4u
-xbias_c vpc vpc vpb vbias sg13_hv_pmos w=2u l=1u
-ibias vpc 0 0.5u
-vinp src_p 0 0.45
+* The comparator biased from the core with site A selected, enabled, strobe low and inp at mid-scale
+vlow low 0 0
+rsela vcore sela 1k
+xcore vcore 0 en sela low low low sa sb sc sd vo1 vo2 vo2 vpb vpc gyrat_core
+xlines sa sb sc sd 0 gyrat_lines
+vinp src_p 0 0.606
 rinp src_p inp 50k
 ven en_src 0 {vdd}
 ren en_src en 1k
@@ -111,7 +113,7 @@ while index < 4
   let error = -1
   let error = abs(v(vdac) - v(vrefl) - code * (v(vrefh) - v(vrefl)) / 512) / ((v(vrefh) - v(vrefl)) / 512)
   if index = 0
-    let tap = (v(vrefl) - 0.2) / 1m
+    let tap = (v(vrefl) - 0.35) / 1m
   end
   if code = 511
     let final = v(vdac)

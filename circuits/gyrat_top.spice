@@ -31,4 +31,34 @@ xlines sa sb sc sd vss gyrat_lines trise_a={trise_a} trise_b={trise_b} trise_c={
 xdac vrefl vrefh d0 d1 d2 d3 d4 d5 d6 d7 d8 d0b d1b d2b d3b d4b d5b d6b d7b d8b vdac vss gyrat_dac
 xcmp vdda vss en vpb vpc vo1 vdac strobe_h dither_h cmp_outb gyrat_comparator
 xdown vddl vss cmp_outb decision gyrat_level_down
+* ESTIMATED WIRE LOADS
+* Metal2 at 20 fF per 100 um. DAC gate lines run the length of the switch tree (500 um), selects
+* reach the core's switches (150 um), strobe and dither the comparator (150 um), and en_a the VDDL
+* detector (100 um), whose output en runs to the core and the comparator (300 um).
+cw_d0 d0 vss 100f
+cw_d0b d0b vss 100f
+cw_d1 d1 vss 100f
+cw_d1b d1b vss 100f
+cw_d2 d2 vss 100f
+cw_d2b d2b vss 100f
+cw_d3 d3 vss 100f
+cw_d3b d3b vss 100f
+cw_d4 d4 vss 100f
+cw_d4b d4b vss 100f
+cw_d5 d5 vss 100f
+cw_d5b d5b vss 100f
+cw_d6 d6 vss 100f
+cw_d6b d6b vss 100f
+cw_d7 d7 vss 100f
+cw_d7b d7b vss 100f
+cw_d8 d8 vss 100f
+cw_d8b d8b vss 100f
+cw_sela sela vss 30f
+cw_selb selb vss 30f
+cw_selc selc vss 30f
+cw_seld seld vss 30f
+cw_strobe strobe_h vss 30f
+cw_dither dither_h vss 30f
+cw_ena ena_h vss 20f
+cw_en en vss 60f
 .ends

@@ -46,7 +46,36 @@ On five mismatch samples at tt (linearity bench, schematic) the drift is 0.39 to
 
 ## Noise
 
-ngspice has no periodic noise analysis, so the noise bench is an estimate from .noise with the core, the DAC at mid-scale and the preamplifier at their operating point. At tt (noise bench, schematic, signoff sim) the preamplifier input sees 54 uV rms below 1 kHz and 240 uV rms from 1 kHz to 1 GHz. A conversion averages two searches and a gradient takes four conversions, so the white part gives sqrt(2) times its value on a gradient. The low band is taken as uncorrelated between calibration and reading, which is the pessimistic case for flicker noise. The three-sigma estimate is 1.18 C at tt against the 0.15 C we allow, so this row is unmet. VO1 alone carries 65 uV, so most of the noise comes from the DAC tree's resistance and the preamplifier, whose shares we have not separated yet.
+ngspice has no periodic noise analysis, so the noise bench is an estimate from .noise with the core, the DAC and the preamplifier at their operating point. The DAC is set to the code nearest VO1 at each corner, so the preamplifier sits at its balanced gain (at tt VO1 is 0.632 V and the code is 282). A conversion averages two searches and a gradient takes four conversions, so the white part (1 kHz to 1 GHz) gives sqrt(2) times its value on a gradient. The low band (below 1 kHz) is taken as uncorrelated between calibration and reading, which is the pessimistic case for flicker noise.
+
+| Corner | Low band, uV rms | White, uV rms | Gradient, 3 sigma |
+|---|---|---|---|
+| tt | 49.3 | 226.1 | 1.11 C |
+
+These come from `signoff sim signoff/gyrat.toml noise --corner tt` on the schematic, against the 0.15 C we allow, so the row is unmet.
+
+We separated the shares with the per-device contributions of the same .noise sweep (pts_per_summary = 1), grouped by instance, with the DAC at code 256 at tt (schematic):
+
+| Source | White, uV rms | Low band, uV rms |
+|---|---|---|
+| Preamplifier input pair | 178 | 24 |
+| DAC string | 96 | 2 |
+| Preamplifier load resistors | 86 | 1 |
+| DAC switch tree | 81 | 1 |
+| Core (mirror, M1, M2) | 46 | 31 |
+| Site A and its lines | 42 | 38 |
+| Second stage and latch | 31 | 0 |
+| Total | 244 | 55 |
+
+The preamplifier's -3 dB bandwidth is 17 MHz, so it passes far more of its own and the DAC's noise than the 250 ns settling needs. The low band comes from the flicker noise of M3 and of the mirror's reference unit, which belong to the core.
+
+Attempts so far, on the same probe at tt (schematic, settling not yet checked, none adopted):
+
+- 100 fF across the preamplifier outputs: 131 uV white.
+- 1 pF across the preamplifier outputs: 69 uV white, but a time constant near 300 ns, far too slow.
+- 100 fF across the outputs with 1 um string segments and 4 um tree switches: 114 uV white.
+
+A bound shows why an eightfold cut is hard. A path that settles from a full-scale step to 0.25 LSB in about 240 ns has a noise bandwidth of at least about 5 MHz. Over that bandwidth the DAC's mid-scale resistance (about 140 kohm of string and the tree) alone gives over 100 uV, where the whole gradient budget allows about 32 uV of white noise at S = 0.9 mV/C. The same bound puts the input pair's share near sqrt(kT/(gm·tau)), about 75 uV at its present 2 uA a side. Meeting the row needs a much lower DAC resistance (which the 1 kohm reference taps turn into gain error), several times the preamplifier current, or more time or more searches per conversion.
 
 ## Design failures
 
@@ -62,3 +91,4 @@ We keep each failure that cost a rerun, with its cause and the fix that stands n
 - **Start-up at 2.97 V.** At the slow corner the supply ends exactly at 2.97 V. The 1 ms ramp of the startup bench ended at 940 us, before such a supply reached its level, and the measurement looked for a strict crossing. The slow run now lasts 1040 us and the crossing is found within 0.1 mV of the level.
 - **Current bench start.** The current bench simulates the sequencer's 8000 transistors with the analog blocks, 46,000 equations at about 58 ms a Newton iteration. With VDDL ramping from zero, ngspice stopped with "timestep too small" while the cells sat near 0.3 V, and an input or clock above VDDL made it worse. VDDL is now up from the start with reset low, and VDDA ramps after it. With ngspice's defaults the run still stopped at the second clock edge after reset, and so did every attempt to loosen the tolerances after the reset with stop and resume. A relative tolerance of 1e-3 from the start, which halves the sequencer's Newton iterations in a probe of the logic alone, ran further but stopped the same way at 18 us in CI, and 10 pF on the reference taps did not help. The bench has no figure yet and supply_current stays open.
 - **Noise bench at ss_cold.** The bench first ran two .noise analyses, one for each band. At ss_cold the second one's operating point spent over ten minutes in gmin stepping. One sweep from 1 mHz to 1 GHz is now split at 1 kHz by a trapezoidal sum of the output density, which agrees with ngspice's own integral within 0.5 % at tt.
+- **Bit sources in the DAC bench.** Code steps first drove the DAC gates from B sources that took each bit from a code voltage with floor(). A 200 ns transient then ran for over five minutes against 13 s with plain pwl sources, so the bench keeps one pwl source a bit. A settling measure of the DAC and preamplifier together, with the mid-scale carry from 255 to 256, did not yet give a figure and is not in the bench.
