@@ -52,7 +52,7 @@ ngspice has no periodic noise analysis, so the noise bench is an estimate from .
 |---|---|---|---|
 | tt | 49.3 | 226.1 | 1.11 C |
 
-These come from `signoff sim signoff/gyrat.toml noise --corner tt` on the schematic, against the 0.15 C we allow, so the row is unmet.
+These come from `signoff sim signoff/gyrat.toml noise --corner tt` on the schematic, against the 0.15 C we allow, so the row is unmet. At ss_cold the operating point that follows the change of code spent over ten minutes in gmin stepping and the run was stopped, so ss_cold and ff_hot have no figure with this bench yet.
 
 We separated the shares with the per-device contributions of the same .noise sweep (pts_per_summary = 1), grouped by instance, with the DAC at code 256 at tt (schematic):
 
