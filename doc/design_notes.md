@@ -92,3 +92,4 @@ We keep each failure that cost a rerun, with its cause and the fix that stands n
 - **Current bench start.** The current bench simulates the sequencer's 8000 transistors with the analog blocks, 46,000 equations at about 58 ms a Newton iteration. With VDDL ramping from zero, ngspice stopped with "timestep too small" while the cells sat near 0.3 V, and an input or clock above VDDL made it worse. VDDL is now up from the start with reset low, and VDDA ramps after it. With ngspice's defaults the run still stopped at the second clock edge after reset, and so did every attempt to loosen the tolerances after the reset with stop and resume. A relative tolerance of 1e-3 from the start, which halves the sequencer's Newton iterations in a probe of the logic alone, ran further but stopped the same way at 18 us in CI, and 10 pF on the reference taps did not help. The bench has no figure yet and supply_current stays open.
 - **Noise bench at ss_cold.** The bench first ran two .noise analyses, one for each band. At ss_cold the second one's operating point spent over ten minutes in gmin stepping. One sweep from 1 mHz to 1 GHz is now split at 1 kHz by a trapezoidal sum of the output density, which agrees with ngspice's own integral within 0.5 % at tt.
 - **Bit sources in the DAC bench.** Code steps first drove the DAC gates from B sources that took each bit from a code voltage with floor(). A 200 ns transient then ran for over five minutes against 13 s with plain pwl sources, so the bench keeps one pwl source a bit. A settling measure of the DAC and preamplifier together, with the mid-scale carry from 255 to 256, did not yet give a figure and is not in the bench.
+- **Dither step with core bias.** Biased from the core with site A selected, at 0.606 V common mode (comparator bench, schematic), the dither step is 0.371 LSB at ss_cold, 0.469 LSB at tt and 0.645 LSB at ff_hot against 0.35 to 0.65. The spread of 1.74 times is close to the window's 1.86, so no tap ratio gives margin at both ends. The step follows I/gm of the input pair, which grows with temperature, and a step that tracks the pair's gm is needed. The comparator draws 6.6, 8.4 and 11.2 uA at the three corners.
