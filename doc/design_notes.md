@@ -117,7 +117,36 @@ The larger M3 lowers VO1's flicker noise. From 1 Hz to 1 kHz VO1 alone carries 8
 
 ## Noise
 
-ngspice has no periodic noise analysis, so the noise bench is an estimate from .noise with the core, the DAC at mid-scale and the preamplifier at their operating point. At tt (noise bench, schematic, signoff sim) the preamplifier input sees 54 uV rms below 1 kHz and 240 uV rms from 1 kHz to 1 GHz. A conversion averages two searches and a gradient takes four conversions, so the white part gives sqrt(2) times its value on a gradient. The low band is taken as uncorrelated between calibration and reading, which is the pessimistic case for flicker noise. The three-sigma estimate is 1.18 C at tt against the 0.15 C we allow, so this row is unmet. VO1 alone carries 65 uV, so most of the noise comes from the DAC tree's resistance and the preamplifier, whose shares we have not separated yet.
+ngspice has no periodic noise analysis, so the noise bench is an estimate from .noise with the core, the DAC and the preamplifier at their operating point. The DAC is set to the code nearest VO1 at each corner, so the preamplifier sits at its balanced gain (at tt VO1 is 0.632 V and the code is 282). A conversion averages two searches and a gradient takes four conversions, so the white part (1 kHz to 1 GHz) gives sqrt(2) times its value on a gradient. The low band (below 1 kHz) is taken as uncorrelated between calibration and reading, which is the pessimistic case for flicker noise.
+
+| Corner | Low band, uV rms | White, uV rms | Gradient, 3 sigma |
+|---|---|---|---|
+| tt | 49.3 | 226.1 | 1.11 C |
+
+These come from `signoff sim signoff/gyrat.toml noise --corner tt` on the schematic, against the 0.15 C we allow, so the row is unmet. At ss_cold the operating point that follows the change of code spent over ten minutes in gmin stepping and the run was stopped, so ss_cold and ff_hot have no figure with this bench yet.
+
+We separated the shares with the per-device contributions of the same .noise sweep (pts_per_summary = 1), grouped by instance, with the DAC at code 256 at tt (schematic):
+
+| Source | White, uV rms | Low band, uV rms |
+|---|---|---|
+| Preamplifier input pair | 178 | 24 |
+| DAC string | 96 | 2 |
+| Preamplifier load resistors | 86 | 1 |
+| DAC switch tree | 81 | 1 |
+| Core (mirror, M1, M2) | 46 | 31 |
+| Site A and its lines | 42 | 38 |
+| Second stage and latch | 31 | 0 |
+| Total | 244 | 55 |
+
+The preamplifier's -3 dB bandwidth is 17 MHz, so it passes far more of its own and the DAC's noise than the 250 ns settling needs. The low band comes from the flicker noise of M3 and of the mirror's reference unit, which belong to the core.
+
+Attempts so far, on the same probe at tt (schematic, settling not yet checked, none adopted):
+
+- 100 fF across the preamplifier outputs: 131 uV white.
+- 1 pF across the preamplifier outputs: 69 uV white, but a time constant near 300 ns, far too slow.
+- 100 fF across the outputs with 1 um string segments and 4 um tree switches: 114 uV white.
+
+A bound shows why an eightfold cut is hard. A path that settles from a full-scale step to 0.25 LSB in about 240 ns has a noise bandwidth of at least about 5 MHz. Over that bandwidth the DAC's mid-scale resistance (about 140 kohm of string and the tree) alone gives over 100 uV, where the whole gradient budget allows about 32 uV of white noise at S = 0.9 mV/C. The same bound puts the input pair's share near sqrt(kT/(gm·tau)), about 75 uV at its present 2 uA a side. Meeting the row needs a much lower DAC resistance (which the 1 kohm reference taps turn into gain error), several times the preamplifier current, or more time or more searches per conversion.
 
 ## Layout
 
@@ -189,3 +218,5 @@ We keep each failure that cost a rerun, with its cause and the fix that stands n
 - **Slow pull-up.** Six 0.3 um / 100 um PMOS devices in series brought the pull-up under 0.09 uA, so that an L = 4 um kill device on VO1 won by 3.4 times, but the 600 um of channel charges so slowly that the core settled in 16.6 us at tt and the ss_cold run stopped with "timestep too small". The kill device now senses md instead, whose current does not fall with the number of sites selected, so the pull-up could go back to two such devices.
 - **Timestep too small in the slow ramp.** At ss_cold the 1 ms supply ramp stopped at 478 us, with VDDA at 1.42 V, where the mirror first turns on and vpb falls quickly. A maximum step of 0.2 us instead of 1 us runs it through (startup bench), at about 7 s of CPU instead of 2 s.
 - **Falling current in weak inversion.** The plan's ideal-current probe found I2 = I0·exp(-0.5x + 0.2x²) good for 0.3 to 0.6 C with the 5/1 M3. With M3 deep in weak inversion the same current bowed 4.8 mV (3.3 C), because n·Ut·ln I2 then turns a falling current into a concave term. A first estimate also showed that a share of the form exp(ΔV/(n·Ut)) alone is cancelled by M3, which led to the two-share form of the correction.
+- **Bit sources in the DAC bench.** Code steps first drove the DAC gates from B sources that took each bit from a code voltage with floor(). A 200 ns transient then ran for over five minutes against 13 s with plain pwl sources, so the bench keeps one pwl source a bit. A settling measure of the DAC and preamplifier together, with the mid-scale carry from 255 to 256, did not yet give a figure and is not in the bench.
+- **Dither step with core bias.** Biased from the core with site A selected, at 0.606 V common mode (comparator bench, schematic), the dither step is 0.371 LSB at ss_cold, 0.469 LSB at tt and 0.645 LSB at ff_hot against 0.35 to 0.65. The spread of 1.74 times is close to the window's 1.86, so no tap ratio gives margin at both ends. The step follows I/gm of the input pair, which grows with temperature, and a step that tracks the pair's gm is needed. The comparator draws 6.6, 8.4 and 11.2 uA at the three corners.
