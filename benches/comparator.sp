@@ -14,9 +14,9 @@ xcore vcore 0 en sela low low low sa sb sc sd vo1 vo2 vo2 vpb vpc gyrat_core
 xlines sa sb sc sd 0 gyrat_lines
 
 * INPUTS
-* cm and diff set the input levels, cm at the centre of the 0.35 to 0.862 V reference window. kick adds
+* cm and diff set the input levels, cm at the centre of the 0.254 to 0.766 V reference window. kick adds
 * a step to inp that ends at 600 ns, and toggle adds a square wave that flips sign every strobe period.
-vcm cm 0 0.606
+vcm cm 0 0.510
 vdiff diff 0 0
 vkick kick 0 0
 vtoggle toggle 0 0
@@ -68,7 +68,7 @@ let correct = 0
 let supply = -1
 
 * THRESHOLD SEARCH
-* Bisection on inp - inn at 0.606 V common mode. Each trial is one transient, judged on its second
+* Bisection on inp - inn at 0.510 V common mode. Each trial is one transient, judged on its second
 * decision so the first one sets a known history. decided is 1 when outb says inp is above inn, 0 when
 * below, and -1 for a level that is neither. Within tens of microvolts of the threshold the latch can
 * stop the transient with a timestep failure, so such a trial is retried at 30 % and then 70 % of the
@@ -182,7 +182,7 @@ end
 alter vkick dc = 0
 
 * COMMON-MODE RANGE
-* A correct decision for 2 mV either side of the threshold found at 0.606 V
+* A correct decision for 2 mV either side of the threshold found at 0.510 V
 let index = 0
 while index < 2 & fail = 0
   if index = 0
@@ -216,7 +216,7 @@ while index < 2 & fail = 0
   let works[index] = correct
   let index = index + 1
 end
-alter vcm dc = 0.606
+alter vcm dc = 0.510
 
 * SUPPLY CURRENT
 * Average over eight strobe periods with the decision flipping every period

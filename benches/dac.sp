@@ -4,8 +4,8 @@ gyrat_dac testbench
 * SUPPLIES AND REFERENCES
 vdda vdda 0 {vdd}
 vcore vcore 0 {vdd}
-vreflow reflow 0 0.35
-vrefhigh refhigh 0 0.862
+vreflow reflow 0 0.254
+vrefhigh refhigh 0 0.766
 rreflow reflow vrefl 1k
 rrefhigh refhigh vrefh 1k
 
@@ -57,7 +57,7 @@ vlow low 0 0
 rsela vcore sela 1k
 xcore vcore 0 en sela low low low sa sb sc sd vo1 vo2 vo2 vpb vpc gyrat_core
 xlines sa sb sc sd 0 gyrat_lines
-vinp src_p 0 0.606
+vinp src_p 0 0.510
 rinp src_p inp 50k
 ven en_src 0 {vdd}
 ren en_src en 1k
@@ -113,7 +113,7 @@ while index < 4
   let error = -1
   let error = abs(v(vdac) - v(vrefl) - code * (v(vrefh) - v(vrefl)) / 512) / ((v(vrefh) - v(vrefl)) / 512)
   if index = 0
-    let tap = (v(vrefl) - 0.35) / 1m
+    let tap = (v(vrefl) - 0.254) / 1m
   end
   if code = 511
     let final = v(vdac)

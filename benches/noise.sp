@@ -5,9 +5,9 @@ vdda vdda 0 {vdd}
 vlow low 0 0
 rena vdda en 1k
 rsela vdda sela 1k
-vrefl reflsrc 0 0.35
+vrefl reflsrc 0 0.254
 rrefl reflsrc vrefl 1k
-vrefh refhsrc 0 0.862
+vrefh refhsrc 0 0.766
 rrefh refhsrc vrefh 1k
 
 * DAC CODE
