@@ -220,3 +220,5 @@ We keep each failure that cost a rerun, with its cause and the fix that stands n
 - **Falling current in weak inversion.** The plan's ideal-current probe found I2 = I0·exp(-0.5x + 0.2x²) good for 0.3 to 0.6 C with the 5/1 M3. With M3 deep in weak inversion the same current bowed 4.8 mV (3.3 C), because n·Ut·ln I2 then turns a falling current into a concave term. A first estimate also showed that a share of the form exp(ΔV/(n·Ut)) alone is cancelled by M3, which led to the two-share form of the correction.
 - **Bit sources in the DAC bench.** Code steps first drove the DAC gates from B sources that took each bit from a code voltage with floor(). A 200 ns transient then ran for over five minutes against 13 s with plain pwl sources, so the bench keeps one pwl source a bit. A settling measure of the DAC and preamplifier together, with the mid-scale carry from 255 to 256, did not yet give a figure and is not in the bench.
 - **Dither step with core bias.** Biased from the core with site A selected, at 0.606 V common mode (comparator bench, schematic), the dither step is 0.371 LSB at ss_cold, 0.469 LSB at tt and 0.645 LSB at ff_hot against 0.35 to 0.65. The spread of 1.74 times is close to the window's 1.86, so no tap ratio gives margin at both ends. The step follows I/gm of the input pair, which grows with temperature, and a step that tracks the pair's gm is needed. The comparator draws 6.6, 8.4 and 11.2 uA at the three corners.
+- **Strobe after enable falls.** The abort case during site D's conversion dropped enable in the middle of a trial, and the mode test saw one more strobe with en_a low, because strobe followed the trial flag until the next rising edge. The comparator gates its own latch clock with en, so no decision was affected, but strobe is now also gated by enable in the sequencer.
+- **Wait after reset release.** The mode test's exact count found that busy falls 49 rising edges after a reset release with enable high, not 48. The first edge sees enable rise against the cleared enable_q and restarts the wait, so the wait is 48 cycles after the edge that samples the release, the same as after a rise of enable. We kept the behaviour and the test holds both counts exactly.
