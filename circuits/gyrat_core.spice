@@ -34,8 +34,10 @@ xsd vo1 seld sd vss sg13_hv_nmos w=2u l=0.45u
 * cancels the bow of M3's threshold. dV is a copy of I1 across rcorr, so it is a
 * resistor ratio times VX, and md and mr are of one type, so the threshold's process
 * shift largely cancels in the exponent.
-xmf_p nf vpb vdda vdda sg13_hv_pmos w=2u l=4u         ; feed, one mirror unit
-xmf_c gd vpc nf vdda sg13_hv_pmos w=2u l=1u
+xmf_pa nf vpb vdda vdda sg13_hv_pmos w=1u l=4u        ; feed, one mirror unit as two halves like the drawn reference
+xmf_pb nf vpb vdda vdda sg13_hv_pmos w=1u l=4u
+xmf_ca gd vpc nf vdda sg13_hv_pmos w=1u l=1u
+xmf_cb gd vpc nf vdda sg13_hv_pmos w=1u l=1u
 xmd gd gd vss vss sg13_hv_nmos w=16u l=8u             ; long pair for matching, since their split sets dV
 xmk gr gd vss vss sg13_hv_nmos w=16u l=8u              ; sinks half the feed through rcorr
 xrcorr gd gr vss rhigh w=0.5u l=170u                  ; sets dV, hence the curvature

@@ -12,7 +12,7 @@ set rows {
     {mos xsa n 2 0.45 1 vo1 sela sa  mos xsb n 2 0.45 1 vo1 selb sb  mos xsc n 2 0.45 1 vo1 selc sc
      mos xsd n 2 0.45 1 vo1 seld sd  space 4  mos xm1_bias n 2 2 1 vpc g1 ndeg  mos xm1 n 2 2 1 vpb g1 ndeg
      mos xm2 n 5 1 1 vo2 vo2 vo1}
-    {mos xmp_bias p 2 4 1 nbias nbias vdda  mos xmf_p p 2 4 1 nf vpb vdda  mos xmf_c p 2 1 1 gd vpc nf
+    {mos xmp_bias p 2 4 1 nbias nbias vdda  mos xmf_pa p 1 4 1 nf vpb vdda  mos xmf_pb p 1 4 1 nf vpb vdda  mos xmf_ca p 1 1 1 gd vpc nf  mos xmf_cb p 1 1 1 gd vpc nf
      mos xms_d p 2 4 1 nsh nsh vdda  mos xms_o1 p 2 4 1 vo2 nsh vdda  mos xms_o2 p 2 4 1 vo2 nsh vdda
      mos xms_o3 p 2 4 1 vo2 nsh vdda  mos xms_o4 p 2 4 1 vo2 nsh vdda  mos xms_o5 p 2 4 1 vo2 nsh vdda
      mos xms_o6 p 2 4 1 vo2 nsh vdda  mos xms_o7 p 2 4 1 vo2 nsh vdda  mos xms_o8 p 2 4 1 vo2 nsh vdda}
