@@ -421,3 +421,57 @@ def test_noise_missing_or_garbled_fails(tmp_path):
     (tmp_path / "run.log").write_text("noise_low_uv = nan\nnoise_white_uv = 100\n")
     with pytest.raises(figures.FigureError):
         figures.noise(tmp_path, 27.0)
+
+
+# CURRENT
+def current_rows(start_us=1.0, length_us=18.0, analog_ua=10.0, logic_ua=2.0, valid_end=1.2):
+    # busy high from start for length, a 10 ns triangle of 1 mA on VDDA inside it (5 pC, 0.28 uA on average)
+    rows = []
+    for i in range(2101):
+        t = i * 1e-8
+        busy = 1.2 if start_us * 1e-6 <= t < (start_us + length_us) * 1e-6 else 0.0
+        ia = -analog_ua * 1e-6
+        rows.append([t, busy, valid_end if t > 20e-6 else 0.0, ia, -logic_ua * 1e-6])
+    rows.insert(501, [5.0005e-6, 1.2, 0.0, -1e-3, -logic_ua * 1e-6])
+    return rows
+
+
+def test_current_of_one_conversion(tmp_path):
+    write(tmp_path / "current.txt", current_rows())
+    result = dict(figures.current(tmp_path, 1.2))
+    assert result["conversion_us"] == pytest.approx(18.0, abs=0.02)
+    assert result["logic_ua"] == pytest.approx(2.0, rel=1e-3)
+    assert result["analog_ua"] == pytest.approx(10.0 + 5e-12 / 18e-6 * 1e6, rel=2e-3)
+    assert result["supply_ua"] == pytest.approx(result["analog_ua"] + 2.0, rel=1e-9)
+
+
+def test_current_counts_only_the_conversion(tmp_path):
+    rows = current_rows()
+    for row in rows:
+        if row[0] < 1e-6:
+            row[3] = -100e-6                                # start-up current before busy rises
+    write(tmp_path / "current.txt", rows)
+    assert dict(figures.current(tmp_path, 1.2))["analog_ua"] == pytest.approx(10.28, abs=0.05)
+
+
+def test_current_of_the_wrong_sign_or_length_fails(tmp_path):
+    write(tmp_path / "current.txt", current_rows(analog_ua=-10.0, logic_ua=-2.0))
+    with pytest.raises(figures.FigureError):
+        figures.current(tmp_path, 1.2)
+    write(tmp_path / "current.txt", current_rows(length_us=9.0))
+    with pytest.raises(figures.FigureError):
+        figures.current(tmp_path, 1.2)
+    write(tmp_path / "current.txt", current_rows(valid_end=0.0))
+    with pytest.raises(figures.FigureError):
+        figures.current(tmp_path, 1.2)
+
+
+def test_current_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(figures.FigureError):
+        figures.current(tmp_path, 1.2)
+    (tmp_path / "current.txt").write_text("0 0 0 -1e-6 -1e-6\n1e-6 x 0 -1e-6 -1e-6\n2e-6 0 0 -1e-6 -1e-6\n")
+    with pytest.raises(figures.FigureError):
+        figures.current(tmp_path, 1.2)
+    write(tmp_path / "current.txt", current_rows())
+    with pytest.raises(figures.FigureError):
+        figures.current(tmp_path, float("nan"))
