@@ -24,11 +24,12 @@ xtail_e tail enb tail_c vdda sg13_hv_pmos w=4u l=0.4u
 xin_p pre_p inp tail tail sg13_hv_pmos w=32u l=1u ng=4  ; 3-sigma pair offset about 3.4 mV
 xin_n pre_n inn tail tail sg13_hv_pmos w=32u l=1u ng=4
 
-* Each 150 kohm load is tapped at 14 % of its value from vss, where the dither current enters.
-xload_pt pre_p tap_p vss rppd w=0.5u l=250u
-xload_pb tap_p vss vss rppd w=0.5u l=41.5u
-xload_nt pre_n tap_n vss rppd w=0.5u l=250u
-xload_nb tap_n vss vss rppd w=0.5u l=41.5u
+* Each 150 kohm load is tapped at 13.7 % of its value from vss, where the dither current enters. The tap
+* puts the step in the middle of 0.35 to 0.65 LSB, whose ends the slow cold and fast hot corners nearly reach.
+xload_pt pre_p tap_p vss rppd w=0.5u l=251.7u
+xload_pb tap_p vss vss rppd w=0.5u l=39.8u
+xload_nt pre_n tap_n vss rppd w=0.5u l=251.7u
+xload_nb tap_n vss vss rppd w=0.5u l=39.8u
 
 * DITHER
 * One core mirror unit split 1:7 gives 62.5 nA, steered into the tap of one load or the other. The step
