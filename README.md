@@ -17,36 +17,25 @@ Gyrat is a multi-site die-temperature and thermal-gradient sensor for a microcon
 
 ## Results
 
-All figures are from ngspice on the schematic (first-cut transistors with estimated wire loads). None is from an extracted layout or from the model, neither of which exists yet. Unless a line says otherwise they come from the CI run of `signoff run signoff/gyrat.toml` on commit 131f352, whose bench is named in the last column.
+The core and the site are drawn in Magic and every bench of signoff/gyrat.toml simulates their extracted netlists (the site with its trise restored). The other blocks are schematics with estimated wire loads. No figure is from the model, which does not exist yet. Figures in the first table are from `signoff sim signoff/gyrat.toml BENCH --corner C` runs on the commit that added this table, with the drawn core and site.
 
 | Row (limit) | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| gradient_typical and gradient_corners, site B 10 C above A (8 to 12 C) | 9.93 C | 10.35 C | 9.51 C | system |
-| Gradient in half-LSB counts | 18 | 15 | 23 | system |
-| calibration_codes, wrong codes (0) | 0 | 0 | 0 | system |
-| Isothermal reading, and repeat of the unheated site's code | 0 C, 0 | 0 C, 0 | 0 C, 0 | system |
-| supply_shift, VDDA 2.97 to 3.63 V (at most 4 C) | 0.16 C | 0.53 C | 0.10 C | supply |
-| startup_settle (at most 20 us) | 2.31 us | 2.47 us | 2.42 us | startup |
-| loop_stability, peak loop gain (at most -6 dB) | -17.4 dB | -21.4 dB | -13.3 dB | loop |
-| nonlinearity (at most 1.5 C), unmet | 6.07 C | 6.07 C | 6.07 C | linearity |
-| Site slope from a site-only step, against the derived S | 0.905 / 0.903 mV/C | 0.741 / 0.722 mV/C | 1.181 / 1.204 mV/C | linearity |
-| VO1 range over -40 to 125 C | 544 to 679 mV | 580 to 718 mV | 512 to 640 mV | linearity |
-| noise_gradient, project row, an estimate from .noise (at most 0.15 C), unmet | 1.18 C | 4.30 C | 1.30 C | noise |
+| nonlinearity (at most 1.5 C), extracted core and site | 0.161 C | 0.185 C | 0.187 C | linearity |
+| supply_shift (at most 4 C) | 0.097 C | 0.029 C | 0.088 C | supply |
+| startup_settle (at most 20 us) | 4.25 us | 4.94 us | 3.34 us | startup |
+| loop_stability, peak loop gain (at most -6 dB) | -18.5 dB | -19.7 dB | -17.9 dB | loop |
+| Site-only slope S from a trise step | 1.158 mV/C | 1.075 mV/C | 1.247 mV/C | linearity |
+| site_slope_error, S against the derived S (at most 4 %) | 0.22 % | 3.96 % | 4.11 %, unmet | linearity |
+| VO1 margin above VREFL and below VREFH (at least 30 mV) | 176, 190 mV | 204, 151 mV | 151, 228 mV | linearity |
+| VO1 with VDDL absent (at most 50 mV) | 16.9 mV | 14.6 mV | 18.9 mV | startup |
+| Comparator dither step (0.35 to 0.65 LSB), schematic | 0.469 LSB | 0.371 LSB | 0.625 LSB | comparator |
+| DAC settling to 0.25 LSB from code 0 to 511 (at most 100 ns), schematic | 22.0 ns | 23.0 ns | 32.3 ns | dac |
+| Up-shifter delay (at most 50 ns), schematic | 5.9 ns | 6.6 ns | 6.5 ns | levels |
 
-With mismatch (five samples at tt, system bench) the gradient read 10.48, 9.93, 9.93 and 10.48 C; the fourth sample stopped with "timestep too small" at a latch decision. The row gradient_mismatch needs the extracted core, so it stays open. The project row offset_drift (at most 0.1 C) reads 0.39 to 0.96 C on the five samples of the linearity bench. The current bench (supply_current, at most 60 uA) stops with "timestep too small" during the power-up wait, so there is no current figure yet.
+The drawn blocks in their own configurations (`signoff run signoff/gyrat_site.toml` and `signoff run signoff/gyrat_core.toml`) have zero DRC errors and an LVS match. The site's nonlinearity on the extracted site with the schematic core is 0.165, 0.187 and 0.178 C, and the extracted core settles in 4.31, 5.61 and 3.38 us at tt, ss_cold and ff_hot.
 
-Other bench figures at tt, from `signoff sim signoff/gyrat.toml BENCH --corner tt` on the same sources:
-
-| Figure | Value | Bench |
-|---|---|---|
-| Comparator offset, dither step, decision time | 0.30 mV, 0.49 LSB, 0.66 ns | comparator |
-| Comparator supply current | 9.0 uA | comparator |
-| DAC settling to 0.25 LSB after a step from code 0 to 511 | 21 ns | dac |
-| Up-shifter delay, down-shifter delay | 5.9 ns, 0.96 ns | levels |
-| VDDL level at which the core is released | 0.79 V | levels |
-| VO1 with VDDL absent | 20 mV | startup |
-
-One system run takes about 25 to 28 minutes of CPU, against our aim of 20 minutes. The CI run took 38 minutes of wall time on 8 cores.
+The offset drift (project row, at most 0.1 C) is 0.006 to 0.092 C on five mismatch samples at tt (linearity bench, schematic core). The noise estimate from .noise (project row noise_gradient, at most 0.15 C) is 1.11 C at tt on the schematic and is not met. The gradient rows (system bench) and the supply current (current bench) on this design come from the CI run, which the closing lines of this section name once it has run.
 
 Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -54,8 +43,8 @@ Rows that are not met yet, and parts not built yet, are listed in `signoff/pendi
 
 | Block | File | Contents |
 |---|---|---|
-| gyrat_core | circuits/gyrat_core.spice | M1 degenerated by 1.1 Mohm of rhigh, M2, cascoded PMOS mirror (M = 2), site switches SA to SD, current-injection start-up, enable, MIM filter capacitors on VO1 and VO2 |
-| gyrat_site | circuits/gyrat_site.spice | M3 (5 um / 1 um), diode connected, with two dummies |
+| gyrat_core | circuits/gyrat_core.spice, layout/gyrat_core.tcl | M1 degenerated by rhigh, M2, cascoded PMOS mirror (M = 2, drawn B A B in two rows) with a low-voltage cascode bias, curvature correction (a weakly inverted share of I2), site switches SA to SD, current-injection start-up, enable, MIM filter capacitors on VO1 and VO2 |
+| gyrat_site | circuits/gyrat_site.spice, layout/gyrat_site.tcl | M3 (160 um / 4 um in eight fingers), diode connected, with two dummies and a substrate ring |
 | gyrat_dac | circuits/gyrat_dac.spice | 512 rppd segments from VREFL to VREFH, 1022-switch binary tree (generated by tools/make_dac.py) |
 | gyrat_comparator | circuits/gyrat_comparator.spice | PMOS-input preamplifier with a half-LSB offset step (dither), second gain stage, regenerative latch, bias from the core mirror |
 | gyrat_level_up, gyrat_level_down | circuits/gyrat_level_up.spice, circuits/gyrat_level_down.spice | cross-coupled up-shifter with true and complement outputs, thick-oxide inverter on VDDL as down-shifter |
@@ -95,31 +84,32 @@ A conversion is 16 settle cycles and two searches of 10 cycles (18 us at 2 MHz).
 
 ### Site slope
 
-Gradients in degrees divide the half-LSB gradient (0.5 mV per count) by the site slope S at the die temperature. S is derived from the loop equations at the typical corner (doc/design_notes.md):
+Gradients in degrees divide the half-LSB gradient (0.5 mV per count) by the site slope S at the die temperature. S is derived from the loop equations at the typical corner (doc/design_notes.md, `make table`, schematic):
 
 | Die temperature (C) | -40 | 27 | 125 |
 |---|---|---|---|
-| S (mV/C, one site heated) | 0.722 | 0.903 | 1.204 |
-| Sdie (mV/C, whole die) | 0.620 | 0.775 | 1.029 |
+| S (mV/C, one site heated) | 1.035 | 1.156 | 1.301 |
+| Sdie (mV/C, whole die) | 0.884 | 0.881 | 0.896 |
 
-Between these points S is the quadratic through them (tools/figures.py).
+Between these points S is the quadratic through them (tools/figures.py). The reference taps are VREFL = 0.254 V and VREFH = 0.766 V.
 
 ## Using the repository
 
 The kit is found under `$PDK_ROOT` (default /opt/pdk). Two commands do all the set-up:
 
-- `make` builds the sequencer (Yosys netlist, the Verilator library for d_cosim, the SPICE netlist of its kit cells) and the DAC netlist, then runs the system bench at tt, which prints each search code, the offsets and the gradient.
+- `make` builds the sequencer (Yosys netlist, the Verilator library for d_cosim, the SPICE netlist of its kit cells, the current bench's starting state), the DAC netlist and the layouts of the core and site (GDS and the site's extraction with trise, all in build/), then runs the system bench at tt, which prints each search code, the offsets and the gradient.
 - `make test` runs the tests of the measurement scripts (pytest) and the sequencer's mode test in Icarus on the RTL and on the gate netlist, which prints its failures as a count.
 
-`make signoff` runs the whole sign-off, and `make table` recomputes the loop table of the design notes. `.ci/run` does what CI does: it builds everything, runs `signoff run` on each configuration in signoff/, runs `make test`, and prints signoff/pending and its own wall time.
+`make signoff` runs the whole sign-off, `make table` recomputes the loop table of the design notes, `make layout-png` redraws the layout pictures in doc/, and `make crossings` runs each block's shortest bench at the corner crossings (crossings/gyrat_crossings.toml), outside CI. `.ci/run` does what CI does: it builds everything, runs `signoff run` on each configuration in signoff/, runs `make test`, and prints signoff/pending and its own wall time.
 
 ## Sign-off
 
-The project needs the `signoff` command of this machine, which holds every bench figure to the specification's limits in signoff/gyrat.limits.toml (a copy of the locked limits) through signoff/gyrat.toml. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending.
+The project needs the `signoff` command of this machine, which holds every bench figure to the specification's limits in signoff/gyrat.limits.toml (a copy of the locked limits) through signoff/gyrat.toml, and the drawn core and site each in a configuration of its own (signoff/gyrat_core.toml, signoff/gyrat_site.toml). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending.
 
 The system bench runs the synthesised sequencer through d_cosim. Its two transients are joined by an ngspice `reset`, and Icarus's libvvp cannot be started a second time in one process, so the gate netlist is compiled with Verilator (ngspice's vlnggen) for d_cosim. Icarus runs the sequencer's mode test.
 
 ## Documents
 
-- doc/design_notes.md: loop equations and table, site slope, reference window, design failures.
+- doc/design_notes.md: loop equations and table, curvature correction, site slope, reference window, gradient budget, noise, layout, design failures.
+- doc/layout_core.png, doc/layout_site.png: the drawn blocks (tools/layout_png.py).
 - doc/design_review.rst: the cases found in the review of the plan, their fixes and the runs that cover them.
