@@ -13,7 +13,7 @@ from pathlib import Path
 
 # SITE SLOPE S, DERIVED FROM THE LOOP EQUATIONS
 # typical process, from tools/loop_table.py (mV/C against the selected site's temperature)
-DERIVED_SITE_SLOPE = ((-40.0, 1.035), (27.0, 1.156), (125.0, 1.301))
+DERIVED_SITE_SLOPE = ((-40.0, 1.044), (27.0, 1.163), (125.0, 1.300))
 LSB_MV = 1.0
 SETTLE_BAND_MV = 1.0
 

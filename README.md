@@ -88,8 +88,8 @@ Gradients in degrees divide the half-LSB gradient (0.5 mV per count) by the site
 
 | Die temperature (C) | -40 | 27 | 125 |
 |---|---|---|---|
-| S (mV/C, one site heated) | 1.035 | 1.156 | 1.301 |
-| Sdie (mV/C, whole die) | 0.884 | 0.881 | 0.896 |
+| S (mV/C, one site heated) | 1.044 | 1.163 | 1.300 |
+| Sdie (mV/C, whole die) | 0.900 | 0.883 | 0.887 |
 
 Between these points S is the quadratic through them (tools/figures.py). The reference taps are VREFL = 0.254 V and VREFH = 0.766 V.
 

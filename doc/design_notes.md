@@ -29,28 +29,28 @@ We solve the loop with ngspice on the kit's models at each process corner and te
 <!-- loop table: written by tools/loop_table.py -->
 | process | T (C) | I2 (uA) | I2 site step (%/K) | L sim (dB) | L eq (dB) | k | S (mV/C) | Sdie (mV/C) | M1 VDS / VDSAT (V) | VO1 (V) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 1.001 | -0.09 | -25.3 | -25.5 | 1.028 | 1.035 | 0.884 | 1.81 / 0.11 | 0.5763 |
-| tt | 27 | 1.434 | +0.02 | -36.0 (neg) | -35.6 (neg) | 0.992 | 1.156 | 0.881 | 1.89 / 0.14 | 0.5168 |
-| tt | 125 | 2.885 | +0.07 | -23.1 (neg) | -23.0 (neg) | 0.969 | 1.301 | 0.896 | 2.00 / 0.18 | 0.4304 |
-| ss | -40 | 0.828 | -0.11 | -24.0 | -24.3 | 1.033 | 1.073 | 0.942 | 1.40 / 0.11 | 0.6151 |
-| ss | 27 | 1.127 | +0.00 | -66.0 | -82.1 (neg) | 1.001 | 1.206 | 0.950 | 1.49 / 0.14 | 0.5512 |
-| ss | 125 | 2.222 | +0.07 | -23.4 (neg) | -23.3 (neg) | 0.970 | 1.348 | 0.954 | 1.62 / 0.17 | 0.4586 |
-| ff | -40 | 1.317 | -0.06 | -28.1 | -28.4 | 1.019 | 0.987 | 0.807 | 2.20 / 0.12 | 0.5380 |
-| ff | 27 | 1.993 | +0.04 | -29.2 (neg) | -28.7 (neg) | 0.985 | 1.098 | 0.798 | 2.27 / 0.14 | 0.4841 |
-| ff | 125 | 4.056 | +0.06 | -23.2 (neg) | -22.8 (neg) | 0.970 | 1.246 | 0.818 | 2.35 / 0.18 | 0.4054 |
+| tt | -40 | 0.974 | -0.10 | -24.0 | -24.3 | 1.034 | 1.044 | 0.900 | 1.81 / 0.11 | 0.5754 |
+| tt | 27 | 1.383 | +0.02 | -38.7 (neg) | -37.4 (neg) | 0.994 | 1.163 | 0.883 | 1.89 / 0.14 | 0.5153 |
+| tt | 125 | 2.837 | +0.07 | -22.6 (neg) | -22.4 (neg) | 0.967 | 1.300 | 0.887 | 2.00 / 0.18 | 0.4294 |
+| ss | -40 | 0.811 | -0.12 | -23.1 | -23.4 | 1.038 | 1.081 | 0.957 | 1.40 / 0.11 | 0.6145 |
+| ss | 27 | 1.089 | -0.01 | -44.7 | -47.1 | 1.003 | 1.213 | 0.954 | 1.50 / 0.14 | 0.5498 |
+| ss | 125 | 2.185 | +0.08 | -23.0 (neg) | -22.9 (neg) | 0.968 | 1.349 | 0.947 | 1.62 / 0.17 | 0.4576 |
+| ff | -40 | 1.271 | -0.07 | -26.1 | -26.5 | 1.025 | 0.996 | 0.822 | 2.21 / 0.12 | 0.5368 |
+| ff | 27 | 1.920 | +0.04 | -29.7 (neg) | -29.0 (neg) | 0.985 | 1.103 | 0.797 | 2.27 / 0.14 | 0.4824 |
+| ff | 125 | 3.996 | +0.07 | -22.5 (neg) | -22.1 (neg) | 0.967 | 1.244 | 0.808 | 2.35 / 0.18 | 0.4044 |
 
 | process | bow (mV) | bow (C at typical S, 27 C) | Sdie, best-fit line (mV/C) | ln I2 linear b | ln I2 square c | curvature c + b^2/2 | n*Ut*ln I2 square (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.32 | 0.27 | 0.883 | 0.545 | 0.064 | 0.212 | 7.3 |
-| ss | 0.43 | 0.37 | 0.949 | 0.509 | 0.088 | 0.217 | 7.8 |
-| ff | 0.21 | 0.18 | 0.802 | 0.577 | 0.035 | 0.201 | 6.6 |
+| tt | 0.57 | 0.49 | 0.883 | 0.553 | 0.076 | 0.229 | 7.8 |
+| ss | 0.66 | 0.57 | 0.951 | 0.513 | 0.102 | 0.233 | 8.3 |
+| ff | 0.48 | 0.41 | 0.800 | 0.590 | 0.044 | 0.218 | 7.0 |
 <!-- end of loop table -->
 
 L and the closed form agree within 1 dB except near 27 C, where the share and the mirror nearly cancel and L is below -28 dB anyway. A site-only step moves I2 by at most 0.11 %/K, so a 10 C gradient changes I2 by about 1 % and VO1 by under 0.5 mV, which k already contains. The loop bench's Middlebrook probe peaks at -19.1, -20.9 and -18.6 dB at tt, ss_cold and ff_hot (`signoff sim signoff/gyrat.toml loop --corner tt`, schematic).
 
 ### Site slope
 
-We fix S from the typical rows as the derived slope: 1.035, 1.156 and 1.301 mV/C at -40, 27 and 125 C. Gradients and every C-equivalent figure use S at the die temperature, by the quadratic through those three points (tools/figures.py). The linearity bench's site-only step gives 1.158 mV/C at tt, 1.075 at ss_cold and 1.247 at ff_hot (schematic), so the derived slope misses the slow corner by +3.9 % and the fast one by -4.2 %. Most of that comes from I2, which is 21 % lower at ss and 39 % higher at ff than at tt (27 C). At 27 C the loop solution gives S = 1.174 mV/C with the ss transistors and typical resistors, and 1.188 mV/C with typical transistors and wcs resistors, so rhigh's process spread causes about two thirds of the slope error. On five mismatch samples at tt the site slope spreads with a sigma of 0.65 %, since the core's own mismatch moves k and I2 for every site alike.
+We fix S from the typical rows as the derived slope: 1.044, 1.163 and 1.300 mV/C at -40, 27 and 125 C. Gradients and every C-equivalent figure use S at the die temperature, by the quadratic through those three points (tools/figures.py). The linearity bench's site-only step gives 1.158 mV/C at tt, 1.075 at ss_cold and 1.247 at ff_hot (drawn core and site), so the derived slope misses the slow corner by +3.0 % and the fast one by -4.1 %. Most of that comes from I2, which is 21 % lower at ss and 39 % higher at ff than at tt (27 C). At 27 C the loop solution gives S = 1.174 mV/C with the ss transistors and typical resistors, and 1.188 mV/C with typical transistors and wcs resistors, so rhigh's process spread causes about two thirds of the slope error. On five mismatch samples at tt the site slope spreads with a sigma of 0.65 %, since the core's own mismatch moves k and I2 for every site alike.
 
 ### Reference window
 
@@ -62,16 +62,16 @@ The budget below is a bound, every line added linearly, for a 10 C step between 
 
 | Gradient error (C) | tt, 27 C | ss_cold, -40 C | ff_hot, 125 C |
 |---|---|---|---|
-| Derived S (mV/C) | 1.156 | 1.035 | 1.301 |
-| Quantisation, ±1.3 LSB | 1.12 | 1.26 | 1.00 |
-| Slope error, corner and heated 10 C | 0.08 | 0.48 | 0.46 |
+| Derived S (mV/C) | 1.163 | 1.044 | 1.300 |
+| Quantisation, ±1.3 LSB | 1.12 | 1.25 | 1.00 |
+| Slope error, corner and heated 10 C | 0.10 | 0.39 | 0.45 |
 | Slope spread from core mismatch, three sigma | 0.20 | 0.20 | 0.20 |
 | Site slope mismatch and DAC INL | 0.10 | 0.10 | 0.10 |
 | Wire and switch drift | 0.05 | 0.05 | 0.05 |
 | Noise, three sigma | 0.15 | 0.15 | 0.15 |
-| Total (of 2) | 1.70 | 2.23 | 1.96 |
+| Total (of 2) | 1.72 | 2.14 | 1.95 |
 
-At ss_cold the bound exceeds 2 C by 0.23 C. Quantisation and the slope error at the corner are most of it, and both lines are worst cases that do not occur together with the others.
+At ss_cold the bound exceeds 2 C by 0.14 C. Quantisation and the slope error at the corner are most of it, and both lines are worst cases that do not occur together with the others.
 
 ## Curvature correction
 
