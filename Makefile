@@ -28,7 +28,8 @@ table:
 	python3 tools/loop_table.py --notes doc/design_notes.md
 
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI.
-# Two runs at a time; every log is kept in build/crossings and a failed run fails the target.
+# Two runs at a time, each in a folder of its own; every log is kept in build/crossings and a
+# failed run fails the target.
 CROSSING_CONFIG  := crossings/gyrat_crossings.toml
 CROSSING_CORNERS := slow_cold_high fast_cold fast_hot_low slow_cold_fast_passives fast_hot_slow_passives
 CROSSING_BENCHES := startup loop linearity supply comparator dac levels
@@ -36,8 +37,9 @@ CROSSING_BENCHES := startup loop linearity supply comparator dac levels
 crossings: build
 	mkdir -p build/crossings
 	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do echo "$$bench $$corner"; done; done \
-	  | xargs -P 2 -L 1 sh -c 'signoff sim $(CROSSING_CONFIG) $$0 --corner $$1 > build/crossings/$$0.$$1.log 2>&1 \
-	    || echo "crossings: $$0 at $$1 failed"' | tee build/crossings/failed.txt
+	  | xargs -P 2 -L 1 sh -c 'signoff sim $(CROSSING_CONFIG) $$0 --corner $$1 --out build/crossings/$$0.$$1 \
+	    > build/crossings/$$0.$$1.log 2>&1 \
+	    || echo "crossings: $$0 at $$1 missed a row or failed"' | tee build/crossings/failed.txt
 	grep -h "^row \|^[a-z]* [a-z_]*: " build/crossings/*.log | tee build/crossings/summary.txt
 	test ! -s build/crossings/failed.txt
 
