@@ -7,6 +7,7 @@ all: build
 
 include rtl/seq.mk
 include layout/layout.mk
+include flow/flow.mk
 
 build: seq-synth seq-cosim seq-state dac layout
 

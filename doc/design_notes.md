@@ -202,6 +202,33 @@ Further hand-run copies of the supply deck and of an operating point of the core
 - **Half units in the mirror.** B A B in each of two rows needs the 2 um reference and output units split into 1 um halves. LVS merges the halves, but the model does not treat two 1 um devices as one 2 um device, and with the halves the extracted core loses its operating point at ss_cold (see Results). The fix is in the core's schematic and is still open.
 - **Extraction before the file exists.** `signoff extract` refuses a configuration whose `extracted` file is missing, so the build step extracts through layout/magic_site.toml, which has no such key.
 
+## Sequencer flow
+
+The sequencer goes through the stock OpenROAD flow for ihp-sg13g2 with `make flow` (flow/config.mk, flow/gyrat_seq.sdc). The flow repairs setup and hold at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners in one session, with a 0.1 ns hold margin and fixed seeds. tools/flow_figures.py then times 6_final.odb with OpenSTA at each corner alone, with the flow's SPEF and the SDC's 5 % derate early and late, and checks the final database, fill cells included, with the detailed router's checker.
+
+The SDC gives the microcontroller a fifth of the 500 ns period on each side of its interface. Timing exceptions are not used. The analog side is budgeted against the edges that use it:
+
+| Ports | Budget | Reason |
+|---|---|---|
+| dac, dither | 150 ns before the falling edge | up-shifter (50 ns) and DAC settling (100 ns) before the latch fires |
+| strobe | 50 ns before the falling edge | the trial flag settles before the latch clock opens |
+| decision | 150 ns after the falling edge | latch and down-shifter |
+| sel, en_a | 100 ns before the rising edge | a site change settles over several cycles |
+
+The run of `signoff sim signoff/gyrat.toml flow` gave these figures on the routed database (two cores, 3.1 minutes of wall time, most of it in the detailed router):
+
+| Figure | Slow | Fast | Limit |
+|---|---|---|---|
+| setup slack (ns) | 97.74 | 98.46 | at least 0 |
+| hold slack (ns) | 0.373 | 0.097 | at least 0 |
+| route violations | 0 in the router's report and in the final check | | 0 |
+
+The die is 242 um square with 1323 cells at 47 % utilisation, 72 of them hold buffers. Setup slack is set by the interface budgets, and the slowest register-to-register path (into gradient) arrives 6.7 ns after the clock edge at the slow corner.
+
+The inverted clock gates strobe in an AND gate with the trial flag, and OpenSTA infers no clock-gating check there. At the first trial of a search the flag rises at the same rising edge at which the inverted clock falls, and the flag reaches the gate about 0.07 ns after the inverted clock at the fast corner and 0.18 ns after it at the slow corner (report_checks through the gate on 6_final.odb). No check in the flow holds that order.
+
+`make flow-netlist` writes build/seq/gyrat_seq_routed.spice beside the synthesised netlist, with the same subcircuit pins. It holds 11,818 transistors against the synthesised netlist's 9,570, because of the clock tree, the port buffers and the hold buffers. The same mode test that runs on the synthesised netlist passed on the routed one in Icarus (202 checks). The current bench still simulates the synthesised netlist.
+
 ## Design failures
 
 We keep each failure that cost a rerun, with its cause and the fix that stands now.
@@ -230,3 +257,4 @@ We keep each failure that cost a rerun, with its cause and the fix that stands n
 - **Strobe after enable falls.** The abort case during site D's conversion dropped enable in the middle of a trial, and the mode test saw one more strobe with en_a low, because strobe followed the trial flag until the next rising edge. The comparator gates its own latch clock with en, so no decision was affected, but strobe is now also gated by enable in the sequencer.
 - **Wait after reset release.** The mode test's exact count found that busy falls 49 rising edges after a reset release with enable high, not 48. The first edge sees enable rise against the cleared enable_q and restarts the wait, so the wait is 48 cycles after the edge that samples the release, the same as after a rise of enable. We kept the behaviour and the test holds both counts exactly.
 - **Dither step at the new window.** With the comparator biased from the corrected core and its inputs at 0.51 V, the middle of the new window, the step read 0.664 LSB at ff_hot against 0.65 (comparator bench, schematic). The dither tap moved from 14 % to 13.7 % of each load, and the step is now 0.371, 0.469 and 0.625 LSB at ss_cold, tt and ff_hot (`signoff sim signoff/gyrat.toml comparator --corner C`). The margin at the slow end is 0.02 LSB, so a step that follows the pair's gm is still the better fix.
+- **Open outputs in the routed netlist.** The clock tree's dummy loads (sg13g2_inv_1 with only A connected) in OpenROAD's 6_final.v came out of write_spice with one pin too few, so every later pin of the instance line would have been shifted. The pin check against the kit's subcircuits (tools/spice_supply_pins.py) stopped it. tools/routed_netlist.py now gives each open output a net of its own and puts the ports in the synthesised netlist's order, which OpenROAD writes sorted by name.
