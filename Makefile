@@ -20,6 +20,7 @@ build/dac/gyrat_dac.spice: tools/make_dac.py
 test: build
 	python3 -m pytest -q tests
 	$(MAKE) seq-test
+	$(MAKE) logic-test
 
 signoff: build
 	signoff run $(SIGNOFF_CONFIG)

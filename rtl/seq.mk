@@ -112,3 +112,44 @@ seq-test: $(SEQ_GATES_V) $(SEQ_ICARUS_V)
 	  $(SEQ_GATES_V) -l $(SEQ_ICARUS_V) -l $(SEQ_UDP_V)
 	vvp -n $(SEQ_BUILD)/seq_modes_gates.vvp | tee $(SEQ_BUILD)/seq_modes_gates.log
 	grep -qx 'failures = 0' $(SEQ_BUILD)/seq_modes_gates.log
+
+# LOGIC BENCH AND RESET TEST
+# Both run on the RTL and on the synthesised netlist. A run that does not compile, stops early or
+# prints no figure fails the target; the figures themselves are judged by the sign-off.
+LOGIC_BUILD := build/logic
+LOGIC_MODEL ?= model/gyrat_analog.sv
+LOGIC_GATES := $(SEQ_GATES_V) -l $(SEQ_ICARUS_V) -l $(SEQ_UDP_V)
+LOGIC_RUNS  := bench_rtl bench_gates reset_rtl reset_gates
+
+.PHONY: logic logic-test
+
+logic: tests/logic_bench.sv tests/logic_reset.sv rtl/gyrat_seq.sv $(SEQ_GATES_V) $(SEQ_ICARUS_V)
+	rm -rf $(LOGIC_BUILD)
+	mkdir -p $(LOGIC_BUILD)
+	iverilog -g2012 -s logic_bench -o $(LOGIC_BUILD)/bench_rtl.vvp tests/logic_bench.sv \
+	  rtl/gyrat_seq.sv $(LOGIC_MODEL)
+	iverilog -g2012 -DGATES -s logic_bench -o $(LOGIC_BUILD)/bench_gates.vvp tests/logic_bench.sv \
+	  $(LOGIC_MODEL) $(LOGIC_GATES)
+	iverilog -g2012 -s logic_reset -o $(LOGIC_BUILD)/reset_rtl.vvp tests/logic_reset.sv rtl/gyrat_seq.sv
+	iverilog -g2012 -DGATES -s logic_reset -o $(LOGIC_BUILD)/reset_gates.vvp tests/logic_reset.sv \
+	  $(LOGIC_GATES)
+	for run in $(LOGIC_RUNS); do \
+	  vvp -n $(LOGIC_BUILD)/$$run.vvp > $(LOGIC_BUILD)/$$run.log 2>&1 \
+	    || { tail -5 $(LOGIC_BUILD)/$$run.log; echo "logic: $$run stopped"; exit 1; }; \
+	done
+	grep -h '^FAIL' $(addprefix $(LOGIC_BUILD)/,$(addsuffix .log,$(LOGIC_RUNS))) | head -40 || true
+	for run in bench_rtl bench_gates; do grep -qx 'failures = [0-9][0-9]*' $(LOGIC_BUILD)/$$run.log \
+	  || { echo "logic: $$run printed no failures"; exit 1; }; done
+	for run in reset_rtl reset_gates; do grep -qx 'unknown_outputs = [0-9][0-9]*' $(LOGIC_BUILD)/$$run.log \
+	  || { echo "logic: $$run printed no unknown_outputs"; exit 1; }; done
+	for run in $(LOGIC_RUNS); do sed -n "s/^\([a-z_]*\) = \([0-9]*\)$$/\1_$${run#*_} = \2/p" \
+	  $(LOGIC_BUILD)/$$run.log; done > $(LOGIC_BUILD)/figures.txt
+	cat $(addprefix $(LOGIC_BUILD)/,$(addsuffix .log,$(LOGIC_RUNS))) | awk '/^failures = [0-9]+$$/ { failures += $$3 } \
+	  /^unknown_outputs = [0-9]+$$/ { unknown += $$3 } \
+	  END { print "failures = " failures; print "unknown_outputs = " unknown }' >> $(LOGIC_BUILD)/figures.txt
+	cat $(LOGIC_BUILD)/figures.txt
+
+# Fails unless every figure of the logic bench and the reset test is 0.
+logic-test: logic
+	grep -qx 'failures = 0' $(LOGIC_BUILD)/figures.txt
+	grep -qx 'unknown_outputs = 0' $(LOGIC_BUILD)/figures.txt

@@ -202,6 +202,25 @@ Further hand-run copies of the supply deck and of an operating point of the core
 - **Half units in the mirror.** B A B in each of two rows needs the 2 um reference and output units split into 1 um halves. LVS merges the halves, but the model does not treat two 1 um devices as one 2 um device, and with the halves the extracted core loses its operating point at ss_cold (see Results). The fix is in the core's schematic and is still open.
 - **Extraction before the file exists.** `signoff extract` refuses a configuration whose `extracted` file is missing, so the build step extracts through layout/magic_site.toml, which has no such key.
 
+## Sequencer bench
+
+The logic bench (tests/logic_bench.sv) runs the sequencer around the real-number model of the analog blocks, once on the RTL and once on the synthesised gate netlist. It sets the die temperature and each site's rise and mismatch offset in the model, takes each site's VO1 from a second copy of the model, and works out every search from the DAC taps and the comparator's two thresholds. The cases are:
+
+- calibration at -40, 27 and 125 C, then gradients of both signs and equal sites at each;
+- overrange at both rails, and with only one search of a conversion at a rail;
+- reset and enable dropped in the middle of a reading, and enable dropped during site D's calibration;
+- offsets written (at both ends of their range and from a calibration at another temperature) and read back;
+- reads while busy, during the wait and while disabled.
+
+Monitors check every trial's DAC code against the decisions, the dither of each search, 16 settle cycles after a site is switched in, make-before-break switching, en_a and every output for unknown bits. The reset test (tests/logic_reset.sv) holds rst_n low from time 0 under four input settings and looks at every output bit in reset and for 80 cycles after each release.
+
+| `make logic`, model with its tt defaults | RTL | Gate netlist |
+|---|---|---|
+| logic bench failures (932 checks, 230 searches) | 0 | 0 |
+| output bits unknown in the reset test | 0 | 0 |
+
+The four runs take about 1 s. The planted fault gradient_sign (site p less site q) gives 76 failures in each run of the bench.
+
 ## Design failures
 
 We keep each failure that cost a rerun, with its cause and the fix that stands now.
@@ -230,3 +249,5 @@ We keep each failure that cost a rerun, with its cause and the fix that stands n
 - **Strobe after enable falls.** The abort case during site D's conversion dropped enable in the middle of a trial, and the mode test saw one more strobe with en_a low, because strobe followed the trial flag until the next rising edge. The comparator gates its own latch clock with en, so no decision was affected, but strobe is now also gated by enable in the sequencer.
 - **Wait after reset release.** The mode test's exact count found that busy falls 49 rising edges after a reset release with enable high, not 48. The first edge sees enable rise against the cleared enable_q and restarts the wait, so the wait is 48 cycles after the edge that samples the release, the same as after a rise of enable. We kept the behaviour and the test holds both counts exactly.
 - **Dither step at the new window.** With the comparator biased from the corrected core and its inputs at 0.51 V, the middle of the new window, the step read 0.664 LSB at ff_hot against 0.65 (comparator bench, schematic). The dither tap moved from 14 % to 13.7 % of each load, and the step is now 0.371, 0.469 and 0.625 LSB at ss_cold, tt and ff_hot (`signoff sim signoff/gyrat.toml comparator --corner C`). The margin at the slow end is 0.02 LSB, so a step that follows the pair's gm is still the better fix.
+- **Reset from time 0 in the RTL.** The reset test first declared rst_n with an initial value of 0. An initial value gives no falling edge, so the RTL's flip-flops (asynchronous reset on the falling edge of rst_n) stayed unknown until the first rising clock edge, and 56 output bits read x at 1 ns while the gate netlist read none. Silicon resets on the level, so the test now drives rst_n from x to 0 at time 0, and the RTL then reads no unknown bit either.
+- **Runt strobe in the gate netlist.** The logic bench first dropped enable exactly at a falling clock edge. In the zero-delay gate netlist the strobe then rose and fell in the same instant, and the model's latch fired once with en_a already low. The RTL showed nothing, and in silicon the comparator gates its own latch with en, so the bench now drops enable inside the strobe, away from the clock edges, and checks that strobe and en_a end with it.
