@@ -202,6 +202,29 @@ Further hand-run copies of the supply deck and of an operating point of the core
 - **Half units in the mirror.** B A B in each of two rows needs the 2 um reference and output units split into 1 um halves. LVS merges the halves, but the model does not treat two 1 um devices as one 2 um device, and with the halves the extracted core loses its operating point at ss_cold (see Results). The fix is in the core's schematic and is still open.
 - **Extraction before the file exists.** `signoff extract` refuses a configuration whose `extracted` file is missing, so the build step extracts through layout/magic_site.toml, which has no such key.
 
+## Crossings
+
+We ran each block's shortest bench once at the crossings that the specification's ranges allow (`make crossings`, crossings/gyrat_crossings.toml, drawn core and site, the other blocks schematic). The corners are ss at -40 C and 3.63 V, ff at -40 C and 3.63 V, ff at 125 C and 2.97 V, and the passives against the transistors both ways (ss, -40 C, 2.97 V with bcs resistors and capacitors, ff, 125 C, 3.63 V with wcs). Every block works at every crossing.
+
+| Bench, figure | Least | Greatest | Crossings missed |
+|---|---|---|---|
+| startup, settling (us) | 2.66 | 4.83 | |
+| startup, VO1 with VDDL absent (mV) | 15.2 | 20.1 | |
+| loop, peak loop gain (dB) | -19.7 | -17.8 | |
+| supply, VO1 shift for 2.97 to 3.63 V (C) | 0.029 | 0.217 | |
+| linearity, bow (C) | 0.154 | 0.804 | stretch (0.75 C) at both passive crossings |
+| linearity, site slope against the derived S (%) | -5.22 | +3.02 | ff at -40 C (5.22 % against 4 %) |
+| linearity, offset drift on five mismatch samples (C) | 0.027 | 0.128 | ff at 125 C and 2.97 V (0.101 C), ss with bcs passives (0.128 C) |
+| comparator, dither step (LSB) | 0.371 | 0.625 | |
+| comparator, supply current (uA) | 6.7 | 11.7 | |
+| dac, settling to 0.25 LSB (ns) | 21.4 | 34.7 | |
+| levels, up-shifter delay (ns) | 4.4 | 7.5 | |
+| levels, VDDL release level (V) | 0.61 | 0.92 | |
+
+The first pass found three failures. At ss, -40 C and 2.97 V with bcs passives the operating point of the linearity and DAC benches did not converge (gmin and source stepping and the transient operating point all failed), although the startup and loop benches at the same crossing settled normally. The mismatch samples of the linearity bench at ss, -40 C and 3.63 V failed the same way. A 1 Tohm shunt on every node, now in the [spice] options of every bench, let all of them converge, and the reruns above come from it. The third failure was our own: two comparator runs shared one output folder and the second stopped at once, so each crossing run now has a folder of its own. The benches at ff, -40 C, ff, 125 C and 2.97 V and ff with wcs passives ran before the shunt was added, and the others after it.
+
+The passive crossings bend VO1 most, because rhigh's spread moves the weakly inverted share of I2 against the transistors that set its exponent. They stay within the 1.5 C row but miss the 0.75 C stretch. The slope error at ff and -40 C and the offset drift at two crossings are project rows, and they stay listed in signoff/pending.
+
 ## Sequencer flow
 
 The sequencer goes through the stock OpenROAD flow for ihp-sg13g2 with `make flow` (flow/config.mk, flow/gyrat_seq.sdc). The flow repairs setup and hold at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners in one session, with a 0.1 ns hold margin and fixed seeds. tools/flow_figures.py then times 6_final.odb with OpenSTA at each corner alone, with the flow's SPEF and the SDC's 5 % derate early and late, and checks the final database, fill cells included, with the detailed router's checker.
