@@ -1,6 +1,6 @@
 SIGNOFF_CONFIG := signoff/gyrat.toml
 
-.PHONY: all build dac test signoff table crossings clean
+.PHONY: all build dac test model-test signoff table crossings clean
 
 all: build
 	signoff sim $(SIGNOFF_CONFIG) system --corner tt --samples 0
@@ -20,6 +20,12 @@ build/dac/gyrat_dac.spice: tools/make_dac.py
 test: build
 	python3 -m pytest -q tests
 	$(MAKE) seq-test
+	$(MAKE) model-test
+
+# The real-number model must elaborate in Icarus on its own; tests/test_model_bench.py runs it.
+model-test:
+	mkdir -p build/model
+	iverilog -g2012 -s gyrat_analog -o build/model/gyrat_analog.vvp model/gyrat_analog.sv
 
 signoff: build
 	signoff run $(SIGNOFF_CONFIG)
