@@ -73,7 +73,7 @@ def deck_head(title, header, netlist):
         f".include {LINES_SOURCE}",
         ".param sel_a=1 sel_b=0 sel_c=0 sel_d=0 rise_a=0",
         "",
-        "* SUPPLY, ENABLE AND SITE SELECTS AT 3.3 V FROM 1 KOHM SOURCES",
+        "* SUPPLY, ENABLE AND SITE SELECTS AT VDDA FROM 1 KOHM SOURCES",
         "vdda vdda 0 {vdd}",
         "vensrc ensrc 0 {vdd}",
         "ren ensrc en 1k",

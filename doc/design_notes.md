@@ -148,6 +148,33 @@ Attempts so far, on the same probe at tt (schematic, settling not yet checked, n
 
 A bound shows why an eightfold cut is hard. A path that settles from a full-scale step to 0.25 LSB in about 240 ns has a noise bandwidth of at least about 5 MHz. Over that bandwidth the DAC's mid-scale resistance (about 140 kohm of string and the tree) alone gives over 100 uV, where the whole gradient budget allows about 32 uV of white noise at S = 0.9 mV/C. The same bound puts the input pair's share near sqrt(kT/(gm·tau)), about 75 uV at its present 2 uA a side. Meeting the row needs a much lower DAC resistance (which the 1 kohm reference taps turn into gain error), several times the preamplifier current, or more time or more searches per conversion.
 
+## Real-number model
+
+The model (model/gyrat_analog.sv) stands in for the core, the four sites, the DAC and the comparator in logic testbenches. Each site's VO1 is a whole-die term plus a site term, with x = T - T0 and T0 = 40 C:
+
+VO1_i = VO1(T0) - Sdie·x + B·x² - r_i·S(Tdie + r_i/2) + offset_i, with S(T) = S0 + S1·x + S2·x²
+
+where r_i is the site's rise above the die and the site term is the integral of S over the rise, taken at its midpoint. The offsets are constant, as the calibration assumes. Sites selected together (the power-up wait) share I2 as weakly inverted diodes in parallel, so VO1 = -n·Ut·ln Σ exp(-VO1_i/(n·Ut)), with n also a quadratic in x. The DAC gives VREFL + code·(VREFH - VREFL)/512. At the rising edge of strobe the comparator decides high when VO1 - VDAC is above its offset plus half the dither step, or minus half the step with dither high, and the decision follows 20 ns later and holds until the next strobe. With en_a low VO1 is 0 and the decision low.
+
+The model bench (tools/model_bench.py) fits and checks the model at the corner signoff gives, on the extracted core and site:
+
+- The fit runs are `.dc temp` sweeps at -20, 40 and 100 C: site A alone, site A with a site-only step of +5 C and -5 C (S by central difference), sites B, C and D alone (offsets against A at 40 C), and all four sites together (n from the drop, n·Ut·ln 4).
+- Each fitted term is the quadratic through its three points.
+- The check runs are a separate deck at -40, 0, 27, 85 and 125 C: each site alone, site A heated by 10 C (cooled by 10 C at 125 C, to stay in range) and all four together.
+- The fitted parameters go into an Icarus testbench, which reads the model's VO1 at the same points and runs a dithered 9-bit search at each, whose codes must follow VO1.
+
+The figure is the worst VO1 error of a single site, heated or not, over the five temperatures. The error with all four sites selected is printed but not judged, since the sequencer never converts in that state. The reference taps, the comparator offset (0.068 mV) and the dither step (0.469 LSB) are the design's and the comparator bench's values at tt, and are not fitted per corner. The model has no settling, noise or DAC INL.
+
+| Corner | Sdie, S at 40 C (mV/C) | n | Error at -40, 0, 27, 85, 125 C (mV) | Heated site (mV) | Four sites (mV) |
+|---|---|---|---|---|---|
+| tt | 0.883, 1.174 | 1.487 | 0.03, 0.14, 0.11, 0.09, 0.39 | 0.37 | 0.39 |
+| ss_cold | 0.949, 1.224 | 1.480 | 0.23, 0.09, 0.09, 0.07, 0.36 | 0.33 | 0.45 |
+| ff_hot | 0.802, 1.116 | 1.515 | 0.11, 0.15, 0.10, 0.08, 0.33 | 0.32 | 0.26 |
+
+These come from `signoff sim signoff/gyrat.toml model --corner C` (model against the extracted core and site), against the 2 mV of the specification. Each corner takes about 16 s of CPU. The largest error is at 125 C, where the quadratic is extrapolated furthest. A first fit that held n constant missed the four-site case by 4.2 mV at 125 C.
+
+The planted fault draws site B's switch 4.5 um long instead of 0.45 um. Its drop moves site B by 6 mV at -40 C and 31 mV at 120 C against A (tt), which a constant offset does not follow, and the bench reads 17.5 to 22.0 mV at the three corners.
+
 ## Layout
 
 The core and the site are drawn in Magic by one Tcl script each (layout/gyrat_core.tcl, layout/gyrat_site.tcl), which places the kit's device generators and wires them. `make layout` builds both GDS files into build/gds and the site's own extraction into build/site. doc/layout_site.png and doc/layout_core.png are drawn from those files by tools/layout_png.py (`make layout-png`).
@@ -230,3 +257,4 @@ We keep each failure that cost a rerun, with its cause and the fix that stands n
 - **Strobe after enable falls.** The abort case during site D's conversion dropped enable in the middle of a trial, and the mode test saw one more strobe with en_a low, because strobe followed the trial flag until the next rising edge. The comparator gates its own latch clock with en, so no decision was affected, but strobe is now also gated by enable in the sequencer.
 - **Wait after reset release.** The mode test's exact count found that busy falls 49 rising edges after a reset release with enable high, not 48. The first edge sees enable rise against the cleared enable_q and restarts the wait, so the wait is 48 cycles after the edge that samples the release, the same as after a rise of enable. We kept the behaviour and the test holds both counts exactly.
 - **Dither step at the new window.** With the comparator biased from the corrected core and its inputs at 0.51 V, the middle of the new window, the step read 0.664 LSB at ff_hot against 0.65 (comparator bench, schematic). The dither tap moved from 14 % to 13.7 % of each load, and the step is now 0.371, 0.469 and 0.625 LSB at ss_cold, tt and ff_hot (`signoff sim signoff/gyrat.toml comparator --corner C`). The margin at the slow end is 0.02 LSB, so a step that follows the pair's gm is still the better fix.
+- **Four sites in the model.** The model's first fit held M3's slope factor n at the mean of its three fit points. With all four sites selected it then missed VO1 by 4.2 mV at 125 C (model bench, tt), because the drop of the four diodes in parallel grows faster than n·Ut with temperature. n is now the quadratic through its three points, like every other fitted term, and the four-site error is 0.26 to 0.45 mV at the three corners.
