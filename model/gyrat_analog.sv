@@ -75,14 +75,14 @@ module gyrat_analog #(
     return die_vo1(tdie) - trise[site] * site_slope(tdie + trise[site] / 2.0) + offset_v[site];
   endfunction
 
-  // Sites selected together share I2 as weakly inverted diodes in parallel:
-  // VO1 = -n*Ut*ln(sum of exp(-VO1_i/(n*Ut))).
   function automatic real slope_factor(input real temp);
     real x;
     x = temp - FitCentre;
     return SlopeFactor + SlopeFactorDrift * x + SlopeFactorBow * x * x;
   endfunction
 
+  // Sites selected together share I2 as weakly inverted diodes in parallel:
+  // VO1 = -n*Ut*ln(sum of exp(-VO1_i/(n*Ut))).
   function automatic real vo1_now();
     real thermal, sum;
     if (!en_a)
