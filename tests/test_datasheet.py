@@ -1,0 +1,80 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import datasheet  # noqa: E402
+
+HEADER = "row,where,value,unit,netlist\n"
+ROWS = [
+    {"name": "startup_settle", "figure": "startup.settle_us", "max": 20, "unit": "us", "about": "Settling"},
+    {"name": "gradient_mismatch", "figure": "system.gradient_c", "min": 8, "max": 12, "unit": "C",
+     "about": "Gradient with mismatch", "corners": ["tt"]},
+    {"name": "setup_slack", "figure": "flow.setup_slack_ns", "min": 0, "unit": "ns", "about": "Setup slack",
+     "corners": ["tt"]},
+]
+
+
+def values(tmp_path, text):
+    path = tmp_path / "values.csv"
+    path.write_text(HEADER + text)
+    return datasheet.read_values(path)
+
+
+def test_each_corner_in_its_column(tmp_path):
+    found = values(tmp_path, "startup_settle,tt,4.25,us,schematic\nstartup_settle,ss_cold,4.94,us,schematic\n"
+                             "startup_settle,ff_hot,3.34,us,schematic\n")
+    line = datasheet.table(ROWS[:1], found).splitlines()[2]
+    assert line.startswith("| Settling | at most 20 us | 4.25 us | 4.94 us | 3.34 us | startup |")
+
+
+def test_sample_range_in_both_orders(tmp_path):
+    for order in ("9.93,10.5", "10.5,9.93"):
+        first, second = order.split(",")
+        found = values(tmp_path, f"gradient_mismatch,tt sample 1,{first},C,schematic\n"
+                                 f"gradient_mismatch,tt sample 2,{second},C,schematic\n")
+        line = datasheet.table(ROWS[1:2], found).splitlines()[2]
+        assert "| 9.93 to 10.5 C (2 samples) |  |  |" in line
+        assert "| 8 to 12 C |" in line
+
+
+def test_missing_corner_and_lower_limit(tmp_path):
+    found = values(tmp_path, "startup_settle,tt,4.25,us,schematic\nsetup_slack,tt,97.7,ns,configured\n")
+    lines = datasheet.table(ROWS[:1] + ROWS[2:], found).splitlines()
+    assert "| 4.25 us | no figure | no figure |" in lines[2]
+    assert "| Setup slack | at least 0 ns | 97.7 ns |  |  | flow | routed layout |" == lines[3]
+
+
+def test_garbled_value_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        values(tmp_path, "startup_settle,tt,fast,us,schematic\n")
+
+
+def test_unknown_corner_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        values(tmp_path, "startup_settle,nokit_corner,4.25,us,schematic\n")
+
+
+def test_short_line_and_missing_file_fail(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        values(tmp_path, "startup_settle,tt,4.25\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(tmp_path / "absent.csv")
+
+
+def test_unknown_bench_fails():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.table([{"name": "x", "figure": "other.x", "max": 1}], {})
+
+
+def test_document_keeps_other_lines(tmp_path):
+    document = tmp_path / "datasheet.md"
+    document.write_text(f"intro\n{datasheet.BEGIN}\nold\n{datasheet.END}\nafter\n")
+    datasheet.write(document, "run one", "| new |")
+    text = document.read_text()
+    assert text.startswith("intro\n") and text.endswith("after\n")
+    assert "old" not in text and "From run one." in text and "| new |" in text
+    document.write_text("no markers\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.write(document, "run one", "| new |")

@@ -1,0 +1,177 @@
+"""Writes the datasheet's table of characteristics from a sign-off run's values.csv.
+
+The table goes between two marker lines of doc/datasheet.md, and every other line of the file is
+left as it is.
+"""
+
+import argparse
+import csv
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+BEGIN = "<!-- characteristics: written by tools/datasheet.py -->"
+END = "<!-- end of characteristics -->"
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+# What each bench simulates
+SOURCES = {
+    "system": "extracted core and site, other blocks schematic",
+    "linearity": "extracted core and site, other blocks schematic",
+    "supply": "extracted core and site, other blocks schematic",
+    "startup": "extracted core and site, other blocks schematic",
+    "loop": "extracted core and site, other blocks schematic",
+    "current": "extracted core and site, sequencer as kit cells, other blocks schematic",
+    "noise": "extracted core and site, other blocks schematic, estimate from .noise",
+    "comparator": "schematic",
+    "dac": "schematic",
+    "levels": "schematic",
+    "model": "model against extracted core and site",
+    "logic": "RTL and gate netlist in Icarus, around the model",
+    "flow": "routed layout",
+}
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def load_rows(config):
+    """Spec rows of a configuration and of the files it includes, in their order."""
+    rows = []
+    seen = set()
+
+    def read(path):
+        if path in seen:
+            return
+        seen.add(path)
+        try:
+            data = tomllib.loads(path.read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise DatasheetError(f"cannot read {path}: {error}") from error
+        includes = data.get("include", [])
+        for name in [includes] if isinstance(includes, str) else includes:
+            read(Path(name))
+        rows.extend(data.get("spec", []))
+
+    read(Path(config))
+    return rows
+
+
+def read_values(path):
+    """Values of each row at each corner, mismatch samples kept apart."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error}") from error
+    reader = csv.reader(text.splitlines())
+    header = next(reader, None)
+    if header != ["row", "where", "value", "unit", "netlist"]:
+        raise DatasheetError(f"{path} does not start with the values header")
+    values = {}
+    for number, fields in enumerate(reader, start=2):
+        if len(fields) != 5:
+            raise DatasheetError(f"{path} line {number} has {len(fields)} fields, not 5")
+        row, where, value, unit, _ = fields
+        corner, _, sample = where.partition(" sample ")
+        if corner not in CORNERS:
+            raise DatasheetError(f"{path} line {number} names an unknown corner {where!r}")
+        try:
+            number_value = float(value)
+        except ValueError as error:
+            raise DatasheetError(f"{path} line {number} has no number: {value!r}") from error
+        if not math.isfinite(number_value):
+            raise DatasheetError(f"{path} line {number} is not finite: {value!r}")
+        entry = values.setdefault(row, {}).setdefault(corner, {"nominal": None, "samples": []})
+        if sample:
+            entry["samples"].append(number_value)
+        else:
+            entry["nominal"] = number_value
+    return values
+
+
+def number(value):
+    if value == 0:
+        return "0"
+    digits = max(0, 2 - int(math.floor(math.log10(abs(value)))))
+    return f"{value:.{digits}f}"
+
+
+def limit_text(row):
+    low, high, unit = row.get("min"), row.get("max"), row.get("unit", "")
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g} {unit}"
+    if high is not None:
+        return f"at most {high:g} {unit}"
+    if low is not None:
+        return f"at least {low:g} {unit}"
+    raise DatasheetError(f"row {row['name']} has no limit")
+
+
+def cell_text(entry, unit):
+    if entry is None:
+        return "no figure"
+    parts = []
+    if entry["nominal"] is not None:
+        parts.append(f"{number(entry['nominal'])} {unit}")
+    if entry["samples"]:
+        least, greatest = min(entry["samples"]), max(entry["samples"])
+        count = len(entry["samples"])
+        parts.append(f"{number(least)} to {number(greatest)} {unit} ({count} samples)")
+    return ", ".join(parts)
+
+
+def table(rows, values):
+    lines = ["| Parameter | Limit | tt | ss_cold | ff_hot | Bench | Netlist |",
+             "|---|---|---|---|---|---|---|"]
+    for row in rows:
+        bench = row["figure"].split(".", 1)[0]
+        if bench not in SOURCES:
+            raise DatasheetError(f"row {row['name']} comes from bench {bench!r}, whose netlist is not known")
+        corners = row.get("corners", list(CORNERS))
+        found = values.get(row["name"], {})
+        cells = []
+        for corner in CORNERS:
+            if corner not in corners:
+                cells.append("")
+            else:
+                cells.append(cell_text(found.get(corner), row.get("unit", "")))
+        about = row.get("about", row["name"])
+        if row.get("stretch"):
+            about += " (stretch goal)"
+        lines.append(f"| {about} | {limit_text(row)} | " + " | ".join(cells) + f" | {bench} | {SOURCES[bench]} |")
+    return "\n".join(lines)
+
+
+def write(document, run, text):
+    try:
+        old = Path(document).read_text()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {document}: {error}") from error
+    if old.count(BEGIN) != 1 or old.count(END) != 1 or old.index(BEGIN) > old.index(END):
+        raise DatasheetError(f"{document} needs one pair of characteristics markers")
+    head, rest = old.split(BEGIN)
+    _, tail = rest.split(END)
+    block = f"{BEGIN}\nFrom {run}.\n\n{text}\n{END}"
+    Path(document).write_text(head + block + tail)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("values", help="values.csv of a whole sign-off run")
+    parser.add_argument("--config", default="signoff/gyrat.toml")
+    parser.add_argument("--run", required=True, help="the run that made the values, in words")
+    parser.add_argument("--document", default="doc/datasheet.md")
+    args = parser.parse_args(argv)
+    try:
+        text = table(load_rows(args.config), read_values(args.values))
+        write(args.document, args.run, text)
+    except DatasheetError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

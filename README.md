@@ -51,7 +51,8 @@ Rows that are not met yet, and parts not built yet, are listed in `signoff/pendi
 | gyrat_vddl_sense | circuits/gyrat_vddl_sense.spice | holds the core and comparator off while VDDL is absent |
 | gyrat_lines | circuits/gyrat_lines.spice | the four sites on their lumped sense and return lines |
 | gyrat_top | circuits/gyrat_top.spice | the blocks above, 16 up-shifters and the down-shifter |
-| gyrat_seq | rtl/gyrat_seq.sv | calibration and reading sequencer, synthesised to sg13g2_stdcell |
+| gyrat_seq | rtl/gyrat_seq.sv, flow/ | calibration and reading sequencer, synthesised to sg13g2_stdcell and placed and routed by the stock OpenROAD flow |
+| gyrat_analog | model/gyrat_analog.sv | real-number model of the analog blocks (VO1 of each site against its temperature and the die's, the DAC, the comparator with its dither step), fitted at each corner by tools/model_bench.py |
 
 ### Top-level ports (gyrat_top)
 
@@ -59,7 +60,7 @@ Rows that are not met yet, and parts not built yet, are listed in `signoff/pendi
 |---|---|---|
 | vdda, vss | 3.3 V | analog supply, 2.97 to 3.63 V |
 | vddl | 1.2 V | logic supply, 1.08 to 1.32 V |
-| vrefl, vrefh | analog | DAC reference taps, 0.35 V and 0.862 V from 1 kohm sources |
+| vrefl, vrefh | analog | DAC reference taps, 0.254 V and 0.766 V from 1 kohm sources |
 | sel0 to sel3, ena | 1.2 V in | site select (one-hot, make-before-break) and analog enable |
 | dac0 to dac8, strobe, dither | 1.2 V in | DAC code, latch strobe, half-LSB offset step |
 | decision | 1.2 V out | comparator result, high when VO1 is above VDAC |
@@ -98,18 +99,23 @@ Between these points S is the quadratic through them (tools/figures.py). The ref
 The kit is found under `$PDK_ROOT` (default /opt/pdk). Two commands do all the set-up:
 
 - `make` builds the sequencer (Yosys netlist, the Verilator library for d_cosim, the SPICE netlist of its kit cells, the current bench's starting state), the DAC netlist and the layouts of the core and site (GDS and the site's extraction with trise, all in build/), then runs the system bench at tt, which prints each search code, the offsets and the gradient.
-- `make test` runs the tests of the measurement scripts (pytest) and the sequencer's mode test in Icarus on the RTL and on the gate netlist, which prints its failures as a count.
+- `make test` runs the tests of the measurement scripts (pytest), the sequencer's mode test, its self-checking bench around the model and its reset test, each in Icarus on the RTL and on the gate netlist, and an Icarus build of the model.
 
-`make signoff` runs the whole sign-off, `make table` recomputes the loop table of the design notes, `make layout-png` redraws the layout pictures in doc/, and `make crossings` runs each block's shortest bench at the corner crossings (crossings/gyrat_crossings.toml), outside CI. `.ci/run` does what CI does: it builds everything, runs `signoff run` on each configuration in signoff/, runs `make test`, and prints signoff/pending and its own wall time.
+`make signoff` runs the whole sign-off, `make flow` takes the sequencer through the stock OpenROAD flow (build/flow), `make logic` runs its logic bench and reset test, `make table` recomputes the loop table of the design notes, `make layout-png` redraws the layout pictures in doc/, and `make crossings` runs each block's shortest bench at the corner crossings (crossings/gyrat_crossings.toml), outside CI. `.ci/run` does what CI does: it builds everything, runs `signoff run` on each configuration in signoff/, runs `make test`, and prints signoff/pending and its own wall time.
 
 ## Sign-off
 
 The project needs the `signoff` command of this machine, which holds every bench figure to the specification's limits in signoff/gyrat.limits.toml (a copy of the locked limits) through signoff/gyrat.toml, and the drawn core and site each in a configuration of its own (signoff/gyrat_core.toml, signoff/gyrat_site.toml). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending.
 
+The model bench (tools/model_bench.py) fits the model at -20, 40 and 100 C on the extracted core and site at each corner and compares it with them at -40, 0, 27, 85 and 125 C. The logic bench and reset test run in Icarus, and the flow bench times the routed sequencer with OpenSTA at the kit's slow and fast Liberty corners.
+
+The current bench simulates the synthesised netlist of the sequencer, not the routed one that `make flow-netlist` writes. The routed netlist adds 23 % more transistors (clock tree, port and hold buffers) to a run that already stops with "timestep too small".
+
 The system bench runs the synthesised sequencer through d_cosim. Its two transients are joined by an ngspice `reset`, and Icarus's libvvp cannot be started a second time in one process, so the gate netlist is compiled with Verilator (ngspice's vlnggen) for d_cosim. Icarus runs the sequencer's mode test.
 
 ## Documents
 
-- doc/design_notes.md: loop equations and table, curvature correction, site slope, reference window, gradient budget, noise, layout, design failures.
+- doc/datasheet.md: operating conditions, ports, timing, the characteristics at each corner, layout.
+- doc/design_notes.md: loop equations and table, curvature correction, site slope, reference window, gradient budget, noise, layout, crossings, the sequencer's flow and bench, the model, design failures.
 - doc/layout_core.png, doc/layout_site.png: the drawn blocks (tools/layout_png.py).
 - doc/design_review.rst: the cases found in the review of the plan, their fixes and the runs that cover them.

@@ -1,6 +1,8 @@
 # Gyrat datasheet
 
-Gyrat reads the temperature difference between any two of four sites on an IHP SG13G2 die. It calibrates the offsets of sites B, C and D against site A at power-up, with the die isothermal, and returns each later reading as a signed gradient in half-LSB counts of a 1 mV DAC step. This is the first-cut circuit. Every figure below is from ngspice on the schematic with estimated wire loads, at the corner named, from the run named with it. No figure is from an extracted layout or from the model yet.
+Gyrat reads the temperature difference between any two of four sites on an IHP SG13G2 die. Each site is a diode-connected thick-oxide NMOS (M3) on lumped sense and return lines, switched one at a time into a threshold-voltage inverse-Widlar loop with curvature correction. A 9-bit resistor-string DAC and a latched comparator digitise the loop's output VO1 twice per conversion, the second time with the comparator's offset stepped by half an LSB. At power-up, with the die isothermal, the sequencer stores the offsets of sites B, C and D against site A, and every later reading returns a signed gradient in half-LSB counts of the 1 mV DAC step.
+
+The core and the site are drawn in Magic, and every transistor figure below simulates their extracted netlists (the site with its trise restored). The DAC, comparator and level shifters are schematics with estimated wire loads. Each figure names the run that made it and its netlist.
 
 ## Operating conditions
 
@@ -10,53 +12,86 @@ Gyrat reads the temperature difference between any two of four sites on an IHP S
 | VDDL | 1.08 | 1.2 | 1.32 | V |
 | Die temperature | -40 | | 125 | C |
 | Clock | | 2 | | MHz |
-| VREFL, VREFH (1 kohm source each) | | 0.350, 0.862 | | V |
+| VREFL (1 kohm source) | | 0.254 | | V |
+| VREFH (1 kohm source) | | 0.766 | | V |
 
-## Conversion
+VDDA and VDDL may rise in either order. rst_n must stay low until both are within range.
 
-| Parameter | Value | Source |
+## Ports
+
+| Port | Dir | Width | Function |
+|---|---|---|---|
+| clk, rst_n | in | 1 | 2 MHz clock, asynchronous active-low reset |
+| enable | in | 1 | analog on; offsets are kept while low |
+| skip_cal | in | 1 | sampled at reset release: no power-up calibration |
+| read, site_p, site_q | in | 1, 2, 2 | start a reading of sites p and q |
+| offset_sel, offset_we, offset_wdata | in | 2, 1, 11 | write a stored offset (B, C or D) |
+| offset_rdata | out | 11 | offset of the site that offset_sel names |
+| gradient | out | 13 | (code_q - off_q) - (code_p - off_p), signed half-LSB, positive when p is hotter |
+| reading | out | 12 | code_p - off_p, signed half-LSB |
+| busy, cal_done, valid, overrange | out | 1 each | status; overrange when a search of the reading ends at code 0 or 511 |
+| vrefl, vrefh | analog in | | DAC reference taps |
+| vdda, vddl, vss | supply | | 3.3 V analog, 1.2 V logic, ground |
+
+## Timing
+
+| Event | Cycles | Time at 2 MHz |
 |---|---|---|
-| Conversion (16 settle cycles, two 10-cycle searches) | 18 us | sequencer RTL |
-| Wait after reset release or enable | 48 cycles, 24 us | sequencer RTL |
-| Power-up calibration, four sites | 4 conversions after the wait | sequencer RTL |
-| Code of one conversion | 0 to 1022 half-LSB | sequencer RTL |
-| Gradient output | (code_q - off_q) - (code_p - off_p), positive when p is hotter | sequencer RTL |
+| Wait after reset release or a rising edge of enable, all sites selected | 48 | 24 us |
+| Conversion: 16 settle cycles, then a plain and a dithered 10-cycle search | 36 | 18 us |
+| Power-up calibration: wait, then conversions of A, B, C and D | 192 | 96 us |
+| Reading of sites p and q: conversions of p and q | 72 | 36 us |
 
-A gradient in degrees is the count times 0.5 mV divided by the site slope S at the die temperature:
+The DAC code is set at a rising clock edge, the latch fires at the falling edge, and its decision is sampled at the next rising edge. A read while busy or while enable is low is ignored. Enable falling aborts the operation in progress, and then neither offsets are stored nor valid or cal_done asserted. Reset clears the offsets. Firmware can read the offsets out and write them back with skip_cal high at reset release, so that a warm restart of a non-isothermal die does not recalibrate.
+
+## Converting a gradient to degrees
+
+A gradient in degrees is the count times 0.5 mV divided by the site slope S at the die temperature. S is the slope of VO1 against the selected site's temperature alone, derived from the loop equations at the typical corner (`make table`, schematic). Sdie is the slope when the whole die moves.
 
 | Die temperature (C) | -40 | 27 | 125 |
 |---|---|---|---|
-| S, one site heated (mV/C) | 0.722 | 0.903 | 1.204 |
-| Sdie, whole die (mV/C) | 0.620 | 0.775 | 1.029 |
+| S, one site heated (mV/C) | 1.044 | 1.163 | 1.300 |
+| Sdie, whole die (mV/C) | 0.900 | 0.883 | 0.887 |
 
-These are derived from the loop equations at the typical corner. The kit's thick-oxide NMOS bends VGS(T) at fixed current, so S must be taken at the die temperature, which the customer's one-point trim provides.
+Between these points S is the quadratic through them. The die temperature comes from the customer's one-point trim. Against the slope measured on the extracted core and site at each corner, the derived S is off by 0.4 % at tt, 3.0 % at ss_cold and 4.1 % at ff_hot (linearity bench).
 
 ## Characteristics
 
-From the CI run of `signoff run signoff/gyrat.toml` on commit 131f352 (schematic).
+Every row of the specification and every project row, at each corner it names. The gradient rows heat site B by 10 C against A after a calibration at an isothermal die. "No figure" means that the bench gave no value there, and signoff/pending says why.
 
-| Parameter | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| Gradient, site B 10 C above site A | 8 to 12 C | 9.93 C | 10.35 C | 9.51 C | system |
-| Wrong codes in calibration and readings | 0 | 0 | 0 | 0 | system |
-| VO1 change, VDDA 2.97 to 3.63 V | at most 4 C | 0.16 C | 0.53 C | 0.10 C | supply |
-| Core settling after VDDA reaches 2.97 V | at most 20 us | 2.31 us | 2.47 us | 2.42 us | startup |
-| Peak loop gain of the core | at most -6 dB | -17.4 dB | -21.4 dB | -13.3 dB | loop |
-| Deviation of VO1 from its best-fit line | at most 1.5 C | 6.07 C | 6.07 C | 6.07 C | linearity |
-| Three-sigma gradient noise, an estimate from .noise | at most 0.15 C | 1.18 C | 4.30 C | 1.30 C | noise |
-| Offset drift, stored and used at different temperatures, five mismatch samples | at most 0.1 C | 0.39 to 0.96 C | | | linearity |
-| Supply current while converting, references excluded | at most 60 uA | not measured yet | | | current |
+<!-- characteristics: written by tools/datasheet.py -->
+<!-- end of characteristics -->
 
-The last four rows are not met. The current bench stops with "timestep too small" during the power-up wait.
+## Offset drift with die temperature
+
+Offsets are stored at the die temperature of the power-up and used at any other. A site's threshold mismatch reaches VO1 through the loop factor k, which runs from 1.03 to 0.97 over the range, so a stored offset drifts. The linearity bench prints the largest error of an offset stored at one temperature of its -40 to 125 C sweep and used at another, in degrees at the temperature of use (the offset drift row above, five mismatch samples). The specification's gradient row calibrates and reads at one temperature, so this drift is outside it.
+
+## Supply current
+
+The supply current row averages VDDA and VDDL over one dithered conversion at tt, with the sequencer as kit cells at transistor level and the reference taps excluded. The estimate by block is 8 uA for the core, 10 uA for the comparator, 6 uA for the level shifters and DAC tree gates and 4 uA for the sequencer. The comparator alone draws 6.6 to 11.7 uA from the slow cold to the fast hot corners (comparator bench, schematic).
+
+## Layout
+
+| Block | Width (um) | Height (um) | Source |
+|---|---|---|---|
+| gyrat_core | 160.1 | 140.4 | layout/gyrat_core.tcl (Magic) |
+| gyrat_site, one of four | 47.9 | 24.3 | layout/gyrat_site.tcl (Magic) |
+| gyrat_seq | 242 | 242 | stock OpenROAD flow (flow/config.mk) |
+
+The DAC, comparator and level shifters are not drawn yet.
+
+![Core layout](layout_core.png)
+
+![Site layout](layout_site.png)
 
 ## Curves
 
 ![VO1 against die temperature](vo1_temperature.png)
 
-VO1 of each site selected alone against the die temperature, at the process and supplies of each corner, from the linearity bench of the CI run on commit 131f352. The four sites lie on one another without mismatch.
+VO1 of each site selected alone against the die temperature at the process and supply of each corner (linearity bench, extracted core and site).
 
 ![VO1 through the system bench](system_vo1.png)
 
-VO1 through both transients of the system bench at tt, from the same CI run. The first run waits, calibrates sites A to D and reads B against A. The second run heats site B by 10 C, skips the calibration, writes the stored offsets back and reads B against A again.
+VO1 through both transients of the system bench at tt. The first run waits, calibrates sites A to D and reads B against A. The second run heats site B by 10 C, skips the calibration, writes the stored offsets back and reads B against A again.
 
-The plots are written by `python3 tools/plots.py --runs build/signoff/gyrat/spec` after a whole sign-off run.
+The plots are written by `python3 tools/plots.py --runs build/signoff/gyrat/spec` after a whole sign-off run, the layout pictures by `make layout-png`, and the table of characteristics by `python3 tools/datasheet.py build/signoff/gyrat/spec/values.csv --run "..."`.
