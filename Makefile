@@ -1,6 +1,6 @@
 SIGNOFF_CONFIG := signoff/gyrat.toml
 
-.PHONY: all build dac test model-test signoff table crossings clean
+.PHONY: all build dac test model-test signoff table plots plots-model crossings clean
 
 all: build
 	signoff sim $(SIGNOFF_CONFIG) system --corner tt --samples 0
@@ -34,6 +34,20 @@ signoff: build
 
 table:
 	python3 tools/loop_table.py --notes doc/design_notes.md
+
+# DATASHEET PLOTS
+# Both need matplotlib. The first draws from the folders of a finished signoff run, the second
+# from the sequencer RTL around the real-number model.
+plots:
+	python3 tools/plots.py --runs build/signoff/gyrat/spec
+
+plots-model: benches/gradient_transfer.sv rtl/gyrat_seq.sv model/gyrat_analog.sv
+	mkdir -p build/plots
+	iverilog -g2012 -s gradient_transfer -o build/plots/gradient_transfer.vvp benches/gradient_transfer.sv \
+	  rtl/gyrat_seq.sv model/gyrat_analog.sv
+	vvp -n build/plots/gradient_transfer.vvp > build/plots/gradient_transfer.log
+	grep -qx 'failures = 0' build/plots/gradient_transfer.log
+	python3 tools/plots.py transfer --log build/plots/gradient_transfer.log
 
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI.
 # Two runs at a time, each in a folder of its own; every log is kept in build/crossings and a

@@ -227,7 +227,10 @@ def parse_events(text):
         fields = {}
         for pair in found[2].split():
             key, value = pair.split("=", 1)
-            fields[key] = value if key in ("site", "p", "q") else float(value)
+            try:
+                fields[key] = value if key in ("site", "p", "q") else float(value)
+            except ValueError:
+                raise FigureError(f"unreadable sequencer line: {line[:80]!r}")
         current.append((found[1], fields))
     if len(runs) != 2:
         raise FigureError(f"the log holds {len(runs)} runs, not 2")
