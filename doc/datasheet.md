@@ -90,8 +90,16 @@ The DAC, comparator and level shifters are not drawn yet.
 
 VO1 of each site selected alone against the die temperature at the process and supply of each corner (linearity bench, extracted core and site).
 
+![Calibration codes](calibration_codes.png)
+
+The plain and dithered search codes and the conversion codes (their sum) of the system bench at tt. The first run calibrates sites A to D and reads B against A with the die isothermal. The second run heats site B by 10 C, skips the calibration, writes the stored offsets back and reads B against A again.
+
 ![VO1 through the system bench](system_vo1.png)
 
-VO1 through both transients of the system bench at tt. The first run waits, calibrates sites A to D and reads B against A. The second run heats site B by 10 C, skips the calibration, writes the stored offsets back and reads B against A again.
+VO1 through both transients of the same run.
 
-The plots are written by `python3 tools/plots.py --runs build/signoff/gyrat/spec` after a whole sign-off run, the layout pictures by `make layout-png`, and the table of characteristics by `python3 tools/datasheet.py build/signoff/gyrat/spec/values.csv --run "..."`.
+![Gradient transfer](gradient_transfer.png)
+
+The gradient read between sites B and A against the applied gradient at die temperatures of -40, 27 and 125 C, with its error below, converted through the derived S. This curve is from the real-number model at the tt fit around the sequencer RTL (`make plots-model`), because a sweep of 63 gradients is far too long for the transistors.
+
+`make plots` writes the VO1, system and calibration plots from a whole sign-off run's folders, `make plots-model` the gradient transfer, `make layout-png` the layout pictures, and `python3 tools/datasheet.py build/signoff/gyrat/spec/values.csv --run "..."` the table of characteristics. The plots need matplotlib, which CI does not install.
