@@ -68,9 +68,10 @@ xtop vdda vddl 0 vrefl vrefh sel0 sel1 sel2 sel3 dac0 dac1 dac2 dac3 dac4 dac5 d
 * SOLVER SETTINGS
 * The DAC's 1022 switches take 85 % of every Newton iteration, and a search cycle needs about 200
 * time points. A charge tolerance of 0.1 pC and a looser truncation test (xtrtol, since XSPICE
-* otherwise forces trtol to 1) keep a run near 30 minutes, but during the supply ramp they stop
+* otherwise forces trtol to 1) keep a run near 40 minutes, but during the supply ramp they stop
 * some mismatch samples with "timestep too small", so the first 1.2 us of each run keep ngspice's
-* defaults.
+* defaults. With xtrtol at 20, two of four runs at tt stopped the same way at a latch decision in
+* site A's dithered search, so it is 7.
 .option klu
 
 .control
@@ -84,7 +85,7 @@ echo "system: run 1"
 stop when time=1.2u
 tran 20n 141u 0 100n
 option chgtol=1e-13
-set xtrtol=20
+set xtrtol=7
 resume
 let tend = time[length(time)-1]
 if tend < 140.9u
@@ -103,7 +104,7 @@ echo "system: run 2"
 stop when time=1.2u
 tran 20n 70u 0 100n
 option chgtol=1e-13
-set xtrtol=20
+set xtrtol=7
 resume
 let tend = time[length(time)-1]
 if tend < 69.9u

@@ -310,12 +310,15 @@ We keep each failure that cost a rerun, with its cause and the fix that stands n
 - **Timestep too small in the supply ramp.** With the loose charge tolerance from t = 0, two of five mismatch samples stopped at about 0.37 us, while the supplies ramp, and one more stopped at 62 us. ngspice's defaults through the first 1.2 us, and the loose tolerance after it, ran all five samples through 65 us. XSPICE forces trtol to 1, which ngspice only lifts through the xtrtol variable, so the deck sets it there. Holding the sequencer's outputs low until VDDL was up, so that no kit buffer saw an input above its supply, stopped the ff_hot run at the release of the outputs, so the outputs are released after 1 ns as before and the buffers see the fixed 1.2 V of the output bridges during the 1 us ramp.
 - **Offsets across the reset.** The firmware model first saved the offsets with $fopen, which aborts ngspice with a double free inside the Verilator shim at the end of the first run. They now travel through $writememh and $readmemh. A $finish in the firmware model's error path left ngspice waiting on the d_cosim thread until the bench timed out, so the model now reports and idles, and an ngspice run that stops early quits with an error instead of going on to the second run.
 - **Start-up at 2.97 V.** At the slow corner the supply ends exactly at 2.97 V. The 1 ms ramp of the startup bench ended at 940 us, before such a supply reached its level, and the measurement looked for a strict crossing. The slow run now lasts 1040 us and the crossing is found within 0.1 mV of the level.
+- **Latch decisions in the system bench.** On the corrected core the system bench at tt stopped with "timestep too small" at 62.5 us of its second run, in site A's dithered search, and with a 1 Tohm shunt on every node one of three runs (tt and two mismatch samples) stopped at 44.0 us of its first run, in the same search. Without a decision inverter a hand-run copy stopped at 98 us. With the shunt and the truncation test tightened from xtrtol 20 to 7, the nominal run and mismatch sample 1 at tt ran through, and xtrtol 7 without the shunt ran through at tt as well (`signoff sim signoff/gyrat.toml system --corner tt` on copies of the deck). Every run read a gradient of 23 or 24 half-LSB (9.9 to 10.3 C). The tighter test costs about a quarter more CPU, about 40 minutes a run on a loaded machine, so the bench's time limit is 60 minutes.
 - **Current bench start.** The current bench simulates the sequencer's 8000 transistors with the analog blocks, 46,000 equations at about 58 ms a Newton iteration. The first bench simulated the power-up wait at transistor level and stopped with "timestep too small" at a clock edge in it (18 us in CI) whatever its tolerances. The bench now starts at the end of the wait, from the flip-flop states that Icarus gives for the same gate netlist (benches/current_state.sv, tools/seq_state.py), with the operating point holding the settled analog blocks, and averages the supplies over the one conversion during which busy is high (tools/figures.py current). Each attempt since, at tt with `signoff sim signoff/gyrat.toml current --corner tt` or a hand-run copy of its deck:
   - reltol 1e-3 and a maximum step of 100 ns: stopped at the second rising clock edge (0.63 us, "trouble with node clk"), after 7 minutes of CPU, most of it in the operating point.
   - a maximum step of 20 ns: stopped at 8.62 us, at the first DAC code change ("vrefl"), after 10 minutes. Probes from a later state ran through with reltol 1e-3, stopped at once with 1e-4, and stopped at the second edge with a 5 ns maximum step or with a looser charge tolerance alone.
   - a 1 Tohm shunt on every node: stopped at 5.13 us on the first-cut core and at 0.88 us on the corrected core, both at clock edges.
   - absolute tolerances of 1e-10 A and 1e-5 V: 14.1 us. With 1e-9 A and 1e-4 V: stopped at the first edge. With 1e-9 A, 1e-4 V and a charge tolerance of 1e-13 C a hand-run copy ran the whole 18.6 us in 17 minutes of CPU, but the same settings through signoff on the next commit stopped at 18.12 us, at the conversion's last edge.
-  The stops move with every small change of the circuit or the step sequence, so they are not one bad node. The next attempt uses backward Euler (gear of order 1) on the same settings.
+  - backward Euler (gear of order 1) on the same settings: stopped at 15.62 us, at a rising clock edge.
+  - 10 ns clock edges in place of 2 ns: stopped at the first edge (0.126 us). With gmin raised to 1e-10 as well: stopped at the second rising edge (0.623 us).
+  Every stop since the shunt was added names node vrefl with a time step of 2.5e-20 s, at or just after a rising clock edge, where the DAC code changes. The stops move with every small change of the circuit or the step sequence. The bench keeps the settings that ran furthest (the 18.12 us run), and supply_current stays open with no figure.
 - **Noise bench at ss_cold.** The bench first ran two .noise analyses, one for each band. At ss_cold the second one's operating point spent over ten minutes in gmin stepping. One sweep from 1 mHz to 1 GHz is now split at 1 kHz by a trapezoidal sum of the output density, which agrees with ngspice's own integral within 0.5 % at tt.
 - **Start-up left on with the larger M3.** With M3 at 160 um / 4 um, VO1 sits about 0.1 V lower, and the first kill device on VO1 (10 um / 1 um) lost to its pull-up. The injector stayed on and fed VO2, so a site-only step at -40 C moved VO1 by only 0.13 mV/C (own probe deck, tt). With four sites selected at ff, -40 C and 3.63 V a 100 um / 1 um kill device still lost, and the injector carried 11.6 % of I2. The short kill devices also proved four times weaker per square than an L = 4 um copy of M3 at ss and -40 C, where their threshold is higher.
 - **Slow pull-up.** Six 0.3 um / 100 um PMOS devices in series brought the pull-up under 0.09 uA, so that an L = 4 um kill device on VO1 won by 3.4 times, but the 600 um of channel charges so slowly that the core settled in 16.6 us at tt and the ss_cold run stopped with "timestep too small". The kill device now senses md instead, whose current does not fall with the number of sites selected, so the pull-up could go back to two such devices.
