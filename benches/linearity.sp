@@ -38,12 +38,15 @@ set wr_vecnames=false
 save v(vo1)
 
 * SITE-ONLY STEP ON SITE A AT THE CORNER'S TEMPERATURE
+* echo gives six digits, 0.04 % of the 2.5 mV step as a difference of two values, so the change
+* is taken from the vectors and written in microvolts
 op
-set vo1_cold = "$&v(vo1)"
+let vo1_cold = v(vo1)
 alterparam step_a = 2
 reset
 op
-echo "2 $vo1_cold $&v(vo1)" > site_step.txt
+let change_uv = (op1.vo1_cold - v(vo1)) * 1e6
+echo "2 $&op1.vo1_cold $&change_uv" > site_step.txt
 alterparam step_a = 0
 
 * WHOLE-DIE SWEEP, EACH SITE SELECTED ALONE

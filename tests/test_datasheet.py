@@ -43,7 +43,7 @@ def test_missing_corner_and_lower_limit(tmp_path):
     found = values(tmp_path, "startup_settle,tt,4.25,us,schematic\nsetup_slack,tt,97.7,ns,configured\n")
     lines = datasheet.table(ROWS[:1] + ROWS[2:], found).splitlines()
     assert "| 4.25 us | no figure | no figure |" in lines[2]
-    assert "| Setup slack | at least 0 ns | 97.7 ns |  |  | flow | routed layout |" == lines[3]
+    assert "| Setup slack | at least 0 ns | 97.7 ns |  |  | flow | routed layout |  |" == lines[3]
 
 
 def test_garbled_value_fails(tmp_path):
@@ -71,10 +71,25 @@ def test_unknown_bench_fails():
 def test_document_keeps_other_lines(tmp_path):
     document = tmp_path / "datasheet.md"
     document.write_text(f"intro\n{datasheet.BEGIN}\nold\n{datasheet.END}\nafter\n")
-    datasheet.write(document, "run one", "| new |")
+    datasheet.write(document, ["run one", "run two"], "| new |")
     text = document.read_text()
     assert text.startswith("intro\n") and text.endswith("after\n")
-    assert "old" not in text and "From run one." in text and "| new |" in text
+    assert "old" not in text and "1. run one\n2. run two" in text and "| new |" in text
     document.write_text("no markers\n")
     with pytest.raises(datasheet.DatasheetError):
-        datasheet.write(document, "run one", "| new |")
+        datasheet.write(document, ["run one"], "| new |")
+
+
+def test_two_figures_at_one_corner_in_printed_order(tmp_path):
+    found = values(tmp_path, "startup_settle,tt,4.25,us,schematic\nstartup_settle,tt,0.0,us,schematic\n")
+    line = datasheet.table(ROWS[:1], found).splitlines()[2]
+    assert "| 4.25 us, 0 us | no figure |" in line
+
+
+def test_later_run_replaces_a_row_whole(tmp_path):
+    first = values(tmp_path, "startup_settle,tt,4.25,us,schematic\nstartup_settle,ff_hot,3.34,us,schematic\n"
+                             "setup_slack,tt,97.7,ns,configured\n")
+    second = values(tmp_path, "startup_settle,ss_cold,4.94,us,schematic\n")
+    lines = datasheet.table(ROWS[:1] + ROWS[2:], datasheet.merge([first, second])).splitlines()
+    assert "| no figure | 4.94 us | no figure |" in lines[2] and lines[2].endswith("| 2 |")
+    assert lines[3].endswith("| 1 |")

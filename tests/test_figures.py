@@ -78,7 +78,7 @@ def test_crossing_time_of_a_supply_ending_at_the_level():
 def linearity_folder(tmp_path, bows):
     for site, bow in zip("abcd", bows):
         write(tmp_path / f"linearity_{site}.txt", sweep(bow_mv=bow))
-    write(tmp_path / "site_step.txt", [(2, 0.6330, 0.6312)])
+    write(tmp_path / "site_step.txt", [(2, 0.6330, 1800.0)])
     return tmp_path
 
 
@@ -131,7 +131,7 @@ def test_linearity_fails_outside_the_window(tmp_path):
 
 def test_linearity_site_step_of_wrong_sign_fails(tmp_path):
     linearity_folder(tmp_path, [0, 0, 0, 0])
-    write(tmp_path / "site_step.txt", [(2, 0.6312, 0.6330)])
+    write(tmp_path / "site_step.txt", [(2, 0.6312, -1800.0)])
     with pytest.raises(figures.FigureError):
         figures.linearity(tmp_path, 27.0)
 
@@ -159,7 +159,7 @@ def test_offset_drift_of_a_tilted_site_in_either_order(tmp_path):
         for site in "abcd":
             rows = sweep()
             write(tmp_path / f"linearity_{site}.txt", tilted(rows) if site == tilted_site else rows)
-        write(tmp_path / "site_step.txt", [(2, 0.63, 0.63 - 1.8e-3)])
+        write(tmp_path / "site_step.txt", [(2, 0.63, 1800.0)])
         result = dict(figures.linearity(tmp_path, 27.0))
         assert result["offset_drift_c"] == pytest.approx(expected, rel=0.02)
 
@@ -167,7 +167,7 @@ def test_offset_drift_of_a_tilted_site_in_either_order(tmp_path):
 def test_offset_drift_ignores_a_constant_offset(tmp_path):
     for site in "abcd":
         write(tmp_path / f"linearity_{site}.txt", sweep(offset_v=0.63 + (0.008 if site == "c" else 0)))
-    write(tmp_path / "site_step.txt", [(2, 0.63, 0.63 - 1.8e-3)])
+    write(tmp_path / "site_step.txt", [(2, 0.63, 1800.0)])
     assert dict(figures.linearity(tmp_path, 27.0))["offset_drift_c"] == pytest.approx(0, abs=1e-6)
 
 

@@ -60,7 +60,7 @@ def load_rows(config):
 
 
 def read_values(path):
-    """Values of each row at each corner, mismatch samples kept apart."""
+    """Values of each row at each corner in the order printed, mismatch samples kept apart."""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -83,11 +83,8 @@ def read_values(path):
             raise DatasheetError(f"{path} line {number} has no number: {value!r}") from error
         if not math.isfinite(number_value):
             raise DatasheetError(f"{path} line {number} is not finite: {value!r}")
-        entry = values.setdefault(row, {}).setdefault(corner, {"nominal": None, "samples": []})
-        if sample:
-            entry["samples"].append(number_value)
-        else:
-            entry["nominal"] = number_value
+        entry = values.setdefault(row, {}).setdefault(corner, {"nominal": [], "samples": []})
+        entry["samples" if sample else "nominal"].append(number_value)
     return values
 
 
@@ -112,9 +109,7 @@ def limit_text(row):
 def cell_text(entry, unit):
     if entry is None:
         return "no figure"
-    parts = []
-    if entry["nominal"] is not None:
-        parts.append(f"{number(entry['nominal'])} {unit}")
+    parts = [f"{number(value)} {unit}" for value in entry["nominal"]]
     if entry["samples"]:
         least, greatest = min(entry["samples"]), max(entry["samples"])
         count = len(entry["samples"])
@@ -122,9 +117,18 @@ def cell_text(entry, unit):
     return ", ".join(parts)
 
 
+def merge(runs):
+    """Values of several runs, each row taken whole from the last run that holds it, with its run's number."""
+    values = {}
+    for number_of_run, found in enumerate(runs, start=1):
+        for row, corners in found.items():
+            values[row] = dict(corners, run=number_of_run)
+    return values
+
+
 def table(rows, values):
-    lines = ["| Parameter | Limit | tt | ss_cold | ff_hot | Bench | Netlist |",
-             "|---|---|---|---|---|---|---|"]
+    lines = ["| Parameter | Limit | tt | ss_cold | ff_hot | Bench | Netlist | Run |",
+             "|---|---|---|---|---|---|---|---|"]
     for row in rows:
         bench = row["figure"].split(".", 1)[0]
         if bench not in SOURCES:
@@ -140,11 +144,12 @@ def table(rows, values):
         about = row.get("about", row["name"])
         if row.get("stretch"):
             about += " (stretch goal)"
-        lines.append(f"| {about} | {limit_text(row)} | " + " | ".join(cells) + f" | {bench} | {SOURCES[bench]} |")
+        run = found.get("run", "")
+        lines.append(f"| {about} | {limit_text(row)} | " + " | ".join(cells) + f" | {bench} | {SOURCES[bench]} | {run} |")
     return "\n".join(lines)
 
 
-def write(document, run, text):
+def write(document, runs, text):
     try:
         old = Path(document).read_text()
     except OSError as error:
@@ -153,20 +158,25 @@ def write(document, run, text):
         raise DatasheetError(f"{document} needs one pair of characteristics markers")
     head, rest = old.split(BEGIN)
     _, tail = rest.split(END)
-    block = f"{BEGIN}\nFrom {run}.\n\n{text}\n{END}"
+    named = "\n".join(f"{number_of_run}. {run}" for number_of_run, run in enumerate(runs, start=1))
+    block = f"{BEGIN}\nRuns:\n\n{named}\n\n{text}\n{END}"
     Path(document).write_text(head + block + tail)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("values", help="values.csv of a whole sign-off run")
+    parser.add_argument("runs", nargs="+", metavar="VALUES RUN",
+                        help="values.csv of a sign-off run and that run in words, for each run; a later run's rows replace an earlier one's")
     parser.add_argument("--config", default="signoff/gyrat.toml")
-    parser.add_argument("--run", required=True, help="the run that made the values, in words")
-    parser.add_argument("--document", default="doc/datasheet.md")
+    parser.add_argument("--document", action="append", help="default: doc/datasheet.md")
     args = parser.parse_args(argv)
+    if len(args.runs) % 2:
+        parser.error("each values file needs the run that made it")
+    files, names = args.runs[0::2], args.runs[1::2]
     try:
-        text = table(load_rows(args.config), read_values(args.values))
-        write(args.document, args.run, text)
+        text = table(load_rows(args.config), merge([read_values(path) for path in files]))
+        for document in args.document or ["doc/datasheet.md"]:
+            write(document, names, text)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

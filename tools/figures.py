@@ -134,7 +134,7 @@ def linearity(folder, temp):
         low, high = min(low, min(vo1_mv)), max(high, max(vo1_mv))
         sweeps[site] = (temps, vo1_mv)
     step = read_table(folder / "site_step.txt", 3, least=1)
-    measured = [(row[1] - row[2]) * 1e3 / row[0] for row in step if row[0] != 0]
+    measured = [row[2] * 1e-3 / row[0] for row in step if row[0] != 0]
     if not measured:
         raise FigureError("site_step.txt holds no temperature step")
     site_slope = sum(measured) / len(measured)

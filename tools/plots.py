@@ -38,7 +38,7 @@ def vo1_against_temperature(runs, out):
                       color={"tt": "C0", "ss_cold": "C1", "ff_hot": "C3"}[corner])
     axes.set_xlabel("die temperature (C)")
     axes.set_ylabel("VO1 (mV)")
-    axes.set_title("VO1, each site selected alone (extracted core and site)")
+    axes.set_title("VO1 of each site alone, extracted core")
     axes.grid(alpha=0.3)
     axes.legend(title="corner", fontsize=8)
     figure.tight_layout()
@@ -50,14 +50,17 @@ def system_run(runs, out):
     folder = run_folder(runs, "system", "tt")
     plt = pyplot()
     figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
+    settled = []
     for run, colour in ((1, "C0"), (2, "C3")):
         rows = read_table(folder / f"system_run{run}.txt", 4)
         axes.plot([r[0] * 1e6 for r in rows], [r[1] * 1e3 for r in rows], lw=0.8, color=colour,
                   label="calibration and isothermal reading" if run == 1 else "site B 10 C above A")
+        settled += [r[1] * 1e3 for r in rows if r[0] > 20e-6]
     axes.set_xlabel("time (us)")
     axes.set_ylabel("VO1 (mV)")
-    axes.set_ylim(540, 680)
-    axes.set_title("System bench at tt (extracted core and site)")
+    # the power-up ramp would flatten the conversions
+    axes.set_ylim(min(settled) - 40, max(settled) + 40)
+    axes.set_title("System bench at tt, extracted core")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()

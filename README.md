@@ -17,25 +17,12 @@ Gyrat is a multi-site die-temperature and thermal-gradient sensor for a microcon
 
 ## Results
 
-The core and the site are drawn in Magic and every bench of signoff/gyrat.toml simulates their extracted netlists (the site with its trise restored). The other blocks are schematics with estimated wire loads. No figure is from the model, which does not exist yet. Figures in the first table are from `signoff sim signoff/gyrat.toml BENCH --corner C` runs on the commit that added this table, with the drawn core and site.
+The core and the site are drawn in Magic, and every transistor bench of signoff/gyrat.toml simulates their extracted netlists (the site with its trise restored). The DAC, comparator and level shifters are schematics with estimated wire loads. The table is the datasheet's (doc/datasheet.md), written by tools/datasheet.py from the values of the run it names.
 
-| Row (limit) | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|
-| nonlinearity (at most 1.5 C), extracted core and site | 0.161 C | 0.185 C | 0.187 C | linearity |
-| supply_shift (at most 4 C) | 0.097 C | 0.029 C | 0.088 C | supply |
-| startup_settle (at most 20 us) | 4.25 us | 4.94 us | 3.34 us | startup |
-| loop_stability, peak loop gain (at most -6 dB) | -18.5 dB | -19.7 dB | -17.9 dB | loop |
-| Site-only slope S from a trise step | 1.158 mV/C | 1.075 mV/C | 1.247 mV/C | linearity |
-| site_slope_error, S against the derived S (at most 4 %) | 0.22 % | 3.96 % | 4.11 %, unmet | linearity |
-| VO1 margin above VREFL and below VREFH (at least 30 mV) | 176, 190 mV | 204, 151 mV | 151, 228 mV | linearity |
-| VO1 with VDDL absent (at most 50 mV) | 16.9 mV | 14.6 mV | 18.9 mV | startup |
-| Comparator dither step (0.35 to 0.65 LSB), schematic | 0.469 LSB | 0.371 LSB | 0.625 LSB | comparator |
-| DAC settling to 0.25 LSB from code 0 to 511 (at most 100 ns), schematic | 22.0 ns | 23.0 ns | 32.3 ns | dac |
-| Up-shifter delay (at most 50 ns), schematic | 5.9 ns | 6.6 ns | 6.5 ns | levels |
+<!-- characteristics: written by tools/datasheet.py -->
+<!-- end of characteristics -->
 
-The drawn blocks in their own configurations (`signoff run signoff/gyrat_site.toml` and `signoff run signoff/gyrat_core.toml`) have zero DRC errors and an LVS match. The site's nonlinearity on the extracted site with the schematic core is 0.165, 0.187 and 0.178 C, and the extracted core settles in 4.31, 5.61 and 3.38 us at tt, ss_cold and ff_hot.
-
-The offset drift (project row, at most 0.1 C) is 0.006 to 0.092 C on five mismatch samples at tt (linearity bench, schematic core). The noise estimate from .noise (project row noise_gradient, at most 0.15 C) is 1.11 C at tt on the schematic and is not met. The gradient rows (system bench) and the supply current (current bench) on this design come from the CI run, which the closing lines of this section name once it has run.
+The drawn blocks in their own configurations (`signoff run signoff/gyrat_site.toml` and `signoff run signoff/gyrat_core.toml`) have zero DRC errors and an LVS match, with the site's nonlinearity and the core's start-up on their extracted netlists.
 
 Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
