@@ -93,3 +93,11 @@ def test_later_run_replaces_a_row_whole(tmp_path):
     lines = datasheet.table(ROWS[:1] + ROWS[2:], datasheet.merge([first, second])).splitlines()
     assert "| no figure | 4.94 us | no figure |" in lines[2] and lines[2].endswith("| 2 |")
     assert lines[3].endswith("| 1 |")
+
+
+def test_mismatch_row_at_the_typical_corner_alone(tmp_path):
+    row = {"name": "offset_drift", "figure": "linearity.offset_drift_c", "max": 0.1, "unit": "C", "samples": 5,
+           "about": "Drift"}
+    found = values(tmp_path, "offset_drift,tt sample 1,0.0316,C,schematic\noffset_drift,tt sample 2,0.0789,C,schematic\n")
+    line = datasheet.table([row], found).splitlines()[2]
+    assert "| 0.0316 to 0.0789 C (2 samples) |  |  |" in line

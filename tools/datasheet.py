@@ -89,8 +89,8 @@ def read_values(path):
 
 
 def number(value):
-    if value == 0:
-        return "0"
+    if value == int(value) and abs(value) < 1e6:
+        return str(int(value))
     digits = max(0, 2 - int(math.floor(math.log10(abs(value)))))
     return f"{value:.{digits}f}"
 
@@ -133,7 +133,8 @@ def table(rows, values):
         bench = row["figure"].split(".", 1)[0]
         if bench not in SOURCES:
             raise DatasheetError(f"row {row['name']} comes from bench {bench!r}, whose netlist is not known")
-        corners = row.get("corners", list(CORNERS))
+        # mismatch samples run at the typical corner alone
+        corners = row.get("corners", ["tt"] if row.get("samples") else list(CORNERS))
         found = values.get(row["name"], {})
         cells = []
         for corner in CORNERS:
@@ -142,7 +143,7 @@ def table(rows, values):
             else:
                 cells.append(cell_text(found.get(corner), row.get("unit", "")))
         about = row.get("about", row["name"])
-        if row.get("stretch"):
+        if row.get("stretch") and "stretch" not in about:
             about += " (stretch goal)"
         run = found.get("run", "")
         lines.append(f"| {about} | {limit_text(row)} | " + " | ".join(cells) + f" | {bench} | {SOURCES[bench]} | {run} |")

@@ -50,7 +50,7 @@ L and the closed form agree within 1 dB except near 27 C, where the share and th
 
 ### Site slope
 
-We fix S from the typical rows as the derived slope: 1.044, 1.163 and 1.300 mV/C at -40, 27 and 125 C. Gradients and every C-equivalent figure use S at the die temperature, by the quadratic through those three points (tools/figures.py). The linearity bench's site-only step gives 1.158 mV/C at tt, 1.075 at ss_cold and 1.247 at ff_hot (drawn core and site), so the derived slope misses the slow corner by +3.0 % and the fast one by -4.1 %. Most of that comes from I2, which is 21 % lower at ss and 39 % higher at ff than at tt (27 C). At 27 C the loop solution gives S = 1.174 mV/C with the ss transistors and typical resistors, and 1.188 mV/C with typical transistors and wcs resistors, so rhigh's process spread causes about two thirds of the slope error. On five mismatch samples at tt the site slope spreads with a sigma of 0.65 %, since the core's own mismatch moves k and I2 for every site alike.
+We fix S from the typical rows as the derived slope: 1.044, 1.163 and 1.300 mV/C at -40, 27 and 125 C. Gradients and every C-equivalent figure use S at the die temperature, by the quadratic through those three points (tools/figures.py). The linearity bench's site-only step gives 1.1583 mV/C at tt, 1.0758 at ss_cold and 1.2478 at ff_hot (drawn core and site, `signoff sim signoff/gyrat.toml linearity --corner tt,ss_cold,ff_hot --samples 0`, with the step read to a microvolt), so the derived slope misses the slow corner by +3.05 % and the fast one by -4.01 %, just outside the project's 4 % row. Read to six digits, as the bench first wrote it, the fast corner's step gave exactly 4.00 %, which met the row only by rounding. Most of that comes from I2, which is 21 % lower at ss and 39 % higher at ff than at tt (27 C). At 27 C the loop solution gives S = 1.174 mV/C with the ss transistors and typical resistors, and 1.188 mV/C with typical transistors and wcs resistors, so rhigh's process spread causes about two thirds of the slope error. On five mismatch samples at tt the site slope spreads with a sigma of 0.65 %, since the core's own mismatch moves k and I2 for every site alike.
 
 ### Reference window
 
