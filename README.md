@@ -135,6 +135,8 @@ The model bench (tools/model_bench.py) fits the model at -20, 40 and 100 C on th
 
 The current bench simulates the synthesised netlist of the sequencer, not the routed one that `make flow-netlist` writes. The routed netlist adds 23 % more transistors (clock tree, port and hold buffers) to a run that already stops with "timestep too small".
 
+The CI run of commit 61033da took 64 minutes of wall time on 8 cores. The eight system runs (three corners and five mismatch samples at tt) took 42 to 45 minutes each and ran first, and the current bench started only when they ended and stopped 17 minutes later. `.ci/run` now runs the whole circuit's configuration with one job more than there are cores, so that the current bench runs beside the system runs, and the drawn blocks' configurations beside it. That run has not been timed yet.
+
 The system bench runs the synthesised sequencer through d_cosim. Its two transients are joined by an ngspice `reset`, and Icarus's libvvp cannot be started a second time in one process, so the gate netlist is compiled with Verilator (ngspice's vlnggen) for d_cosim. Icarus runs the sequencer's mode test.
 
 ## Documents
