@@ -46,7 +46,7 @@ We solve the loop with ngspice on the kit's models at each process corner and te
 | ff | 0.48 | 0.41 | 0.800 | 0.590 | 0.044 | 0.218 | 7.0 |
 <!-- end of loop table -->
 
-L and the closed form agree within 1 dB except near 27 C, where the share and the mirror nearly cancel and L is below -28 dB anyway. A site-only step moves I2 by at most 0.11 %/K, so a 10 C gradient changes I2 by about 1 % and VO1 by under 0.5 mV, which k already contains. The loop bench's Middlebrook probe peaks at -19.1, -20.9 and -18.6 dB at tt, ss_cold and ff_hot (`signoff sim signoff/gyrat.toml loop --corner tt`, schematic).
+L and the closed form agree within 1 dB except near 27 C, where the share and the mirror nearly cancel and L is below -28 dB anyway. A site-only step moves I2 by at most 0.11 %/K, so a 10 C gradient changes I2 by about 1 % and VO1 by under 0.5 mV, which k already contains. The loop bench's Middlebrook probe peaks at -18.5, -19.7 and -17.9 dB at tt, ss_cold and ff_hot on the extracted core (CI run of commit 61033da), and at -19.1, -20.9 and -18.6 dB on the schematic.
 
 ### Site slope
 
@@ -214,7 +214,7 @@ The extracted site holds 108 fF of wiring and the core 923 fF, and the blocks ta
 
 With the extracted core, the operating point of the linearity and supply benches at ss_cold is not found (gmin and source stepping fail, then the transient operating point), while the loop bench at ss_cold solves (-19.7 dB) and the startup bench's power-up reaches VO1 = 574 mV against 573 mV on the schematic. Hand-run copies of the supply deck at ss_cold isolate the cause. The schematic core solves, the schematic core with its resistors cut into the drawn ten strips solves, and the schematic core with the mirror and cascode units split into the drawn 1 um halves fails like the extracted one. The halves carry a different current per width from the 2 um units of the bias leg, the correction feed and the share mirror (narrow-width effect), so the drawn mirror is not the schematic's mirror in every respect that the model sees. The core's schematic must describe the units as drawn, with its other mirror units the same halves, and the design be checked again. Until then the rows stay listed as pending.
 
-Further hand-run copies of the supply deck and of an operating point of the core alone with its four lines (kit models, ss, -40 C, 2.97 V, own decks outside signoff) narrow it down. Two 1 um by 4 um PMOS halves carry 15 % more current than one 2 um by 4 um unit at the same gate voltage at ss and -40 C, 8 % more at tt and 27 C and 3 % more at ff and 125 C (1 um by 1 um cascode halves alike). The correction's feed (xmf_p, xmf_c) is still a 2 um unit on vpb, so with the drawn halves it carries less than I1, ΔV falls from 153 to 143 mV at ss_cold and the share grows. With the halves and the 2 um feed, gmin and source stepping fail on the core alone, and with the eight drawn dummies the supply bench's operating point turns to NaN. With the feed also split into two halves of each kind, gmin stepping converges again, with and without the dummies, and the supply deck's sweep at ss_cold runs through. VO1 is then 615.14 mV against 615.13 mV with the 2 um units, where the halves with a 2 um feed gave 615.92 mV. The open loop, swept at M1's gate on the core alone, crosses VO2 once (1.495 V), with the 2 um units, the halves and the extracted core alike. The feed is now two halves of each kind in the schematic and in the drawing (DRC clean, LVS match and the planted LVS fault caught, `signoff run signoff/gyrat_core.toml`). With the drawn blocks at ss_cold the supply bench gives 0.029 C (`signoff sim signoff/gyrat.toml supply --corner ss_cold`) and the linearity bench 0.185 C, a slope error of 3.96 % and window margins of 204 and 151 mV (`signoff sim signoff/gyrat.toml linearity --corner ss_cold --samples 0`). The other benches and corners, the schematic runs and the loop table have not been rerun on this change.
+Further hand-run copies of the supply deck and of an operating point of the core alone with its four lines (kit models, ss, -40 C, 2.97 V, own decks outside signoff) narrow it down. Two 1 um by 4 um PMOS halves carry 15 % more current than one 2 um by 4 um unit at the same gate voltage at ss and -40 C, 8 % more at tt and 27 C and 3 % more at ff and 125 C (1 um by 1 um cascode halves alike). The correction's feed (xmf_p, xmf_c) is still a 2 um unit on vpb, so with the drawn halves it carries less than I1, ΔV falls from 153 to 143 mV at ss_cold and the share grows. With the halves and the 2 um feed, gmin and source stepping fail on the core alone, and with the eight drawn dummies the supply bench's operating point turns to NaN. With the feed also split into two halves of each kind, gmin stepping converges again, with and without the dummies, and the supply deck's sweep at ss_cold runs through. VO1 is then 615.14 mV against 615.13 mV with the 2 um units, where the halves with a 2 um feed gave 615.92 mV. The open loop, swept at M1's gate on the core alone, crosses VO2 once (1.495 V), with the 2 um units, the halves and the extracted core alike. The feed is now two halves of each kind in the schematic and in the drawing (DRC clean, LVS match and the planted LVS fault caught, `signoff run signoff/gyrat_core.toml`). With the drawn blocks at ss_cold the supply bench gives 0.029 C (`signoff sim signoff/gyrat.toml supply --corner ss_cold`) and the linearity bench 0.185 C, a slope error of 3.96 % and window margins of 204 and 151 mV (`signoff sim signoff/gyrat.toml linearity --corner ss_cold --samples 0`). The loop table (`make table`) and every bench of the whole circuit at every corner (the CI run of commit 61033da) have since been rerun on this change.
 
 ### Failures met while drawing
 
