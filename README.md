@@ -22,19 +22,18 @@ The core and the site are drawn in Magic, and every transistor bench of signoff/
 <!-- characteristics: written by tools/datasheet.py -->
 Runs:
 
-1. `signoff run signoff/gyrat.toml` in `.ci/run` on a clean clone of commit 61033da (64 minutes of CI wall time on 8 cores)
-2. `signoff sim signoff/gyrat.toml linearity --corner tt,ss_cold,ff_hot --samples 0` on commit d9dde1c, whose linearity bench measures the site-only step to a microvolt
+1. `signoff run signoff/gyrat.toml` in `.ci/run` on a clean clone of commit ccae37a (48 minutes of CI wall time on 8 cores)
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Bench | Netlist | Run |
 |---|---|---|---|---|---|---|---|
 | Calibration of sites A to D and one gradient reading give correct codes (transistors) | at most 0 codes | 0 codes | 0 codes | 0 codes | system | extracted core and site, other blocks schematic | 1 |
 | Site B 10 C above site A after calibration, extracted core, with mismatch | 8 to 12 C | 9.00 to 10.3 C (5 samples) |  |  | system | extracted core and site, other blocks schematic | 1 |
-| VO1 deviation from its best-fit line, -40 to 125 C, extracted core | at most 1.5 C | 0.160 C | 0.185 C | 0.186 C | linearity | extracted core and site, other blocks schematic | 2 |
+| VO1 deviation from its best-fit line, -40 to 125 C, extracted core | at most 1.5 C | 0.160 C | 0.185 C | 0.186 C | linearity | extracted core and site, other blocks schematic | 1 |
 | VO1 change for a supply change from 2.97 to 3.63 V (transistors) | at most 4 C | 0.0979 C | 0.0271 C | 0.0883 C | supply | extracted core and site, other blocks schematic | 1 |
 | Core settling time after the supply reaches 2.97 V (transistors) | at most 20 us | 4.25 us, 0 us | 4.95 us, 0 us | 3.34 us, 0 us | startup | extracted core and site, other blocks schematic | 1 |
 | Analog and logic supply current while converting, reference current excluded (transistors) | at most 60 uA | no figure |  |  | current | extracted core and site, sequencer as kit cells, other blocks schematic |  |
 | Model against transistor VO1 at five temperatures | at most 2 mV | 0.388 mV | 0.364 mV | 0.326 mV | model | model against extracted core and site | 1 |
-| VO1 deviation from its best-fit line, stretch goal | at most 0.75 C | 0.160 C | 0.185 C | 0.186 C | linearity | extracted core and site, other blocks schematic | 2 |
+| VO1 deviation from its best-fit line, stretch goal | at most 0.75 C | 0.160 C | 0.185 C | 0.186 C | linearity | extracted core and site, other blocks schematic | 1 |
 | Site B 10 C above site A after calibration, typical corner (transistors) | 8 to 12 C | 9.85 C |  |  | system | extracted core and site, other blocks schematic | 1 |
 | Site B 10 C above site A after calibration, every corner (transistors) | 8 to 12 C | 9.85 C | 10.5 C | 9.58 C | system | extracted core and site, other blocks schematic | 1 |
 | Peak loop gain of the self-biased core over frequency | at most -6 dB | -18.5 dB | -19.7 dB | -17.9 dB | loop | extracted core and site, other blocks schematic | 1 |
@@ -45,9 +44,9 @@ Runs:
 | Violations left in the routed sequencer | at most 0 violations | 0 violations |  |  | flow | routed layout | 1 |
 | Error of a site offset stored at one die temperature and used at another, -40 to 125 C, with mismatch (extracted core and site) | at most 0.1 C | 0.0316 to 0.0789 C (5 samples) |  |  | linearity | extracted core and site, other blocks schematic | 1 |
 | Three-sigma gradient error from noise, an estimate from .noise (extracted core and site) | at most 0.15 C | 0.857 C | 0.792 C | 0.942 C | noise | extracted core and site, other blocks schematic, estimate from .noise | 1 |
-| Site-only slope from a trise step against the derived S at the corner's die temperature; 4 % is 0.4 C of a 10 C gradient (extracted core and site) | at most 4 % | 0.404 % | 3.05 % | 4.01 % | linearity | extracted core and site, other blocks schematic | 2 |
-| Lowest VO1 of any site above VREFL, room for site mismatch (15), comparator offset (10) and a 5 LSB guard (extracted core and site) | at least 30 mV | 176 mV | 204 mV | 151 mV | linearity | extracted core and site, other blocks schematic | 2 |
-| Highest VO1 of any site below VREFH, room for site mismatch (15), comparator offset (10) and a 5 LSB guard (extracted core and site) | at least 30 mV | 190 mV | 151 mV | 228 mV | linearity | extracted core and site, other blocks schematic | 2 |
+| Site-only slope from a trise step against the derived S at the corner's die temperature; 4 % is 0.4 C of a 10 C gradient (extracted core and site) | at most 4 % | 0.404 % | 3.05 % | 4.01 % | linearity | extracted core and site, other blocks schematic | 1 |
+| Lowest VO1 of any site above VREFL, room for site mismatch (15), comparator offset (10) and a 5 LSB guard (extracted core and site) | at least 30 mV | 176 mV | 204 mV | 151 mV | linearity | extracted core and site, other blocks schematic | 1 |
+| Highest VO1 of any site below VREFH, room for site mismatch (15), comparator offset (10) and a 5 LSB guard (extracted core and site) | at least 30 mV | 190 mV | 151 mV | 228 mV | linearity | extracted core and site, other blocks schematic | 1 |
 | VO1 with VDDA up and VDDL absent: the core is held off (extracted core and site) | at most 50 mV | 16.9 mV | 14.6 mV | 18.9 mV | startup | extracted core and site, other blocks schematic | 1 |
 | Offset step of the dithered search; 0.35 to 0.65 LSB keeps four codes within 1.3 LSB (schematic) | 0.35 to 0.65 LSB | 0.469 LSB | 0.371 LSB | 0.625 LSB | comparator | schematic | 1 |
 | Correct decisions 2 mV either side of the threshold at 0.15 V common mode (schematic) | at least 1 pass | 1 pass | 1 pass | 1 pass | comparator | schematic | 1 |
@@ -135,7 +134,7 @@ The model bench (tools/model_bench.py) fits the model at -20, 40 and 100 C on th
 
 The current bench simulates the synthesised netlist of the sequencer, not the routed one that `make flow-netlist` writes. The routed netlist adds 23 % more transistors (clock tree, port and hold buffers) to a run that already stops with "timestep too small".
 
-The CI run of commit 61033da took 64 minutes of wall time on 8 cores. The eight system runs (three corners and five mismatch samples at tt) took 42 to 45 minutes each and ran first, and the current bench started only when they ended and stopped 17 minutes later. `.ci/run` now runs the whole circuit's configuration with one job more than there are cores, so that the current bench runs beside the system runs, and the drawn blocks' configurations beside it. That run has not been timed yet.
+The eight system runs (three corners and five mismatch samples at tt) take 42 to 45 minutes of CPU each, and the limits' row order makes signoff start them first. In the CI run of commit 61033da the current bench started only when they ended, and CI took 64 minutes of wall time on 8 cores. `.ci/run` now runs the whole circuit's configuration with one job more than there are cores, so that the current bench runs beside the system runs, and the drawn blocks' configurations beside it. The CI run of commit ccae37a took 48 minutes.
 
 The system bench runs the synthesised sequencer through d_cosim. Its two transients are joined by an ngspice `reset`, and Icarus's libvvp cannot be started a second time in one process, so the gate netlist is compiled with Verilator (ngspice's vlnggen) for d_cosim. Icarus runs the sequencer's mode test.
 

@@ -62,19 +62,18 @@ Every row of the specification and every project row, at each corner it names. T
 <!-- characteristics: written by tools/datasheet.py -->
 Runs:
 
-1. `signoff run signoff/gyrat.toml` in `.ci/run` on a clean clone of commit 61033da (64 minutes of CI wall time on 8 cores)
-2. `signoff sim signoff/gyrat.toml linearity --corner tt,ss_cold,ff_hot --samples 0` on commit d9dde1c, whose linearity bench measures the site-only step to a microvolt
+1. `signoff run signoff/gyrat.toml` in `.ci/run` on a clean clone of commit ccae37a (48 minutes of CI wall time on 8 cores)
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Bench | Netlist | Run |
 |---|---|---|---|---|---|---|---|
 | Calibration of sites A to D and one gradient reading give correct codes (transistors) | at most 0 codes | 0 codes | 0 codes | 0 codes | system | extracted core and site, other blocks schematic | 1 |
 | Site B 10 C above site A after calibration, extracted core, with mismatch | 8 to 12 C | 9.00 to 10.3 C (5 samples) |  |  | system | extracted core and site, other blocks schematic | 1 |
-| VO1 deviation from its best-fit line, -40 to 125 C, extracted core | at most 1.5 C | 0.160 C | 0.185 C | 0.186 C | linearity | extracted core and site, other blocks schematic | 2 |
+| VO1 deviation from its best-fit line, -40 to 125 C, extracted core | at most 1.5 C | 0.160 C | 0.185 C | 0.186 C | linearity | extracted core and site, other blocks schematic | 1 |
 | VO1 change for a supply change from 2.97 to 3.63 V (transistors) | at most 4 C | 0.0979 C | 0.0271 C | 0.0883 C | supply | extracted core and site, other blocks schematic | 1 |
 | Core settling time after the supply reaches 2.97 V (transistors) | at most 20 us | 4.25 us, 0 us | 4.95 us, 0 us | 3.34 us, 0 us | startup | extracted core and site, other blocks schematic | 1 |
 | Analog and logic supply current while converting, reference current excluded (transistors) | at most 60 uA | no figure |  |  | current | extracted core and site, sequencer as kit cells, other blocks schematic |  |
 | Model against transistor VO1 at five temperatures | at most 2 mV | 0.388 mV | 0.364 mV | 0.326 mV | model | model against extracted core and site | 1 |
-| VO1 deviation from its best-fit line, stretch goal | at most 0.75 C | 0.160 C | 0.185 C | 0.186 C | linearity | extracted core and site, other blocks schematic | 2 |
+| VO1 deviation from its best-fit line, stretch goal | at most 0.75 C | 0.160 C | 0.185 C | 0.186 C | linearity | extracted core and site, other blocks schematic | 1 |
 | Site B 10 C above site A after calibration, typical corner (transistors) | 8 to 12 C | 9.85 C |  |  | system | extracted core and site, other blocks schematic | 1 |
 | Site B 10 C above site A after calibration, every corner (transistors) | 8 to 12 C | 9.85 C | 10.5 C | 9.58 C | system | extracted core and site, other blocks schematic | 1 |
 | Peak loop gain of the self-biased core over frequency | at most -6 dB | -18.5 dB | -19.7 dB | -17.9 dB | loop | extracted core and site, other blocks schematic | 1 |
@@ -85,9 +84,9 @@ Runs:
 | Violations left in the routed sequencer | at most 0 violations | 0 violations |  |  | flow | routed layout | 1 |
 | Error of a site offset stored at one die temperature and used at another, -40 to 125 C, with mismatch (extracted core and site) | at most 0.1 C | 0.0316 to 0.0789 C (5 samples) |  |  | linearity | extracted core and site, other blocks schematic | 1 |
 | Three-sigma gradient error from noise, an estimate from .noise (extracted core and site) | at most 0.15 C | 0.857 C | 0.792 C | 0.942 C | noise | extracted core and site, other blocks schematic, estimate from .noise | 1 |
-| Site-only slope from a trise step against the derived S at the corner's die temperature; 4 % is 0.4 C of a 10 C gradient (extracted core and site) | at most 4 % | 0.404 % | 3.05 % | 4.01 % | linearity | extracted core and site, other blocks schematic | 2 |
-| Lowest VO1 of any site above VREFL, room for site mismatch (15), comparator offset (10) and a 5 LSB guard (extracted core and site) | at least 30 mV | 176 mV | 204 mV | 151 mV | linearity | extracted core and site, other blocks schematic | 2 |
-| Highest VO1 of any site below VREFH, room for site mismatch (15), comparator offset (10) and a 5 LSB guard (extracted core and site) | at least 30 mV | 190 mV | 151 mV | 228 mV | linearity | extracted core and site, other blocks schematic | 2 |
+| Site-only slope from a trise step against the derived S at the corner's die temperature; 4 % is 0.4 C of a 10 C gradient (extracted core and site) | at most 4 % | 0.404 % | 3.05 % | 4.01 % | linearity | extracted core and site, other blocks schematic | 1 |
+| Lowest VO1 of any site above VREFL, room for site mismatch (15), comparator offset (10) and a 5 LSB guard (extracted core and site) | at least 30 mV | 176 mV | 204 mV | 151 mV | linearity | extracted core and site, other blocks schematic | 1 |
+| Highest VO1 of any site below VREFH, room for site mismatch (15), comparator offset (10) and a 5 LSB guard (extracted core and site) | at least 30 mV | 190 mV | 151 mV | 228 mV | linearity | extracted core and site, other blocks schematic | 1 |
 | VO1 with VDDA up and VDDL absent: the core is held off (extracted core and site) | at most 50 mV | 16.9 mV | 14.6 mV | 18.9 mV | startup | extracted core and site, other blocks schematic | 1 |
 | Offset step of the dithered search; 0.35 to 0.65 LSB keeps four codes within 1.3 LSB (schematic) | 0.35 to 0.65 LSB | 0.469 LSB | 0.371 LSB | 0.625 LSB | comparator | schematic | 1 |
 | Correct decisions 2 mV either side of the threshold at 0.15 V common mode (schematic) | at least 1 pass | 1 pass | 1 pass | 1 pass | comparator | schematic | 1 |
