@@ -320,7 +320,7 @@ We keep each failure that cost a rerun, with its cause and the fix that stands n
   - 10 ns clock edges in place of 2 ns: stopped at the first edge (0.126 us). With gmin raised to 1e-10 as well: stopped at the second rising edge (0.623 us).
   - the committed settings in both CI runs (commits 61033da and ccae37a): stopped at 8.37562 us both times, at the first latch firing of the conversion's first search, naming node clk. The stop is repeatable for a given circuit and deck.
   - from the same deck, hand-run: trapezoidal integration stopped at 0.051 us (the edge of read, node clk), a relative tolerance of 3e-4 at 2.38 us (vrefl), and a truncation tolerance of 3 ran past the first decision to 12.13 us (vrefl).
-  Every stop since the shunt was added names node vrefl or clk with a time step of 2.5e-20 s, at or just after a rising clock edge, where the DAC code changes. The stops move with every small change of the circuit or the step sequence. The bench keeps the settings that ran furthest (the 18.12 us run), and supply_current stays open with no figure.
+  Every stop since the shunt was added names node vrefl or clk with a time step of 2.5e-20 s, at a clock edge, where the DAC code changes or the latch fires. The stops move with every small change of the circuit or the solver settings. The bench keeps the settings of the 18.12 us run, although the same settings stop at 8.38 us on the present circuit, and supply_current stays open with no figure.
 - **Noise bench at ss_cold.** The bench first ran two .noise analyses, one for each band. At ss_cold the second one's operating point spent over ten minutes in gmin stepping. One sweep from 1 mHz to 1 GHz is now split at 1 kHz by a trapezoidal sum of the output density, which agrees with ngspice's own integral within 0.5 % at tt.
 - **Start-up left on with the larger M3.** With M3 at 160 um / 4 um, VO1 sits about 0.1 V lower, and the first kill device on VO1 (10 um / 1 um) lost to its pull-up. The injector stayed on and fed VO2, so a site-only step at -40 C moved VO1 by only 0.13 mV/C (own probe deck, tt). With four sites selected at ff, -40 C and 3.63 V a 100 um / 1 um kill device still lost, and the injector carried 11.6 % of I2. The short kill devices also proved four times weaker per square than an L = 4 um copy of M3 at ss and -40 C, where their threshold is higher.
 - **Slow pull-up.** Six 0.3 um / 100 um PMOS devices in series brought the pull-up under 0.09 uA, so that an L = 4 um kill device on VO1 won by 3.4 times, but the 600 um of channel charges so slowly that the core settled in 16.6 us at tt and the ss_cold run stopped with "timestep too small". The kill device now senses md instead, whose current does not fall with the number of sites selected, so the pull-up could go back to two such devices.
