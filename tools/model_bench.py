@@ -6,6 +6,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from figures import WINDOW_V, FigureError, read_table  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCE = ROOT / "model" / "gyrat_analog.sv"
 LINES_SOURCE = ROOT / "circuits" / "gyrat_lines.spice"
@@ -21,9 +24,8 @@ HOT_LIMIT = 115.0          # above this die temperature site A is cooled instead
 SITES = "abcd"
 
 # CONVERSION
-# design values, not fitted: the reference taps, and the comparator's offset and dither step
-# at tt (comparator bench, schematic)
-WINDOW_V = (0.254, 0.766)
+# design values, not fitted: the reference taps (WINDOW_V), and the comparator's offset and
+# dither step at tt (comparator bench, schematic)
 COMPARATOR_OFFSET_V = 0.068e-3
 DITHER_STEP_V = 0.469e-3
 
@@ -124,22 +126,10 @@ def check_deck(header, netlist):
 def read_vo1(path, temps):
     """VO1 in V at each die temperature of a wrdata file, in the order given."""
     path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path} is missing")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        words = line.split()
-        if len(words) != 2:
-            raise BenchError(f"{path}:{number} has {len(words)} columns, not 2")
-        try:
-            temp, vo1 = float(words[0]), float(words[1])
-        except ValueError:
-            raise BenchError(f"{path}:{number} is not a row of numbers: {line[:60]!r}")
-        if not (math.isfinite(temp) and math.isfinite(vo1)):
-            raise BenchError(f"{path}:{number} holds a value that is not finite")
-        rows.append((temp, vo1))
+    try:
+        rows = read_table(path, 2, least=0)
+    except FigureError as error:
+        raise BenchError(str(error)) from error
     if len(rows) != len(temps):
         raise BenchError(f"{path} has {len(rows)} rows, not {len(temps)}")
     for (temp, vo1), wanted in zip(rows, temps):
