@@ -50,7 +50,7 @@ L and the closed form agree within 1 dB except near 27 C, where the share and th
 
 ### Site slope
 
-We fix S from the typical rows as the derived slope: 1.044, 1.163 and 1.300 mV/C at -40, 27 and 125 C. Gradients and every C-equivalent figure use S at the die temperature, by the quadratic through those three points (tools/figures.py). The linearity bench's site-only step gives 1.1583 mV/C at tt, 1.0758 at ss_cold and 1.2478 at ff_hot (drawn core and site, `signoff sim signoff/gyrat.toml linearity --corner tt,ss_cold,ff_hot --samples 0`, with the step read to a microvolt), so the derived slope misses the slow corner by +3.05 % and the fast one by -4.01 %, just outside the project's 4 % row. Read to six digits, as the bench first wrote it, the fast corner's step gave exactly 4.00 %, which met the row only by rounding. Most of that comes from I2, which is 21 % lower at ss and 39 % higher at ff than at tt (27 C). At 27 C the loop solution gives S = 1.174 mV/C with the ss transistors and typical resistors, and 1.188 mV/C with typical transistors and wcs resistors, so rhigh's process spread causes about two thirds of the slope error. On five mismatch samples at tt the site slope spreads with a sigma of 0.65 %, since the core's own mismatch moves k and I2 for every site alike.
+We fix S from the typical rows as the derived slope: 1.044, 1.163 and 1.300 mV/C at -40, 27 and 125 C. Gradients and every C-equivalent figure use S at the die temperature, by the quadratic through those three points (tools/figures.py). The linearity bench's site-only step gives 1.1583 mV/C at tt, 1.0758 at ss_cold and 1.2478 at ff_hot (drawn core and site, `signoff sim signoff/gyrat.toml linearity --corner tt,ss_cold,ff_hot --samples 0`, with the step read to a microvolt), so the derived slope misses the slow corner by +3.05 % and the fast one by -4.01 %, just outside the project's 4 % row. Read to six digits, as the bench first wrote it, the fast corner's step gave exactly 4.00 %, which met the row only by rounding. The attempts on this row so far: the derived S of the loop table before the correction feed was split gave 4.15 % at ff_hot (1.247 against 1.301 mV/C, linearity bench with the drawn blocks), the table after the split 4.00 % read to six digits and 4.01 % read to a microvolt. The row stays open, because rhigh's spread moves S at the corners and a single derived S(T) is what the firmware uses. Most of that comes from I2, which is 21 % lower at ss and 39 % higher at ff than at tt (27 C). At 27 C the loop solution gives S = 1.174 mV/C with the ss transistors and typical resistors, and 1.188 mV/C with typical transistors and wcs resistors, so rhigh's process spread causes about two thirds of the slope error. On five mismatch samples at tt the site slope spreads with a sigma of 0.65 %, since the core's own mismatch moves k and I2 for every site alike.
 
 ### Reference window
 
@@ -311,6 +311,7 @@ We keep each failure that cost a rerun, with its cause and the fix that stands n
 - **Offsets across the reset.** The firmware model first saved the offsets with $fopen, which aborts ngspice with a double free inside the Verilator shim at the end of the first run. They now travel through $writememh and $readmemh. A $finish in the firmware model's error path left ngspice waiting on the d_cosim thread until the bench timed out, so the model now reports and idles, and an ngspice run that stops early quits with an error instead of going on to the second run.
 - **Start-up at 2.97 V.** At the slow corner the supply ends exactly at 2.97 V. The 1 ms ramp of the startup bench ended at 940 us, before such a supply reached its level, and the measurement looked for a strict crossing. The slow run now lasts 1040 us and the crossing is found within 0.1 mV of the level.
 - **Latch decisions in the system bench.** On the corrected core the system bench at tt stopped with "timestep too small" at 62.5 us of its second run, in site A's dithered search, and with a 1 Tohm shunt on every node one of three runs (tt and two mismatch samples) stopped at 44.0 us of its first run, in the same search. Without a decision inverter a hand-run copy stopped at 98 us. With the shunt and the truncation test tightened from xtrtol 20 to 7, the nominal run and mismatch sample 1 at tt ran through, and xtrtol 7 without the shunt ran through at tt as well (`signoff sim signoff/gyrat.toml system --corner tt` on copies of the deck). Every run read a gradient of 23 or 24 half-LSB (9.9 to 10.3 C). The tighter test costs about a quarter more CPU, about 40 minutes a run on a loaded machine, so the bench's time limit is 60 minutes.
+- **Shunt missing from the drawn blocks' configurations.** The first CI run with the node shunt had it only in signoff/gyrat.toml, and the site's own configuration failed at tt: the linearity bench's operating point with the schematic core did not converge (gmin and source stepping and the transient operating point all failed). signoff/gyrat_site.toml and signoff/gyrat_core.toml now carry the same shunt, and both pass (`signoff run`, and the CI run of commit ccae37a).
 - **Current bench start.** The current bench simulates the sequencer's 8000 transistors with the analog blocks, 46,000 equations at about 58 ms a Newton iteration. The first bench simulated the power-up wait at transistor level and stopped with "timestep too small" at a clock edge in it (18 us in CI) whatever its tolerances. The bench now starts at the end of the wait, from the flip-flop states that Icarus gives for the same gate netlist (benches/current_state.sv, tools/seq_state.py), with the operating point holding the settled analog blocks, and averages the supplies over the one conversion during which busy is high (tools/figures.py current). Each attempt since, at tt with `signoff sim signoff/gyrat.toml current --corner tt` or a hand-run copy of its deck:
   - reltol 1e-3 and a maximum step of 100 ns: stopped at the second rising clock edge (0.63 us, "trouble with node clk"), after 7 minutes of CPU, most of it in the operating point.
   - a maximum step of 20 ns: stopped at 8.62 us, at the first DAC code change ("vrefl"), after 10 minutes. Probes from a later state ran through with reltol 1e-3, stopped at once with 1e-4, and stopped at the second edge with a 5 ns maximum step or with a looser charge tolerance alone.
