@@ -49,7 +49,8 @@ xtop vdda vddl 0 vrefl vrefh sel0 sel1 sel2 sel3 dac0 dac1 dac2 dac3 dac4 dac5 d
 * step of 100 ns stopped the run with "timestep too small" at the clock's second rising edge.
 * With 20 ns the run still stopped at a clock edge or the first DAC code change. A 1 Tohm
 * shunt on every node (1 pA per volt), absolute tolerances of 1 nA and 0.1 mV and a charge
-* tolerance of 0.1 pC, far below what is averaged here, carry it through the conversion.
+* tolerance of 0.1 pC, far below what is averaged here, once ran a copy of this deck through
+* the conversion. On the present circuit they still stop at a clock edge.
 .option klu reltol=1e-3 rshunt=1e12 abstol=1e-9 vntol=1e-4 chgtol=1e-13
 
 .control

@@ -321,7 +321,12 @@ We keep each failure that cost a rerun, with its cause and the fix that stands n
   - 10 ns clock edges in place of 2 ns: stopped at the first edge (0.126 us). With gmin raised to 1e-10 as well: stopped at the second rising edge (0.623 us).
   - the committed settings in both CI runs (commits 61033da and ccae37a): stopped at 8.37562 us both times, at the first latch firing of the conversion's first search, naming node clk. The stop is repeatable for a given circuit and deck.
   - from the same deck, hand-run: trapezoidal integration stopped at 0.051 us (the edge of read, node clk), a relative tolerance of 3e-4 at 2.38 us (vrefl), and a truncation tolerance of 3 ran past the first decision to 12.13 us (vrefl).
-  Every stop since the shunt was added names node vrefl or clk with a time step of 2.5e-20 s, at a clock edge, where the DAC code changes or the latch fires. The stops move with every small change of the circuit or the solver settings. The bench keeps the settings of the 18.12 us run, although the same settings stop at 8.38 us on the present circuit, and supply_current stays open with no figure.
+  - a transient Newton limit of 100 iterations a point (itl4): stopped at the same 8.37562 us.
+  - reltol 1e-4 with the loose absolute tolerances and itl4 100: ran past the first latch firing and stopped at 8.624 us, at the first DAC code change, after 26 minutes of CPU. With a pivot threshold (pivrel) of 0.1 as well: 6.1256 us.
+  - the system bench's tolerances (reltol 1e-4, ngspice's absolute tolerances, chgtol 1e-13): 0.8754 us. reltol 1e-3 with ngspice's absolute tolerances: 6.3754 us. The committed settings with pivrel 0.1: 8.1254 us.
+  - the clock as a PWL with a corner every 0.1 ns along each 2 ns edge, which holds the step there to 0.1 ns: 7.624 us, after 28 minutes of CPU.
+  - the Sparse solver in place of KLU spent over 30 minutes in the operating point and was stopped there. Source stepping in place of gmin stepping drove the DAC segments beyond their model's voltage range and was stopped after 10 minutes. A transient operating point (optran) failed at its first point.
+  Every stop since the shunt was added names node vrefl or clk with a time step of 2.5e-20 s, at a clock edge. The stops move with every small change of the circuit or the solver settings. The last stops fell 1.4 to 1.6 ns into an edge, both rising and falling, in the settle cycles as well as in the searches, where the sequencer draws up to 3 mA from VDDL for about a nanosecond. Probe decks made from the same run at tt gave no cause. The sequencer alone ran 4 us, and the whole circuit ran 2 us both with the analog inputs tied off and with the conversion held off. But the deck that stopped at 0.8754 us also ran past that edge when only its stop time was cut to 0.9 us, so a short probe that runs through proves little. A run saved at every node showed the analog nodes moving by less than 1 mV at a clock edge. The step falls from about 0.6 ns to 2.5e-20 s at one time point, which suggests that the retries never restart from a converged solution, but we have not traced this in ngspice. The operating point alone takes 7 to 12 minutes of CPU in dynamic gmin stepping, so even a run that goes through would miss the 20 minute aim without a faster start. The bench keeps the settings of the 18.12 us run, and supply_current stays open with no figure.
 - **Noise bench at ss_cold.** The bench first ran two .noise analyses, one for each band. At ss_cold the second one's operating point spent over ten minutes in gmin stepping. One sweep from 1 mHz to 1 GHz is now split at 1 kHz by a trapezoidal sum of the output density, which agrees with ngspice's own integral within 0.5 % at tt.
 - **Start-up left on with the larger M3.** With M3 at 160 um / 4 um, VO1 sits about 0.1 V lower, and the first kill device on VO1 (10 um / 1 um) lost to its pull-up. The injector stayed on and fed VO2, so a site-only step at -40 C moved VO1 by only 0.13 mV/C (own probe deck, tt). With four sites selected at ff, -40 C and 3.63 V a 100 um / 1 um kill device still lost, and the injector carried 11.6 % of I2. The short kill devices also proved four times weaker per square than an L = 4 um copy of M3 at ss and -40 C, where their threshold is higher.
 - **Slow pull-up.** Six 0.3 um / 100 um PMOS devices in series brought the pull-up under 0.09 uA, so that an L = 4 um kill device on VO1 won by 3.4 times, but the 600 um of channel charges so slowly that the core settled in 16.6 us at tt and the ss_cold run stopped with "timestep too small". The kill device now senses md instead, whose current does not fall with the number of sites selected, so the pull-up could go back to two such devices.
