@@ -307,6 +307,15 @@ We keep each failure that cost a rerun, with its cause and the fix that stands n
 - **VO1 noise.** With only the line and device capacitance on VO1 the noise bench gave 170 uV rms of white noise there. About 2 pF of MIM on VO1 brings it to 65 uV. A site change still settles to 0.2 mV within 2 us of the 8 us settle period.
 - **Second transient in Icarus.** libvvp cannot be started twice in one ngspice process, so the second system transient after `reset` stopped. The system bench loads a Verilator build of the same gate netlist through d_cosim instead. The Icarus mode test still runs on the RTL and on the gate netlist.
 - **System run CPU.** With the default charge tolerance a probe of the first search ran 2.2 times slower, which puts the whole run near an hour. The DAC's 1022 switches take 85 % of every Newton iteration (a probe with the 512 rppd segments replaced by plain resistors ran no faster), and a search cycle needs about 200 time points at its two clock edges. KLU and a charge tolerance of 0.1 pC bring the whole run to about 28 minutes of CPU at tt. A probe search with chgtol = 1e-12 gave wrong decisions, so we stopped there. This misses our aim of 20 minutes.
+  The committed deck (xtrtol 7) then took 40 minutes of CPU at tt (2394 s, extracted core and site with the other blocks from their schematics, `signoff sim signoff/gyrat.toml system --corner tt --samples 0` on a copy of the deck with `rusage all` after each run). Its first run took 44,091 time points, 10,249 of them rejected, and 157,000 Newton iterations of about 11 ms, 83 % of that in device load. The second took 16,386 points and 57,000 iterations. A clock cycle without a search takes 30 points, because the step is cut after each breakpoint of the clock source's 2 ns edges. A search cycle takes 225, nearly all within 10 ns after its two edges, where the buffers, up-shifters and latch switch. The 168 search cycles hold 81 % of the points. Each attempt since changed only the settings after the supply ramp, on copies of the deck run the same way at tt:
+  - xtrtol 20 and itl4 50: 31 minutes (1852 s), 165 points a search cycle, and the same codes and figures (gradient 23 half-LSB, 9.85 C). Mismatch sample 1 of this deck, run by hand from the deck that signoff wrote, stopped with "timestep too small" at 44.005 us in site A's dithered search, where a sample stopped at xtrtol 20 before.
+  - xtrtol 20, itl4 50 and chgtol 3e-13: the pace of the run without the charge change through 62.5 us, where we stopped it.
+  - chgtol 1e-12 at xtrtol 7: the first search read 262 as before, at the committed pace (225 s to its end), and we stopped it at 40 us.
+  - xtrtol 40 and itl4 50: 26 minutes (1589 s), 123 points a search cycle, and the same codes and figures. Newton now needs 4.0 iterations a point against 3.6 at xtrtol 7. Its sample 1 read 262 in site C's dithered search, where the committed deck reads 263, and stopped with "timestep too small" at 97.505 us, in site D's dithered search, after 15 minutes.
+  - xtrtol 70 and itl4 50: "timestep too small" at 112.005 us of the first run, at a latch decision in site B's search for the reading, after 13 minutes. Up to there it kept the pace of xtrtol 40.
+  - xtrtol 35, itl4 50, reltol 2e-4 and vntol 1e-5: "timestep too small" at 39.005 us, in the last trial of site A's first search, after 3 minutes and no faster than xtrtol 70 up to there.
+  - maxord above 2 was not run, because ngspice raises the order of gear only from 1 to 2.
+  Every stop came about 5 ns after a falling clock edge, when the latch fires, with the time step down to 1.25e-19 s. The committed deck, run by hand on the same sample 1, ran through with no wrong code and a gradient of 23 half-LSB, in 47 minutes of CPU on a busier machine (2811 s). The stops move with the settings and the mismatch draw, and a looser test can also turn a close decision. The 30 points of every clock cycle stay and each point costs more iterations, so none of these settings came near 20 minutes and the deck keeps xtrtol 7.
 - **Timestep too small in the supply ramp.** With the loose charge tolerance from t = 0, two of five mismatch samples stopped at about 0.37 us, while the supplies ramp, and one more stopped at 62 us. ngspice's defaults through the first 1.2 us, and the loose tolerance after it, ran all five samples through 65 us. XSPICE forces trtol to 1, which ngspice only lifts through the xtrtol variable, so the deck sets it there. Holding the sequencer's outputs low until VDDL was up, so that no kit buffer saw an input above its supply, stopped the ff_hot run at the release of the outputs, so the outputs are released after 1 ns as before and the buffers see the fixed 1.2 V of the output bridges during the 1 us ramp.
 - **Offsets across the reset.** The firmware model first saved the offsets with $fopen, which aborts ngspice with a double free inside the Verilator shim at the end of the first run. They now travel through $writememh and $readmemh. A $finish in the firmware model's error path left ngspice waiting on the d_cosim thread until the bench timed out, so the model now reports and idles, and an ngspice run that stops early quits with an error instead of going on to the second run.
 - **Start-up at 2.97 V.** At the slow corner the supply ends exactly at 2.97 V. The 1 ms ramp of the startup bench ended at 940 us, before such a supply reached its level, and the measurement looked for a strict crossing. The slow run now lasts 1040 us and the crossing is found within 0.1 mV of the level.
