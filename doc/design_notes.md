@@ -334,6 +334,7 @@ We keep each failure that cost a rerun, with its cause and the fix that stands n
   - reltol 1e-4 with the loose absolute tolerances and itl4 100: ran past the first latch firing and stopped at 8.624 us, at the first DAC code change, after 26 minutes of CPU. With a pivot threshold (pivrel) of 0.1 as well: 6.1256 us.
   - the system bench's tolerances (reltol 1e-4, ngspice's absolute tolerances, chgtol 1e-13): 0.8754 us. reltol 1e-3 with ngspice's absolute tolerances: 6.3754 us. The committed settings with pivrel 0.1: 8.1254 us.
   - the clock as a PWL with a corner every 0.1 ns along each 2 ns edge, which holds the step there to 0.1 ns: 7.624 us, after 28 minutes of CPU.
+  - a truncation tolerance (trtol) of 1: 1.1256 us. trtol 3 with itl4 50: 12.1254 us, after 25 minutes of CPU. trtol 3 with backward Euler: 8.624 us, after 29 minutes.
   - the Sparse solver in place of KLU spent over 30 minutes in the operating point and was stopped there. Source stepping in place of gmin stepping drove the DAC segments beyond their model's voltage range and was stopped after 10 minutes. A transient operating point (optran) failed at its first point.
   Every stop since the shunt was added names node vrefl or clk with a time step of 2.5e-20 s, at a clock edge. The stops move with every small change of the circuit or the solver settings. The last stops fell 1.4 to 1.6 ns into an edge, both rising and falling, in the settle cycles as well as in the searches, where the sequencer draws up to 3 mA from VDDL for about a nanosecond. Probe decks made from the same run at tt gave no cause. The sequencer alone ran 4 us, and the whole circuit ran 2 us both with the analog inputs tied off and with the conversion held off. But the deck that stopped at 0.8754 us also ran past that edge when only its stop time was cut to 0.9 us, so a short probe that runs through proves little. A run saved at every node showed the analog nodes moving by less than 1 mV at a clock edge. The step falls from about 0.6 ns to 2.5e-20 s at one time point, which suggests that the retries never restart from a converged solution, but we have not traced this in ngspice. The operating point alone takes 7 to 12 minutes of CPU in dynamic gmin stepping, so even a run that goes through would miss the 20 minute aim without a faster start. The bench keeps the settings of the 18.12 us run, and supply_current stays open with no figure.
 - **Noise bench at ss_cold.** The bench first ran two .noise analyses, one for each band. At ss_cold the second one's operating point spent over ten minutes in gmin stepping. One sweep from 1 mHz to 1 GHz is now split at 1 kHz by a trapezoidal sum of the output density, which agrees with ngspice's own integral within 0.5 % at tt.
