@@ -131,24 +131,34 @@ module gyrat_seq_cosim (
   end
 
   // SEARCH LOG
-  // A search opens with the MSB trial (code 256, which no later trial repeats) and its result is
-  // read in the store cycle after the ninth strobe, when dac holds the final code.
-  integer trials = 0;
-  reg     search_dither = 1'b0;
+  // A search opens with the MSB trial (code 256, which no later trial repeats). Its result is the
+  // ninth trial code with the ninth decision in bit 0, read at the rising edge that ends the search.
+  integer   trials = 0;
+  reg       search_dither = 1'b0;
+  reg [8:0] last_trial = 9'd0;
+  reg [3:0] search_sel = 4'd0;
 
   always @(negedge clk) begin
     #1;
     if (strobe === 1'b1) begin
+      last_trial = dac;
       if (dac === 9'h100) begin
         trials = 1;
         search_dither = dither;
+        search_sel = sel;
       end else if (trials > 0) begin
         trials = trials + 1;
       end
     end else begin
-      if (trials == 9)
-        $display("seq: search t_ns=%0.1f site=%0s dither=%0d code=%0d", $realtime, site_name(sel),
-                 search_dither, dac);
+      trials = 0;
+    end
+  end
+
+  always @(posedge clk) begin
+    #1;
+    if (trials == 9) begin
+      $display("seq: search t_ns=%0.1f site=%0s dither=%0d code=%0d", $realtime, site_name(search_sel),
+               search_dither, {last_trial[8:1], decision});
       trials = 0;
     end
   end

@@ -27,7 +27,7 @@ module gyrat_seq (
 
   localparam int WaitCycles   = 48;
   localparam int SettleCycles = 16;
-  localparam int LastTrial    = 8;   // step 9 of a search stores the result
+  localparam int LastTrial    = 9;   // cycle 0 of a search presets the MSB trial, 1 to 9 decide
 
   typedef enum logic [1:0] {WAIT, IDLE, SETTLE, SEARCH} phase_t;
 
@@ -70,14 +70,15 @@ module gyrat_seq (
   assign read_rise   = read & ~read_q;
   assign converting  = (phase == SETTLE) || (phase == SEARCH);
   assign abort       = ~enable & converting;
-  assign search_end  = (phase == SEARCH) && (count == LastTrial + 1);
-  assign rail        = (dac == 9'd0) || (dac == 9'd511);
+  assign search_end  = (phase == SEARCH) && (count == LastTrial);
 
-  assign trial_bit  = 9'h100 >> count;
+  // The ninth decision completes the result, which trial_next then holds.
+  assign trial_bit  = 9'h100 >> (count - 1'b1);
   assign trial_next = (dac & ~trial_bit) | (decision ? trial_bit : 9'd0) | (trial_bit >> 1);
+  assign rail       = (trial_next == 9'd0) || (trial_next == 9'd511);
 
   // Both searches are summed, so the code is in half-LSB units.
-  assign code = {1'b0, first_result} + {1'b0, dac};
+  assign code = {1'b0, first_result} + {1'b0, trial_next};
 
   always_comb begin
     case (site)
@@ -215,29 +216,33 @@ module gyrat_seq (
               phase <= SEARCH;
               count <= '0;
               dac   <= 9'h100;
-              trial <= 1'b1;
             end else begin
               count <= count + 1'b1;
             end
           end
 
+          // The MSB trial code is set a whole cycle before its strobe, because the step into
+          // code 256 (the 255 to 256 carry moves all nine bits) is the slowest the DAC makes.
           SEARCH: begin
-            if (!search_end) begin
+            if (count == 0) begin
+              trial <= 1'b1;
+              count <= count + 1'b1;
+            end else if (!search_end) begin
               dac   <= trial_next;
-              trial <= (count < LastTrial);
               count <= count + 1'b1;
             end else begin
               count <= '0;
+              trial <= 1'b0;
               if (!calibrating && rail)
                 rail_seen <= 1'b1;
 
               if (!second) begin
-                first_result <= dac;
+                first_result <= trial_next;
                 second       <= 1'b1;
                 dac          <= 9'h100;
-                trial        <= 1'b1;
               end else begin
                 second <= 1'b0;
+                dac    <= trial_next;
 
                 // calibration store
                 if (calibrating) begin

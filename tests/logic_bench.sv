@@ -224,20 +224,32 @@ module logic_bench;
       trial_dac = dac;
     end else if (strobe) begin
       monitor_error($sformatf("strobe outside a search with dac %h", dac));
-    end else if (trials == 9) begin
+    end else begin
+      trials = 0;
+    end
+  end
+
+  // The ninth decision is taken at the rising edge that ends the search, when a reading may
+  // already turn valid, so the search is checked there.
+  always @(posedge clk) begin
+    logic [8:0] expected_dac;
+    #1;
+    if (trials == 9) begin
+      // The ninth decision completes the result. After the plain search the DAC already presets
+      // the dithered search's MSB trial; after the dithered one it shows the result.
       expected_dac = (trial_dac & ~9'h001) | (decision ? 9'h001 : 9'd0);
-      if (dac !== expected_dac)
+      if (!search_dither && dac !== 9'h100)
+        monitor_error($sformatf("dac %h after a plain search, expected the MSB preset", dac));
+      if (search_dither && dac !== expected_dac)
         monitor_error($sformatf("search result %h, expected %h", dac, expected_dac));
       searches++;
       search_site.push_back(single_site(search_sel));
       search_dithered.push_back(search_dither);
-      if (single_site(search_sel) >= 0 && int'(dac) != expected_search(single_site(search_sel),
-                                                                        search_dither))
+      if (single_site(search_sel) >= 0 && int'(expected_dac) != expected_search(single_site(search_sel),
+                                                                                search_dither))
         monitor_error($sformatf("site %s search %0d with dither %b, expected %0d from VO1",
-                                site_name(single_site(search_sel)), dac, search_dither,
+                                site_name(single_site(search_sel)), expected_dac, search_dither,
                                 expected_search(single_site(search_sel), search_dither)));
-      trials = 0;
-    end else begin
       trials = 0;
     end
   end

@@ -103,9 +103,12 @@ module seq_modes;
   int search_code [$];
   bit search_dithered [$];
 
+  logic [8:0] last_trial;
+
   always @(negedge clk) begin
     #1;
     if (strobe) begin
+      last_trial = dac;
       if (dac == 9'h100) begin
         trials = 1;
         search_dither = dither;
@@ -117,11 +120,18 @@ module seq_modes;
         end
       end
     end else begin
-      if (trials == 9) begin
-        searches++;
-        search_code.push_back(int'(dac));
-        search_dithered.push_back(search_dither);
-      end
+      trials = 0;
+    end
+  end
+
+  // The ninth decision is taken at the rising edge that ends the search, when a reading may
+  // already turn valid, so the search is counted there.
+  always @(posedge clk) begin
+    #1;
+    if (trials == 9) begin
+      searches++;
+      search_code.push_back(int'({last_trial[8:1], decision}));
+      search_dithered.push_back(search_dither);
       trials = 0;
     end
   end

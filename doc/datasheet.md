@@ -38,11 +38,11 @@ VDDA and VDDL may rise in either order. rst_n must stay low until both are withi
 | Event | Cycles | Time at 2 MHz |
 |---|---|---|
 | Wait after reset release or a rising edge of enable, all sites selected | 48 | 24 us |
-| Conversion: 16 settle cycles, then a plain and a dithered 10-cycle search | 36 | 18 us |
+| Conversion: 16 settle cycles, then a plain and a dithered search of 10 cycles (a preset and 9 trials) | 36 | 18 us |
 | Power-up calibration: wait, then conversions of A, B, C and D | 192 | 96 us |
 | Reading of sites p and q: conversions of p and q | 72 | 36 us |
 
-The DAC code is set at a rising clock edge, the latch fires at the falling edge, and its decision is sampled at the next rising edge. A read while busy or while enable is low is ignored. Enable falling aborts the operation in progress, and then neither offsets are stored nor valid or cal_done asserted. Reset clears the offsets. Firmware can read the offsets out and write them back with skip_cal high at reset release, so that a warm restart of a non-isothermal die does not recalibrate.
+A trial code is set at a rising clock edge, the latch fires at the next falling edge, and its decision is sampled at the rising edge after that. The first trial of each search (code 256) is set one cycle earlier, in the search's preset cycle, because the step into mid-scale is the slowest the DAC makes. The ninth decision completes the search at the rising edge that ends it. A read while busy or while enable is low is ignored. Enable falling aborts the operation in progress, and then neither offsets are stored nor valid or cal_done asserted. Reset clears the offsets. Firmware can read the offsets out and write them back with skip_cal high at reset release, so that a warm restart of a non-isothermal die does not recalibrate.
 
 ## Converting a gradient to degrees
 
