@@ -3,8 +3,14 @@ MAGIC_RC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_GDS   := build/gds/gyrat_site.gds build/gds/gyrat_core.gds
 SITE_NETLIST := build/site/gyrat_site.spice
 
-.PHONY: layout
-layout: $(LAYOUT_GDS) $(SITE_NETLIST)
+.PHONY: layout core-devices
+layout: core-devices $(LAYOUT_GDS) $(SITE_NETLIST)
+
+# The core's script repeats each schematic device by hand (mirror units as halves), so the build
+# checks its device list against the schematic. The GDS rule leaves it out, so that a planted
+# layout fault still reaches LVS.
+core-devices:
+	python3 tools/core_devices.py layout/gyrat_core.tcl circuits/gyrat_core.spice
 
 # Magic carries on after a script error, so a missing GDS or an error line fails the step.
 build/gds/%.gds: layout/%.tcl
