@@ -101,3 +101,41 @@ def test_mismatch_row_at_the_typical_corner_alone(tmp_path):
     found = values(tmp_path, "offset_drift,tt sample 1,0.0316,C,schematic\noffset_drift,tt sample 2,0.0789,C,schematic\n")
     line = datasheet.table([row], found).splitlines()[2]
     assert "| 0.0316 to 0.0789 C (2 samples) |  |  |" in line
+
+
+def test_unmet_figure_marked_and_unrounded(tmp_path):
+    row = {"name": "site_slope_error", "figure": "linearity.slope_error_abs_pct", "max": 4, "unit": "%",
+           "about": "Slope"}
+    found = values(tmp_path, "site_slope_error,tt,0.404,%,x\nsite_slope_error,ss_cold,3.999,%,x\n"
+                             "site_slope_error,ff_hot,4.01269,%,x\n")
+    line = datasheet.table([row], found).splitlines()[2]
+    assert "| 0.404 % | 4.00 % | **4.01269 % (unmet)** |" in line
+
+
+def test_unmet_sample_and_lower_limit_in_both_orders(tmp_path):
+    for order in ("7.95,10.5", "10.5,7.95"):
+        first, second = order.split(",")
+        found = values(tmp_path, f"gradient_mismatch,tt sample 1,{first},C,x\n"
+                                 f"gradient_mismatch,tt sample 2,{second},C,x\n")
+        line = datasheet.table(ROWS[1:2], found).splitlines()[2]
+        assert "| **7.95 C (unmet)** to 10.5 C (2 samples) |" in line
+
+
+def test_corners_come_from_the_configuration(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "typical"\n\n[[corner]]\nname = "cold"\n\n'
+                      '[[spec]]\nname = "startup_settle"\nfigure = "startup.settle_us"\nmax = 20\n')
+    config = tmp_path / "config.toml"
+    config.write_text(f'include = "{limits}"\n')
+    assert datasheet.load_corners(config) == ("typical", "cold")
+    path = tmp_path / "values.csv"
+    path.write_text(HEADER + "startup_settle,cold,4.94,us,x\n")
+    found = datasheet.read_values(path, ("typical", "cold"))
+    lines = datasheet.table(datasheet.load_rows(config), found, ("typical", "cold")).splitlines()
+    assert lines[0].startswith("| Parameter | Limit | typical | cold | Bench |")
+    assert "| no figure | 4.94  |" in lines[2]
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(path)
+    config.write_text("")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.load_corners(config)

@@ -13,7 +13,7 @@ from pathlib import Path
 
 BEGIN = "<!-- characteristics: written by tools/datasheet.py -->"
 END = "<!-- end of characteristics -->"
-CORNERS = ("tt", "ss_cold", "ff_hot")
+CORNERS = ("tt", "ss_cold", "ff_hot")    # the limits' corners, which load_corners reads
 
 # What each bench simulates
 SOURCES = {
@@ -26,6 +26,7 @@ SOURCES = {
     "noise": "extracted core and site, other blocks schematic, estimate from .noise",
     "comparator": "schematic",
     "dac": "schematic",
+    "search": "schematic",
     "levels": "schematic",
     "model": "model against extracted core and site",
     "logic": "RTL and gate netlist in Icarus, around the model",
@@ -39,7 +40,20 @@ class DatasheetError(Exception):
 
 def load_rows(config):
     """Spec rows of a configuration and of the files it includes, in their order."""
+    return load(config)[0]
+
+
+def load_corners(config):
+    """Names of the corners of a configuration and of the files it includes, in their order."""
+    corners = [corner["name"] for corner in load(config)[1]]
+    if not corners:
+        raise DatasheetError(f"{config} names no corner")
+    return tuple(corners)
+
+
+def load(config):
     rows = []
+    corners = []
     seen = set()
 
     def read(path):
@@ -54,12 +68,13 @@ def load_rows(config):
         for name in [includes] if isinstance(includes, str) else includes:
             read(Path(name))
         rows.extend(data.get("spec", []))
+        corners.extend(data.get("corner", []))
 
     read(Path(config))
-    return rows
+    return rows, corners
 
 
-def read_values(path):
+def read_values(path, corners=CORNERS):
     """Values of each row at each corner in the order printed, mismatch samples kept apart."""
     try:
         text = Path(path).read_text()
@@ -75,7 +90,7 @@ def read_values(path):
             raise DatasheetError(f"{path} line {number} has {len(fields)} fields, not 5")
         row, where, value, unit, _ = fields
         corner, _, sample = where.partition(" sample ")
-        if corner not in CORNERS:
+        if corner not in corners:
             raise DatasheetError(f"{path} line {number} names an unknown corner {where!r}")
         try:
             number_value = float(value)
@@ -106,14 +121,30 @@ def limit_text(row):
     raise DatasheetError(f"row {row['name']} has no limit")
 
 
-def cell_text(entry, unit):
+def meets(row, value):
+    low, high = row.get("min"), row.get("max")
+    return (low is None or value >= low) and (high is None or value <= high)
+
+
+def figure_text(row, value, unit):
+    """A met figure to three digits; an unmet one unrounded, so rounding never hides the miss."""
+    if meets(row, value):
+        return f"{number(value)} {unit}"
+    return f"**{value:.6g} {unit} (unmet)**"
+
+
+def cell_text(entry, unit, row=None):
+    row = row or {}
     if entry is None:
         return "no figure"
-    parts = [f"{number(value)} {unit}" for value in entry["nominal"]]
+    parts = [figure_text(row, value, unit) for value in entry["nominal"]]
     if entry["samples"]:
         least, greatest = min(entry["samples"]), max(entry["samples"])
         count = len(entry["samples"])
-        parts.append(f"{number(least)} to {number(greatest)} {unit} ({count} samples)")
+        if meets(row, least) and meets(row, greatest):
+            parts.append(f"{number(least)} to {number(greatest)} {unit} ({count} samples)")
+        else:
+            parts.append(f"{figure_text(row, least, unit)} to {figure_text(row, greatest, unit)} ({count} samples)")
     return ", ".join(parts)
 
 
@@ -126,22 +157,22 @@ def merge(runs):
     return values
 
 
-def table(rows, values):
-    lines = ["| Parameter | Limit | tt | ss_cold | ff_hot | Bench | Netlist | Run |",
-             "|---|---|---|---|---|---|---|---|"]
+def table(rows, values, corners=CORNERS):
+    lines = ["| Parameter | Limit | " + " | ".join(corners) + " | Bench | Netlist | Run |",
+             "|---|---|" + "---|" * len(corners) + "---|---|---|"]
     for row in rows:
         bench = row["figure"].split(".", 1)[0]
         if bench not in SOURCES:
             raise DatasheetError(f"row {row['name']} comes from bench {bench!r}, whose netlist is not known")
-        # mismatch samples run at the typical corner alone
-        corners = row.get("corners", ["tt"] if row.get("samples") else list(CORNERS))
+        # mismatch samples run at the first (typical) corner alone
+        judged = row.get("corners", [corners[0]] if row.get("samples") else list(corners))
         found = values.get(row["name"], {})
         cells = []
-        for corner in CORNERS:
-            if corner not in corners:
+        for corner in corners:
+            if corner not in judged:
                 cells.append("")
             else:
-                cells.append(cell_text(found.get(corner), row.get("unit", "")))
+                cells.append(cell_text(found.get(corner), row.get("unit", ""), row))
         about = row.get("about", row["name"])
         if row.get("stretch") and "stretch" not in about:
             about += " (stretch goal)"
@@ -175,7 +206,9 @@ def main(argv=None):
         parser.error("each values file needs the run that made it")
     files, names = args.runs[0::2], args.runs[1::2]
     try:
-        text = table(load_rows(args.config), merge([read_values(path) for path in files]))
+        corners = load_corners(args.config)
+        found = merge([read_values(path, corners) for path in files])
+        text = table(load_rows(args.config), found, corners)
         for document in args.document or ["doc/datasheet.md"]:
             write(document, names, text)
     except DatasheetError as error:
