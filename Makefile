@@ -53,7 +53,8 @@ plots-model: benches/gradient_transfer.sv rtl/gyrat_seq.sv model/gyrat_analog.sv
 # Two runs at a time, each in a folder of its own; every log is kept in build/crossings and a
 # failed run fails the target.
 CROSSING_CONFIG  := crossings/gyrat_crossings.toml
-CROSSING_CORNERS := slow_cold_high fast_cold fast_hot_low slow_cold_fast_passives fast_hot_slow_passives
+CROSSING_CORNERS := slow_cold_high fast_cold fast_hot_low slow_cold_fast_passives fast_hot_slow_passives \
+                    slow_cold_shifter fast_hot_shifter
 CROSSING_BENCHES := startup loop linearity supply comparator dac levels
 
 crossings: build

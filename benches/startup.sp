@@ -1,13 +1,17 @@
-Gyrat core start-up for analog supply ramps of 1 us and 1 ms, and with the logic supply absent
-.param ramp=1u logic=1
+Gyrat core start-up for analog supply ramps of 1 us and 1 ms, with the logic supply absent, enabled late and with the logic supply late
+.param ramp=1u logic=1 late=0 enable_at=0
 .include circuits/gyrat_lines.spice
 
 * SUPPLIES
+* late > 0 brings VDDL up over 1 us from that time, after VDDA has settled
 vdda vdda 0 pwl(0 0 {ramp} {vdd})
-vddl vddl 0 {logic*vddl}
+vddl vddl 0 pwl(0 {late > 0 ? 0 : logic*vddl} {late + 10n} {late > 0 ? 0 : logic*vddl} {late + 1u} {logic*vddl})
 
-* ENABLE AT 1.2 V AND ALL SITES SELECTED AS IN THE POWER-UP WAIT, 1 KOHM SOURCES
-rena vddl ena 1k
+* ENABLE AT VDDL AND ALL SITES SELECTED AS IN THE POWER-UP WAIT, 1 KOHM SOURCES
+* Enable follows VDDL, from enable_at on when that is set.
+vgate gate 0 pwl(0 {enable_at > 0 ? 0 : 1} {enable_at + 10n} {enable_at > 0 ? 0 : 1} {enable_at + 12n} 1)
+bena enasrc 0 v = v(vddl) * v(gate)
+rena enasrc ena 1k
 rsela vdda sela 1k
 rselb vdda selb 1k
 rselc vdda selc 1k
@@ -42,5 +46,19 @@ alterparam logic = 0
 reset
 tran 20n 40u
 wrdata startup_novddl.txt v(vo1)
+
+* ENABLE INTO A SETTLED VDDA, THEN VDDL ARRIVING LATE
+alterparam logic = 1
+alterparam enable_at = 20u
+reset
+save v(ena) v(vo1)
+tran 20n 60u
+wrdata startup_enable.txt v(ena) v(vo1)
+alterparam enable_at = 0
+alterparam late = 20u
+reset
+save v(vddl) v(vo1)
+tran 20n 60u
+wrdata startup_late_vddl.txt v(vddl) v(vo1)
 .endc
 .end

@@ -214,15 +214,57 @@ def startup_rows(settle_at):
     return rows
 
 
+def edge_rows(edge_at, settle_at, high=1.2):
+    """An edge rising over 1 us from edge_at, and VO1 that steps into place at settle_at."""
+    rows = []
+    for i in range(1201):
+        t = i * 5e-8
+        edge = min(high, max(0.0, high * (t - edge_at) / 1e-6))
+        rows.append((t, edge, 0.63 if t >= settle_at else 0.0))
+    return rows
+
+
+def write_late_cases(folder, enable=(20e-6, 23e-6), late=(20e-6, 26e-6)):
+    write(folder / "startup_enable.txt", edge_rows(*enable))
+    write(folder / "startup_late_vddl.txt", edge_rows(*late))
+
+
 def test_startup_settle_from_supply_crossing(tmp_path):
     write(tmp_path / "startup_fast.txt", startup_rows(10e-6))
     write(tmp_path / "startup_slow.txt", startup_rows(4e-6))
     write(tmp_path / "startup_novddl.txt", [(i * 1e-6, 0.001) for i in range(10)])
+    write_late_cases(tmp_path)
     result = figures.startup(tmp_path, 2.97)
-    assert [name for name, _ in result] == ["settle_us", "settle_us", "off_without_vddl_mv"]
+    assert [name for name, _ in result] == ["settle_us", "settle_us", "off_without_vddl_mv",
+                                            "enable_settle_us", "late_vddl_settle_us"]
     assert result[0][1] == pytest.approx(10 - 0.9, abs=0.06)
     assert result[1][1] == pytest.approx(4 - 0.9, abs=0.06)
     assert result[2][1] == pytest.approx(1.0)
+    # timed from the end of each 1 us edge
+    assert result[3][1] == pytest.approx(2.0, abs=0.06)
+    assert result[4][1] == pytest.approx(5.0, abs=0.06)
+
+
+def test_startup_late_cases_in_both_orders(tmp_path):
+    write(tmp_path / "startup_fast.txt", startup_rows(10e-6))
+    write(tmp_path / "startup_slow.txt", startup_rows(4e-6))
+    write(tmp_path / "startup_novddl.txt", [(i * 1e-6, 0.001) for i in range(10)])
+    write_late_cases(tmp_path, enable=(20e-6, 26e-6), late=(20e-6, 23e-6))
+    result = dict(figures.startup(tmp_path, 2.97)[3:])
+    assert result["enable_settle_us"] == pytest.approx(5.0, abs=0.06)
+    assert result["late_vddl_settle_us"] == pytest.approx(2.0, abs=0.06)
+
+
+def test_startup_late_cases_fail_on_a_dead_core_or_an_edge_high_from_the_start(tmp_path):
+    write(tmp_path / "startup_fast.txt", startup_rows(10e-6))
+    write(tmp_path / "startup_slow.txt", startup_rows(4e-6))
+    write(tmp_path / "startup_novddl.txt", [(i * 1e-6, 0.001) for i in range(10)])
+    write_late_cases(tmp_path, enable=(20e-6, 80e-6))
+    with pytest.raises(figures.FigureError):
+        figures.startup(tmp_path, 2.97)
+    write_late_cases(tmp_path, late=(-2e-6, 3e-6))
+    with pytest.raises(figures.FigureError):
+        figures.startup(tmp_path, 2.97)
 
 
 def test_startup_of_a_dead_core_fails(tmp_path):
@@ -231,6 +273,7 @@ def test_startup_of_a_dead_core_fails(tmp_path):
     write(tmp_path / "startup_fast.txt", dead)
     write(tmp_path / "startup_slow.txt", startup_rows(4e-6))
     write(tmp_path / "startup_novddl.txt", [(i * 1e-6, 0.001) for i in range(10)])
+    write_late_cases(tmp_path)
     with pytest.raises(figures.FigureError):
         figures.startup(tmp_path, 2.97)
 

@@ -199,6 +199,18 @@ def startup(folder, low_supply):
         figures.append(("settle_us", settle * 1e6))
     rows = read_table(folder / "startup_novddl.txt", 2)
     figures.append(("off_without_vddl_mv", max(abs(row[1]) for row in rows) * 1e3))
+
+    # enable rising into a settled VDDA, and VDDL arriving late, timed from the edge's end
+    for case, name in (("enable", "enable_settle_us"), ("late_vddl", "late_vddl_settle_us")):
+        rows = read_table(folder / f"startup_{case}.txt", 3)
+        times = [row[0] for row in rows]
+        edge = [row[1] for row in rows]
+        start = crossing_time(times, edge, max(edge), tolerance=0.01 * max(edge))
+        if start <= times[0]:
+            raise FigureError(f"{case}: the edge is already high when the run starts")
+        vo1_mv = [row[2] * 1e3 for row in rows]
+        check_window(vo1_mv[-1:], f"{case}, end of run")
+        figures.append((name, settle_time(times, vo1_mv, start, SETTLE_BAND_MV) * 1e6))
     return figures
 
 
