@@ -22,6 +22,10 @@ KNOWN = {
 }
 
 
+# A known conversion: loaded taps, and the comparator's offset and dither step in volts.
+CONVERSION = {"vrefl": 0.2555, "vrefh": 0.7645, "offset_v": 0.07e-3, "dither_v": 0.45e-3}
+
+
 def known_die(temp):
     x = temp - bench.FIT_CENTRE
     return KNOWN["level"] - KNOWN["die_slope"] * x + KNOWN["bow"] * x * x
@@ -70,7 +74,7 @@ def test_quadratic_needs_three_distinct_points():
 
 # FIT
 def test_fit_recovers_a_known_circuit():
-    params = bench.fit(known_fit_runs())
+    params = bench.fit(known_fit_runs(), CONVERSION)
     assert params["Vo1AtCentre"] == pytest.approx(KNOWN["level"], abs=1e-9)
     # VO1 falls with temperature, so Sdie and S are positive
     assert params["DieSlope"] == pytest.approx(KNOWN["die_slope"], rel=1e-6)
@@ -81,6 +85,9 @@ def test_fit_recovers_a_known_circuit():
     assert params["SlopeFactor"] == pytest.approx(KNOWN["slope_factor"], rel=1e-6)
     assert params["SlopeFactorDrift"] == pytest.approx(0.0, abs=1e-9)
     assert params["offsets"] == pytest.approx([0.0, 0.0, KNOWN["offset_c"], 0.0], abs=1e-12)
+    assert params["Vrefl"] == CONVERSION["vrefl"] and params["Vrefh"] == CONVERSION["vrefh"]
+    assert params["ComparatorOffset"] == CONVERSION["offset_v"]
+    assert params["DitherStep"] == CONVERSION["dither_v"]
 
 
 def test_fit_rejects_a_site_slope_of_the_wrong_sign():
@@ -89,21 +96,21 @@ def test_fit_rejects_a_site_slope_of_the_wrong_sign():
     cold = bench.case_name(("a",), -bench.SLOPE_STEP)
     runs[hot], runs[cold] = runs[cold], runs[hot]
     with pytest.raises(bench.BenchError):
-        bench.fit(runs)
+        bench.fit(runs, CONVERSION)
 
 
 def test_fit_rejects_four_sites_above_one():
     runs = known_fit_runs()
     runs[bench.case_name(tuple(bench.SITES), 0.0)] = runs[bench.case_name(("a",), 0.0)]
     with pytest.raises(bench.BenchError):
-        bench.fit(runs)
+        bench.fit(runs, CONVERSION)
 
 
 def test_fit_fails_on_a_missing_case():
     runs = known_fit_runs()
     del runs[bench.case_name(("a",), bench.SLOPE_STEP)]
     with pytest.raises(KeyError):
-        bench.fit(runs)
+        bench.fit(runs, CONVERSION)
 
 
 # READING
@@ -231,7 +238,7 @@ def test_decks_use_the_signoff_files_and_one_thread():
 
 # MODEL IN ICARUS
 def test_model_matches_its_equations_in_icarus(tmp_path):
-    params = bench.fit(known_fit_runs())
+    params = bench.fit(known_fit_runs(), CONVERSION)
     (tmp_path / "fit.svh").write_text(bench.parameter_list(params))
     (tmp_path / "model_check.sv").write_text(bench.testbench(params))
     subprocess.run(["iverilog", "-g2012", "-I", str(tmp_path), "-s", "model_check",
@@ -253,8 +260,81 @@ def test_model_matches_its_equations_in_icarus(tmp_path):
             if selected == ("c",):
                 expected += KNOWN["offset_c"]
             # decision is high when VO1 is above VDAC, and dither moves the code up
-            threshold = bench.COMPARATOR_OFFSET_V + bench.DITHER_STEP_V / 2
-            assert plain == bench.search_code(vo1, *bench.WINDOW_V, threshold)
-            assert dithered == bench.search_code(vo1, *bench.WINDOW_V,
-                                                 threshold - bench.DITHER_STEP_V)
+            taps = (CONVERSION["vrefl"], CONVERSION["vrefh"])
+            threshold = CONVERSION["offset_v"] + CONVERSION["dither_v"] / 2
+            assert plain == bench.search_code(vo1, *taps, threshold)
+            assert dithered == bench.search_code(vo1, *taps, threshold - CONVERSION["dither_v"])
         assert vo1 == pytest.approx(expected, abs=1e-7)
+
+
+# COMPARATOR AND TRANSISTOR SEARCH
+COMPARATOR_LOG = """comparator tt
+offset_mv = 0.068
+offset_signed_mv = -0.068
+dither_lsb = 0.469
+"""
+
+
+def test_parse_comparator_known_answer():
+    values = bench.parse_comparator(COMPARATOR_LOG)
+    assert values["offset_v"] == pytest.approx(-0.068e-3)
+    assert values["dither_v"] == pytest.approx(0.469e-3)
+
+
+@pytest.mark.parametrize("text", [
+    "offset_signed_mv = 0.1\n",
+    COMPARATOR_LOG.replace("dither_lsb = 0.469", "dither_lsb = nan"),
+    COMPARATOR_LOG.replace("dither_lsb = 0.469", "dither_lsb = x"),
+    COMPARATOR_LOG.replace("dither_lsb = 0.469", "dither_lsb = -0.469"),
+    COMPARATOR_LOG + "dither_lsb = 0.5\n",
+])
+def test_parse_comparator_fails_on_missing_garbled_or_repeated_figures(text):
+    with pytest.raises(bench.BenchError):
+        bench.parse_comparator(text)
+
+
+def search_log(plain, dithered, vo1=0.51, walk=((0, 1), (1, 0))):
+    lines = [f"taps vo1={vo1} vrefl=0.2556 vrefh=0.7644"]
+    for dither, code in ((0, plain), (1, dithered)):
+        for offset, decision in walk:
+            lines.append(f"trial dither={dither} code={code + offset} decision={decision}")
+        lines.append(f"search dither={dither} code={code}")
+    return "\n".join(lines) + "\n"
+
+
+def test_parse_search_known_answer():
+    found = bench.parse_search(search_log(255, 256))
+    assert (found["plain"], found["dithered"]) == (255, 256)
+    assert found["vo1"] == pytest.approx(0.51)
+    assert (found["vrefl"], found["vrefh"]) == (pytest.approx(0.2556), pytest.approx(0.7644))
+
+
+def test_parse_search_fails_on_a_short_garbled_unbracketed_or_dead_run():
+    with pytest.raises(bench.BenchError):
+        bench.parse_search("\n".join(search_log(255, 256).splitlines()[:-1]))
+    with pytest.raises(bench.BenchError):
+        bench.parse_search(search_log(255, 256).replace("decision=1", "decision=?"))
+    with pytest.raises(bench.BenchError):
+        bench.parse_search(search_log(255, 256, walk=((0, 1),)))
+    with pytest.raises(bench.BenchError):
+        bench.parse_search(search_log(255, -1))
+    with pytest.raises(bench.BenchError):
+        bench.parse_search(search_log(0, 0, vo1=0.0))
+
+
+def test_search_deck_walks_from_the_model_code():
+    deck = bench.search_deck("/h.spice", "/n.spice", 0.07e-3, 0.45e-3)
+    assert ".include /h.spice" in deck and ".include /n.spice" in deck and "set num_threads=1" in deck
+    assert "let offset = 7.000000e-05" in deck and "let step = 4.500000e-04" in deck
+    assert "while found < 0 & moves < 6" in deck
+
+
+def test_search_figures_count_the_worse_search_in_either_order():
+    params = {"Vrefl": 0.254, "Vrefh": 0.766, "ComparatorOffset": 0.0, "DitherStep": 0.5e-3}
+    # 0.5105 V is code 256.5: 256 plain (threshold +0.25 mV) and 256 dithered (-0.25 mV)
+    assert bench.model_codes(0.5105, params) == (256, 256)
+    near = {"plain": 256, "dithered": 256, "vo1": 0.5105, "vrefl": 0.254, "vrefh": 0.766}
+    assert bench.search_figures(near, params)["search_code_difference"] == 0
+    for plain, dithered in ((256, 259), (259, 256)):
+        found = dict(near, plain=plain, dithered=dithered)
+        assert bench.search_figures(found, params)["search_code_difference"] == 3

@@ -7,11 +7,12 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from figures import WINDOW_V, FigureError, read_table  # noqa: E402
+from figures import FigureError, read_table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCE = ROOT / "model" / "gyrat_analog.sv"
 LINES_SOURCE = ROOT / "circuits" / "gyrat_lines.spice"
+COMPARATOR_BENCH = ROOT / "benches" / "comparator.sp"
 
 # TEMPERATURES
 # The model is fitted at three die temperatures and compared at five others.
@@ -24,10 +25,11 @@ HOT_LIMIT = 115.0          # above this die temperature site A is cooled instead
 SITES = "abcd"
 
 # CONVERSION
-# design values, not fitted: the reference taps (WINDOW_V), and the comparator's offset and
-# dither step at tt (comparator bench, schematic)
-COMPARATOR_OFFSET_V = 0.068e-3
-DITHER_STEP_V = 0.469e-3
+# The comparator's offset and dither step come from the comparator bench at the same corner, and
+# the loaded reference taps from the transistor search below.
+BITS = 9
+SLOT_NS = 500              # one trial a clock cycle at 2 MHz
+SEARCH_MOVES = 6           # trials a transistor search may take from the model's code
 
 # VO1 outside this range means the core did not start or the operating point failed.
 VO1_RANGE = (0.2, 0.9)
@@ -122,7 +124,201 @@ def check_deck(header, netlist):
     return "\n".join(lines + [".endc", ".end", ""])
 
 
+def comparator_deck(header, netlist):
+    """The comparator bench's own deck, with the corner's header and netlist in front."""
+    if not COMPARATOR_BENCH.is_file():
+        raise BenchError(f"{COMPARATOR_BENCH} is missing")
+    body = COMPARATOR_BENCH.read_text().splitlines()[1:]
+    body = [line.replace(".include circuits/", f".include {ROOT / 'circuits'}/") for line in body]
+    return "\n".join(["Gyrat model: comparator offset and dither step at this corner",
+                      f".include {header}", f".include {netlist}", *body, ""])
+
+
+def search_deck(header, netlist, offset_v, dither_v):
+    """Each search's result on transistors, site A at the die temperature.
+
+    The search starts at the code that the model's equations give for the transistor VO1 and
+    walks one code at a time until a decision above and one below bracket it. Each trial is a
+    transient from its own operating point, judged on the second of two strobes so that the
+    first sets a known history, and the result is the highest code with VO1 above VDAC.
+    """
+    bits = " ".join(f"d{bit}" for bit in range(BITS))
+    bars = " ".join(f"d{bit}b" for bit in range(BITS))
+    lines = [
+        "Gyrat model: a transistor search of site A's VO1",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {LINES_SOURCE}",
+        "",
+        "* SUPPLY, REFERENCE TAPS AND CONTROLS FROM REAL SOURCES",
+        "vdda vdda 0 {vdd}",
+        "vrefl reflsrc 0 0.254",
+        "rrefl reflsrc vrefl 1k",
+        "vrefh refhsrc 0 0.766",
+        "rrefh refhsrc vrefh 1k",
+        "vensrc ensrc 0 {vdd}",
+        "ren ensrc en 1k",
+        "vselsrc selsrc 0 {vdd}",
+        "rsel selsrc sela 1k",
+        "vlow low 0 0",
+        f"vstrobe strobesrc 0 pulse(0 {{vdd}} {SLOT_NS / 2:g}n 2n 2n {SLOT_NS / 2 - 2:g}n {SLOT_NS:g}n)",
+        "rstrobe strobesrc strobe 1k",
+        "vdither dithersrc 0 0",
+        "rdither dithersrc dither 1k",
+        *[line for bit in range(BITS) for line in (
+            f"vd{bit} s{bit} 0 0", f"rd{bit} s{bit} d{bit} 2k",
+            f"vb{bit} sb{bit} 0 {{vdd}}", f"rb{bit} sb{bit} d{bit}b 2k")],
+        "",
+        "* CORE, SITES, DAC AND COMPARATOR",
+        "xcore vdda 0 en sela low low low sa sb sc sd vo1 vo2 vo2 vpb vpc gyrat_core",
+        "xlines sa sb sc sd 0 gyrat_lines",
+        f"xdac vrefl vrefh {bits} {bars} vdac 0 gyrat_dac",
+        "xcomparator vdda 0 en vpb vpc vo1 vdac strobe dither outb gyrat_comparator",
+        ".nodeset v(xcomparator.hold)=3 v(outb)=0",
+        ".option klu",
+        "",
+        ".control",
+        "set num_threads=1",
+        "let vsupply = @vdda[dc]",
+        f"let offset = {offset_v:.6e}",
+        f"let step = {dither_v:.6e}",
+        "let vo1_level = 0",
+        "let tap_low = 0",
+        "let tap_high = 0",
+        "let lsb = 0",
+        "let dith = 0",
+        "let trial = 0",
+        "let found = -1",
+        "let above = -1",
+        "let below = -1",
+        "let moves = 0",
+        "let decision = -1",
+        "let outb_now = 0",
+        "let level = 0",
+        "let weight = 1",
+        "let high_bit = 0",
+        "op",
+        "let vo1_level = v(vo1)",
+        "let tap_low = v(vrefl)",
+        "let tap_high = v(vrefh)",
+        f"let lsb = (tap_high - tap_low) / {1 << BITS}",
+        "echo \"taps vo1=$&vo1_level vrefl=$&tap_low vrefh=$&tap_high\"",
+        "destroy all",
+        "while dith < 2",
+        "  alter vdither dc = dith * vsupply",
+        "  let trial = floor((vo1_level - offset - (0.5 - dith) * step - tap_low) / lsb)",
+        "  if trial < 0",
+        "    let trial = 0",
+        "  end",
+        f"  if trial > {(1 << BITS) - 2}",
+        f"    let trial = {(1 << BITS) - 2}",
+        "  end",
+        "  let found = -1",
+        "  let above = -1",
+        "  let below = -1",
+        "  let moves = 0",
+        f"  while found < 0 & moves < {SEARCH_MOVES}",
+        "    let level = 0",
+        "    let weight = 1",
+        f"    while level < {BITS}",
+        "      set name = $&level",
+        "      let high_bit = floor(trial / weight) - 2 * floor(trial / (2 * weight))",
+        "      alter vd$name dc = high_bit * vsupply",
+        "      alter vb$name dc = (1 - high_bit) * vsupply",
+        "      let weight = 2 * weight",
+        "      let level = level + 1",
+        "    end",
+        f"    tran 2n {2.2 * SLOT_NS:g}n",
+        f"    meas tran outb_now find v(outb) at={2.2 * SLOT_NS:g}n",
+        "    let decision = -1",
+        "    if outb_now < 0.2 * vsupply",
+        "      let decision = 1",
+        "    end",
+        "    if outb_now > 0.8 * vsupply",
+        "      let decision = 0",
+        "    end",
+        "    destroy all",
+        "    echo \"trial dither=$&dith code=$&trial decision=$&decision\"",
+        "    if decision < 0",
+        "      echo \"error: no clean decision at code $&trial\"",
+        "      break",
+        "    end",
+        "    if decision = 1",
+        "      let below = trial",
+        "      if above = trial + 1",
+        "        let found = trial",
+        "      end",
+        "      let trial = trial + 1",
+        "    else",
+        "      let above = trial",
+        "      if below = trial - 1",
+        "        let found = below",
+        "      end",
+        "      let trial = trial - 1",
+        "    end",
+        "    let moves = moves + 1",
+        "  end",
+        "  echo \"search dither=$&dith code=$&found\"",
+        "  let dith = dith + 1",
+        "end",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
 # READING
+def parse_comparator(text):
+    """Offset and dither step in volts from the comparator bench's printed figures."""
+    values = {}
+    for name in ("offset_signed_mv", "dither_lsb"):
+        found = re.findall(rf"^\s*{name} = (\S+)\s*$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise BenchError(f"the comparator run printed {name} {len(found)} times, not once")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise BenchError(f"the comparator run printed {name} = {found[0]!r}")
+        if not math.isfinite(values[name]):
+            raise BenchError(f"the comparator run printed {name} = {found[0]}")
+    if not 0 < values["dither_lsb"] < 2:
+        raise BenchError(f"dither step of {values['dither_lsb']} LSB is not a step the comparator makes")
+    # The comparator bench states both in units of the nominal 1 mV LSB.
+    return {"offset_v": values["offset_signed_mv"] * 1e-3, "dither_v": values["dither_lsb"] * 1e-3}
+
+
+def parse_search(text):
+    """Codes of the plain and dithered search on transistors, with VO1 and the loaded taps."""
+    number = r"(-?[0-9.]+(?:e[-+]?[0-9]+)?)"
+    taps = None
+    trials = {0: 0, 1: 0}
+    codes = {}
+    for line in text.splitlines():
+        line = line.strip()
+        found = re.fullmatch(rf"taps vo1={number} vrefl={number} vrefh={number}", line, re.IGNORECASE)
+        if found:
+            taps = [float(value) for value in found.groups()]
+            continue
+        found = re.fullmatch(rf"trial dither=([01]) code={number} decision=([01])", line, re.IGNORECASE)
+        if found:
+            trials[int(found[1])] += 1
+            continue
+        found = re.fullmatch(rf"search dither=([01]) code={number}", line, re.IGNORECASE)
+        if found:
+            codes[int(found[1])] = int(round(float(found[2])))
+        elif line.lower().startswith(("taps ", "trial ", "search ")):
+            raise BenchError(f"unreadable search line: {line[:80]!r}")
+    if taps is None or sorted(codes) != [0, 1] or min(trials.values()) < 2:
+        raise BenchError(f"the transistor search printed {len(codes)} results and {trials} trials, "
+                         "not two bracketed searches")
+    if any(code < 0 for code in codes.values()):
+        raise BenchError(f"a transistor search found no bracket within {SEARCH_MOVES} codes: {codes}")
+    if not VO1_RANGE[0] <= taps[0] <= VO1_RANGE[1] or not 0 < taps[1] < taps[2]:
+        raise BenchError(f"VO1 {taps[0]:.4f} V and taps {taps[1]:.4f} to {taps[2]:.4f} V: the circuit is not running")
+    return {"plain": codes[0], "dithered": codes[1], "vo1": taps[0], "vrefl": taps[1], "vrefh": taps[2]}
+
+
 def read_vo1(path, temps):
     """VO1 in V at each die temperature of a wrdata file, in the order given."""
     path = Path(path)
@@ -158,8 +354,12 @@ def quadratic(temps, values, centre):
     return a0, a1, a2
 
 
-def fit(vo1, centre=FIT_CENTRE, temps=FIT_TEMPS):
-    """Model parameters from the fit runs; vo1 maps case names to VO1 lists at temps."""
+def fit(vo1, conversion, centre=FIT_CENTRE, temps=FIT_TEMPS):
+    """Model parameters from the fit runs and the conversion's own figures.
+
+    vo1 maps case names to VO1 lists at temps; conversion holds the loaded taps (vrefl, vrefh)
+    and the comparator's offset and dither step (offset_v, dither_v).
+    """
     die = vo1[case_name(("a",), 0.0)]
     hot = vo1[case_name(("a",), SLOPE_STEP)]
     cold = vo1[case_name(("a",), -SLOPE_STEP)]
@@ -197,10 +397,10 @@ def fit(vo1, centre=FIT_CENTRE, temps=FIT_TEMPS):
         "SlopeFactor": factor,
         "SlopeFactorDrift": factor_drift,
         "SlopeFactorBow": factor_bow,
-        "Vrefl": WINDOW_V[0],
-        "Vrefh": WINDOW_V[1],
-        "ComparatorOffset": COMPARATOR_OFFSET_V,
-        "DitherStep": DITHER_STEP_V,
+        "Vrefl": conversion["vrefl"],
+        "Vrefh": conversion["vrefh"],
+        "ComparatorOffset": conversion["offset_v"],
+        "DitherStep": conversion["dither_v"],
         "offsets": offsets,
     }
 
@@ -370,7 +570,20 @@ def main():
     fit_vo1 = {case_name(selected, rise): read_vo1(folder / f"fit_{case_name(selected, rise)}.txt",
                                                    FIT_TEMPS)
                for selected, rise in fit_cases()}
-    params = fit(fit_vo1)
+
+    # comparator and a transistor search at this corner
+    (folder / "comparator.sp").write_text(comparator_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]))
+    comparator_log = run(["ngspice", "-b", "comparator.sp"], folder, "comparator.log")
+    check_ngspice_log(comparator_log, "comparator run")
+    conversion = parse_comparator(comparator_log)
+    (folder / "search.sp").write_text(search_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                                                  conversion["offset_v"], conversion["dither_v"]))
+    search_log = run(["ngspice", "-b", "search.sp"], folder, "search.log")
+    check_ngspice_log(search_log, "search run")
+    transistor_search = parse_search(search_log)
+    conversion.update(vrefl=transistor_search["vrefl"], vrefh=transistor_search["vrefh"])
+
+    params = fit(fit_vo1, conversion)
     (folder / "fit.svh").write_text(parameter_list(params))
 
     # transistor runs at the compared temperatures
@@ -387,12 +600,11 @@ def main():
     points = parse_model(run(["vvp", "-n", "model_check.vvp"], folder, "model.log"), len(cases))
     model = {number: points[number][0] for number in points}
 
-    # The codes check the decision's polarity and the dither's sign against the model's own VO1.
+    # The model's codes check the decision's polarity and the dither's sign against its own VO1.
     for number, (vo1, plain, dithered) in points.items():
         if len(cases[number][0]) != 1:
             continue
-        expected = (search_code(vo1, *WINDOW_V, COMPARATOR_OFFSET_V + DITHER_STEP_V / 2),
-                    search_code(vo1, *WINDOW_V, COMPARATOR_OFFSET_V - DITHER_STEP_V / 2))
+        expected = model_codes(vo1, params)
         if abs(plain - expected[0]) > 1 or abs(dithered - expected[1]) > 1:
             raise BenchError(f"point {number}: the model's search gave {plain} and {dithered}, "
                              f"not {expected[0]} and {expected[1]} for VO1 = {vo1:.4f} V")
@@ -401,6 +613,34 @@ def main():
         print(f"{name} = {value:.6g}")
     for name, value in compare(model, transistors, cases).items():
         print(f"{name} = {value:.4f}")
+    for name, value in search_figures(transistor_search, params).items():
+        print(f"{name} = {value:.6g}")
+
+
+def model_codes(vo1, params):
+    """The plain and dithered codes that the model's DAC and comparator give for a VO1."""
+    taps = (params["Vrefl"], params["Vrefh"])
+    return (search_code(vo1, *taps, params["ComparatorOffset"] + params["DitherStep"] / 2),
+            search_code(vo1, *taps, params["ComparatorOffset"] - params["DitherStep"] / 2))
+
+
+def search_figures(transistor_search, params):
+    """The transistor search against the model's equations at the same VO1."""
+    expected = model_codes(transistor_search["vo1"], params)
+    difference = max(abs(transistor_search["plain"] - expected[0]),
+                     abs(transistor_search["dithered"] - expected[1]))
+    return {
+        "search_vo1_v": transistor_search["vo1"],
+        "search_plain_code": transistor_search["plain"],
+        "search_dithered_code": transistor_search["dithered"],
+        "model_plain_code": expected[0],
+        "model_dithered_code": expected[1],
+        "search_code_difference": difference,
+        "comparator_offset_mv": params["ComparatorOffset"] * 1e3,
+        "dither_step_mv": params["DitherStep"] * 1e3,
+        "vrefl_loaded_v": params["Vrefl"],
+        "vrefh_loaded_v": params["Vrefh"],
+    }
 
 
 def fit_figures(params):
