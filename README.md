@@ -119,12 +119,21 @@ Between these points S is the quadratic through them (tools/figures.py). The ref
 
 ## Using the repository
 
-The kit is found under `$PDK_ROOT` (default /opt/pdk). Two commands do all the set-up:
+The kit is found under `$PDK_ROOT` (default /opt/pdk). `make` builds everything and runs the system bench at tt, which prints each search code, the offsets and the gradient.
 
-- `make` builds the sequencer (Yosys netlist, the Verilator library for d_cosim, the SPICE netlist of its kit cells, the current bench's starting state), the DAC netlist and the layouts of the core and site (GDS and the site's extraction with trise, all in build/), then runs the system bench at tt, which prints each search code, the offsets and the gradient.
-- `make test` runs the tests of the measurement scripts (pytest), the sequencer's mode test, its self-checking bench around the model and its reset test, each in Icarus on the RTL and on the gate netlist, and an Icarus build of the model.
+| Target | What it does |
+|---|---|
+| `make build` | the sequencer (Yosys netlist, the Verilator library for d_cosim, the SPICE netlist of its kit cells, the current bench's starting state), the DAC netlist, the check of the core's layout script against its schematic, and the layouts of the core and site (GDS and the site's extraction with trise, all in build/) |
+| `make test` | the tests of the measurement scripts (pytest), the sequencer's mode test, its self-checking bench around the model and its reset test (each in Icarus on the RTL and on the gate netlist), and an Icarus build of the model |
+| `make signoff` | the whole circuit's sign-off, `signoff run signoff/gyrat.toml` |
+| `make flow` | the sequencer through the stock OpenROAD flow (build/flow) |
+| `make logic` | the logic bench and reset test |
+| `make table` | the loop table of the design notes |
+| `make plots`, `make plots-model` | the datasheet's plots from a finished sign-off run, and the gradient transfer from the model |
+| `make layout-png` | the layout pictures in doc/ |
+| `make crossings` | each block's shortest bench at the corner crossings (crossings/gyrat_crossings.toml), outside CI |
 
-`make signoff` runs the whole sign-off, `make flow` takes the sequencer through the stock OpenROAD flow (build/flow), `make logic` runs its logic bench and reset test, `make table` recomputes the loop table of the design notes, `make layout-png` redraws the layout pictures in doc/, and `make crossings` runs each block's shortest bench at the corner crossings (crossings/gyrat_crossings.toml), outside CI. `.ci/run` does what CI does: it builds everything, runs `signoff run` on each configuration in signoff/, runs `make test`, and prints signoff/pending and its own wall time.
+One bench at one corner runs with `signoff sim signoff/gyrat.toml BENCH --corner CORNER --samples 0 --out build/sim/BENCH`, for example `signoff sim signoff/gyrat.toml dac --corner ss_cold --samples 0 --out build/sim/dac`; the corners are tt, ss_cold and ff_hot, and `--samples 5` adds the mismatch samples of the rows that have them. `.ci/run` does what CI does: it builds everything, runs `signoff run` on each configuration in signoff/, runs `make test`, and prints signoff/pending and its own wall time.
 
 ## Sign-off
 

@@ -163,7 +163,9 @@ The model bench (tools/model_bench.py) fits and checks the model at the corner s
 - The check runs are a separate deck at -40, 0, 27, 85 and 125 C: each site alone, site A heated by 10 C (cooled by 10 C at 125 C, to stay in range) and all four together.
 - The fitted parameters go into an Icarus testbench, which reads the model's VO1 at the same points and runs a dithered 9-bit search at each, whose codes must follow VO1.
 
-The figure is the worst VO1 error of a single site, heated or not, over the five temperatures. The error with all four sites selected is printed but not judged, since the sequencer never converts in that state. The reference taps, the comparator offset (0.068 mV) and the dither step (0.469 LSB) are the design's and the comparator bench's values at tt, and are not fitted per corner. The model has no settling, noise or DAC INL.
+The figure is the worst VO1 error of a single site, heated or not, over the five temperatures. The error with all four sites selected is printed but not judged, since the sequencer never converts in that state. The model has no settling, noise or DAC INL.
+
+The conversion's parameters come from the same corner. The bench runs the comparator bench's own deck (benches/comparator.sp) with the corner's header and takes the comparator's signed offset and its dither step from it. A transistor search of site A at the die temperature (core, sites, DAC and comparator, the code set through 2 kohm at VDDA levels) then gives the loaded reference taps and each search's code. It starts at the code that the model's equations give for the transistor VO1 and walks one code at a time until two decisions bracket VO1, each from the second of two strobes. The bench prints both codes beside the model's (search_code_difference), and fails when no bracket is found within six codes.
 
 | Corner | Sdie, S at 40 C (mV/C) | n | Error at -40, 0, 27, 85, 125 C (mV) | Heated site (mV) | Four sites (mV) |
 |---|---|---|---|---|---|
@@ -252,6 +254,14 @@ The first pass found three failures. At ss, -40 C and 2.97 V with bcs passives t
 
 The passive crossings bend VO1 most, because rhigh's spread moves the weakly inverted share of I2 against the transistors that set its exponent. They stay within the 1.5 C row but miss the 0.75 C stretch. The slope error at ff and -40 C and the offset drift at two crossings are project rows, and they stay listed in signoff/pending.
 
+### Late enable and late VDDL
+
+The startup bench also raises enable into a VDDA that has been up for 20 us, and brings VDDL up 20 us after VDDA, and times VO1 to 1 mV from the end of each edge (enable_settle_us, late_vddl_settle_us). Neither has a row. At ss_cold (`signoff sim signoff/gyrat.toml startup --corner ss_cold`, extracted core and site) both took about 24 us, against 4.9 us for a supply ramp. VO1 reaches 0.570 V within 5 us, sits there, and climbs to 0.573 V only 20 to 25 us after the edge. The slow node is nsh, the gate of the curvature share's PMOS mirror, which xoff_sh holds at VDDA while the core is off. Once enabled it is discharged by the weakly inverted share alone (tens of nA into the gates of nine 2/4 PMOS units). After a supply ramp nsh starts at ground and the share is there at once. The 48-cycle wait (24 us) after enable rises therefore just covers it at ss_cold, with no margin. A pull-down pulse on nsh at enable, or holding it at a diode drop instead of VDDA, would remove the tail. This changes the drawn core and is left open.
+
+### Up-shifter supplies
+
+The levels bench at VDDA 3.63 V with VDDL 1.08 V, the up-shifter's worst pair of supplies, gave an up-shift delay of 6.24 ns at ss, -40 C and 6.71 ns at ff, 125 C against 50 ns, and VDDL release levels of 0.924 V and 0.662 V (`signoff sim crossings/gyrat_crossings.toml levels --corner slow_cold_shifter` and `fast_hot_shifter`, schematic).
+
 ## Sequencer flow
 
 The sequencer goes through the stock OpenROAD flow for ihp-sg13g2 with `make flow` (flow/config.mk, flow/gyrat_seq.sdc). The flow repairs setup and hold at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners in one session, with a 0.1 ns hold margin and fixed seeds. tools/flow_figures.py then times 6_final.odb with OpenSTA at each corner alone, with the flow's SPEF and the SDC's 5 % derate early and late, and checks the final database, fill cells included, with the detailed router's checker.
@@ -288,6 +298,8 @@ The logic bench (tests/logic_bench.sv) runs the sequencer around the real-number
 - reset and enable dropped in the middle of a reading, and enable dropped during site D's calibration;
 - offsets written (at both ends of their range and from a calibration at another temperature) and read back;
 - reads while busy, during the wait and while disabled.
+
+A search is ten cycles. In the first (the preset) the DAC already holds code 256 and no strobe fires, and in the nine that follow each trial code is set at a rising edge and latched at the next falling edge. The ninth decision completes the result at the rising edge that ends the search, so the result comes from the trial logic and the DAC can hold the next search's preset in the same cycle. The preset gives the step into code 256, the slowest the DAC makes because a 255 to 256 carry moves every bit, 750 ns before its latch instead of 250 ns. The conversion stays 36 cycles, and the first latch after a site change now comes 17.5 cycles after it.
 
 Monitors check every trial's DAC code against the decisions, the dither of each search, 16 settle cycles after a site is switched in, make-before-break switching, en_a and every output for unknown bits. The reset test (tests/logic_reset.sv) holds rst_n low from time 0 under four input settings and looks at every output bit in reset and for 80 cycles after each release.
 
