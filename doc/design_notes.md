@@ -105,7 +105,7 @@ Attempts on the transistor-level core:
 | rcorr retuned (164 to 200 um scanned) | 170 | 66/4 | 16/8 | 0.14 / 0.16 / 0.20 C, 0.25 to 0.46 C on five samples at tt |
 | Final, cascode bias resistor 167 to 250 um | 170 | 66/4 | 16/8 | 0.165 / 0.188 / 0.178 C, 0.27 to 0.48 C on five samples at tt |
 
-The linearity bench gives 0.165 C at tt, 0.188 C at ss_cold and 0.178 C at ff_hot (`signoff sim signoff/gyrat.toml linearity --corner tt`, schematic), under both the 1.5 C limit and the 0.75 C stretch. The crossings give 0.162 C at ff, 125 C and 2.97 V and 0.161 C at ss, -40 C and 3.63 V. Over rcorr from 164 to 176 um the bow stayed under 0.31 C at all three corners, so ±3.5 % on the exponent costs little. The curvature of ln I2, c + b²/2, is 0.212, 0.217 and 0.201 at tt, ss and ff (loop table), within ±6 % of its typical value. Mismatch in the core moves the bow more than process does, because a 1 % error in ΔV changes the share by 4 to 7 %.
+The linearity bench gives 0.165 C at tt, 0.188 C at ss_cold and 0.178 C at ff_hot (`signoff sim signoff/gyrat.toml linearity --corner tt`, schematic), under both the 1.5 C limit and the 0.75 C stretch. The crossings give 0.162 C at ff, 125 C and 2.97 V and 0.161 C at ss, -40 C and 3.63 V. Over rcorr from 164 to 176 um the bow stayed under 0.31 C at all three corners, so ±3.5 % on the exponent costs little. The curvature of ln I2, c + b²/2, is 0.229, 0.233 and 0.218 at tt, ss and ff (the generated loop table above, `make table`, schematic), within ±5 % of its typical value. Mismatch in the core moves the bow more than process does, because a 1 % error in ΔV changes the share by 4 to 7 %.
 
 ## Site offset drift
 
@@ -117,13 +117,14 @@ The larger M3 lowers VO1's flicker noise. From 1 Hz to 1 kHz VO1 alone carries 8
 
 ## Noise
 
-ngspice has no periodic noise analysis, so the noise bench is an estimate from .noise with the core, the DAC and the preamplifier at their operating point. The DAC is set to the code nearest VO1 at each corner, so the preamplifier sits at its balanced gain (at tt VO1 is 0.632 V and the code is 282). A conversion averages two searches and a gradient takes four conversions, so the white part (1 kHz to 1 GHz) gives sqrt(2) times its value on a gradient. The low band (below 1 kHz) is taken as uncorrelated between calibration and reading, which is the pessimistic case for flicker noise.
+ngspice has no periodic noise analysis, so the noise bench is an estimate from .noise with the core, the DAC and the preamplifier at their operating point. The DAC is set to the code nearest VO1 at each corner, so the preamplifier sits at its balanced gain (in the run below at tt VO1 is 0.517 V and the code is 263, at ss_cold 0.615 V and 361). A conversion averages two searches and a gradient takes four conversions, so the white part (1 kHz to 1 GHz) gives sqrt(2) times its value on a gradient. The low band (below 1 kHz) is taken as uncorrelated between calibration and reading, which is the pessimistic case for flicker noise.
 
 | Corner | Low band, uV rms | White, uV rms | Gradient, 3 sigma |
 |---|---|---|---|
-| tt | 49.3 | 226.1 | 1.11 C |
+| tt | 28.6 | 231.5 | 0.857 C |
+| ss_cold | 26.0 | 191.4 | 0.792 C |
 
-These come from `signoff sim signoff/gyrat.toml noise --corner tt` on the schematic, against the 0.15 C we allow, so the row is unmet. At ss_cold the operating point that follows the change of code spent over ten minutes in gmin stepping and the run was stopped, so ss_cold and ff_hot have no figure with this bench yet.
+These come from `signoff sim signoff/gyrat.toml noise --corner tt` and `--corner ss_cold` on commit e05ca5a (extracted core and site, DAC and comparator schematic), against the 0.15 C we allow, so the row is unmet. Each run took 61 and 78 s of CPU.
 
 We separated the shares with the per-device contributions of the same .noise sweep (pts_per_summary = 1), grouped by instance, with the DAC at code 256 at tt (schematic):
 
