@@ -120,5 +120,14 @@ echo "noise_white_uv = $&white"
 echo "preamp_gain = $gain"
 echo "dac_code = $&nearest"
 echo "vo1_v = $&vo1_level"
+
+* each device's share of both bands, for the post script to split the site's from the rest
+set filetype=ascii
+noise v(xcmp.pre_p, xcmp.pre_n) vprobe dec 10 1m 1k 1000
+setplot noise4
+write noise_low.raw
+noise v(xcmp.pre_p, xcmp.pre_n) vprobe dec 10 1k 1g 1000
+setplot noise6
+write noise_white.raw
 .endc
 .end

@@ -446,13 +446,80 @@ def test_system_garbled_or_missing_log_fails(tmp_path):
 
 
 # NOISE
+def write_raw(path, values):
+    names = list(values)
+    lines = ["Title: noise", "Plotname: Integrated Noise", "Flags: real", f"No. Variables: {len(names)}",
+             "No. Points: 1", "Variables:"]
+    lines += [f"\t{index}\tv({name})\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    lines.append(f" 0\t{values[names[0]]:.15e}")
+    lines += [f"\t{values[name]:.15e}" for name in names[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def band(site, core, part=0.0):
+    """Integrated output noise of a site device and a core device, with a part of the site's."""
+    return {"onoise_total": math.hypot(site, core), f"onoise_total_n.xlines.xa.m3": site,
+            f"onoise_total_n.xlines.xa.m3_thermal": part, "onoise_total_n.xcore.xm1": core,
+            "inoise_total": 1.0}
+
+
+def write_noise_run(folder, low=(30e-6, 40e-6), white=(50e-6, 120e-6), gain=5.0):
+    (folder / "run.log").write_text(f"noise_low_uv = 40\nnoise_white_uv = 100\npreamp_gain = {gain}\n")
+    write_raw(folder / "noise_low.raw", band(*low))
+    write_raw(folder / "noise_white.raw", band(*white))
+
+
+def test_noise_split_of_site_and_common(tmp_path):
+    write_noise_run(tmp_path)
+    result = dict(figures.noise(tmp_path, 27.0))
+    # output-referred through a gain of 5
+    assert result["noise_low_site_uv"] == pytest.approx(6.0)
+    assert result["noise_low_common_uv"] == pytest.approx(8.0)
+    assert result["noise_white_site_uv"] == pytest.approx(10.0)
+    assert result["noise_white_common_uv"] == pytest.approx(24.0)
+    write_noise_run(tmp_path, low=(40e-6, 30e-6))
+    result = dict(figures.noise(tmp_path, 27.0))
+    assert result["noise_low_site_uv"] == pytest.approx(8.0)
+    assert result["noise_low_common_uv"] == pytest.approx(6.0)
+
+
+def test_noise_split_drops_device_parts(tmp_path):
+    write_raw(tmp_path / "n.raw", band(3e-6, 4e-6, part=3e-6))
+    totals, total = figures.read_integrated_noise(tmp_path / "n.raw")
+    assert sorted(totals) == ["n.xcore.xm1", "n.xlines.xa.m3"]
+    assert total == pytest.approx(5e-6)
+
+
+def test_noise_split_fails_on_missing_garbled_or_siteless_files(tmp_path):
+    write_noise_run(tmp_path)
+    (tmp_path / "noise_white.raw").unlink()
+    with pytest.raises(figures.FigureError):
+        figures.noise(tmp_path, 27.0)
+    write_noise_run(tmp_path)
+    text = (tmp_path / "noise_low.raw").read_text()
+    (tmp_path / "noise_low.raw").write_text(text.replace("Integrated Noise", "Noise Spectral Density Curves"))
+    with pytest.raises(figures.FigureError):
+        figures.noise(tmp_path, 27.0)
+    (tmp_path / "noise_low.raw").write_text(text.rsplit("\n", 2)[0] + "\n")
+    with pytest.raises(figures.FigureError):
+        figures.noise(tmp_path, 27.0)
+    write_noise_run(tmp_path, low=(0.0, 40e-6))
+    with pytest.raises(figures.FigureError):
+        figures.noise(tmp_path, 27.0)
+    write_noise_run(tmp_path, gain=float("nan"))
+    with pytest.raises(figures.FigureError):
+        figures.noise(tmp_path, 27.0)
+
+
 def test_noise_gradient_estimate(tmp_path):
-    (tmp_path / "run.log").write_text("noise_low_uv = 40\nnoise_white_uv = 100\n")
+    write_noise_run(tmp_path)
+    (tmp_path / "run.log").write_text("noise_low_uv = 40\nnoise_white_uv = 100\npreamp_gain = 5\n")
     result = dict(figures.noise(tmp_path, 27.0))
     sigma = math.sqrt(2 * 100 ** 2 + 4 * 40 ** 2)
     assert result["noise_gradient_uv"] == pytest.approx(sigma)
     assert result["noise_gradient_c"] == pytest.approx(3 * sigma * 1e-3 / figures.derived_slope(27.0), rel=1e-4)
-    (tmp_path / "run.log").write_text("noise_low_uv = 100\nnoise_white_uv = 40\n")
+    (tmp_path / "run.log").write_text("noise_low_uv = 100\nnoise_white_uv = 40\npreamp_gain = 5\n")
     swapped = dict(figures.noise(tmp_path, 27.0))
     assert swapped["noise_gradient_uv"] > result["noise_gradient_uv"]
 

@@ -400,6 +400,58 @@ def current(folder, logic_supply):
 
 
 # NOISE
+def read_integrated_noise(path):
+    """{device: output noise in V rms} and the total from an ascii raw file of integrated noise.
+
+    Each device's total is kept, and its parts (name_thermal, name_1overf and so on) are dropped.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise FigureError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    if not any(line.strip() == "Plotname: Integrated Noise" for line in lines):
+        raise FigureError(f"{path} holds no integrated noise")
+    try:
+        variables = lines.index("Variables:")
+        values = lines.index("Values:")
+    except ValueError:
+        raise FigureError(f"{path} is not an ascii raw file")
+    names = []
+    for line in lines[variables + 1:values]:
+        # the kit's resistors name their parts with spaces ("nr1_body 1/f noise")
+        found = re.fullmatch(r"\s*\d+\s+v\((.*)\)\s+\w+\s*", line)
+        if not found:
+            raise FigureError(f"unreadable variable line in {path}: {line!r}")
+        names.append(found[1])
+    numbers = " ".join(lines[values + 1:]).split()
+    if len(numbers) != len(names) + 1:
+        raise FigureError(f"{path} holds {len(numbers) - 1} values for {len(names)} variables")
+    try:
+        noise_of = {name: float(number) for name, number in zip(names, numbers[1:])}
+    except ValueError:
+        raise FigureError(f"unreadable value in {path}")
+    prefix = "onoise_total_"
+    if "onoise_total" not in noise_of:
+        raise FigureError(f"{path} has no onoise_total")
+    devices = {name[len(prefix):]: value for name, value in noise_of.items() if name.startswith(prefix)}
+    totals = {name: value for name, value in devices.items()
+              if not any(name[:index] in devices for index, letter in enumerate(name) if letter == "_")}
+    if not totals or not all(math.isfinite(value) and value >= 0 for value in totals.values()):
+        raise FigureError(f"{path} has no finite device noise")
+    return totals, noise_of["onoise_total"]
+
+
+def split_noise(totals, total, site_instance="xlines"):
+    """(site, rest) of an output noise in V rms, where the site's devices sit under site_instance."""
+    site_sq = sum(value ** 2 for name, value in totals.items() if f".{site_instance}." in f".{name}.")
+    if site_sq == 0:
+        raise FigureError(f"no device under {site_instance} makes noise")
+    rest_sq = total ** 2 - site_sq
+    if rest_sq < -1e-6 * total ** 2:
+        raise FigureError("the site makes more noise than the whole")
+    return math.sqrt(site_sq), math.sqrt(max(rest_sq, 0.0))
+
+
 def noise(folder, temp):
     """Three-sigma gradient error from the input-referred noise, an estimate from .noise.
 
@@ -423,7 +475,21 @@ def noise(folder, temp):
     if not all(math.isfinite(value) and value > 0 for value in values.values()):
         raise FigureError(f"noise figures are not positive: {values}")
     sigma_uv = math.sqrt(2 * values["noise_white_uv"] ** 2 + 4 * values["noise_low_uv"] ** 2)
-    return [("noise_gradient_c", 3 * sigma_uv * 1e-3 / derived_slope(temp)), ("noise_gradient_uv", sigma_uv)]
+    figures = [("noise_gradient_c", 3 * sigma_uv * 1e-3 / derived_slope(temp)), ("noise_gradient_uv", sigma_uv)]
+
+    # The site's own low band does not cancel between two sites; the rest is common to both.
+    gain = re.findall(r"^\s*preamp_gain = (\S+)\s*$", log.read_text(), re.MULTILINE)
+    try:
+        gain = float(gain[0]) if len(gain) == 1 else float("nan")
+    except ValueError:
+        gain = float("nan")
+    if not (math.isfinite(gain) and gain > 0):
+        raise FigureError("the run printed no preamplifier gain")
+    for band in ("low", "white"):
+        site, rest = split_noise(*read_integrated_noise(folder / f"noise_{band}.raw"))
+        figures.append((f"noise_{band}_site_uv", site / gain * 1e6))
+        figures.append((f"noise_{band}_common_uv", rest / gain * 1e6))
+    return figures
 
 
 def main(argv=None):
