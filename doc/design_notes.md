@@ -147,6 +147,10 @@ Attempts so far, on the same probe at tt (schematic, settling not yet checked, n
 - 1 pF across the preamplifier outputs: 69 uV white, but a time constant near 300 ns, far too slow.
 - 100 fF across the outputs with 1 um string segments and 4 um tree switches: 114 uV white.
 
+The bench also splits each band into the part that the selected site and its lines make, which does not cancel between two sites, and the part common to both sites (core, DAC and comparator), from each device's integrated share of two further .noise sweeps. On commit 5a1a707 at tt (`signoff sim signoff/gyrat.toml noise --corner tt`, extracted core and site, other blocks schematic) the site makes 3.1 uV of the 28.6 uV low band and 26.4 uV of the 231.5 uV white part, and the common part is 28.2 uV and 228.7 uV. The input pair alone makes about 170 uV white on each side, and the preamplifier's load resistors about 85 uV each. M3's flicker is small in the drawn 160 um / 4 um site, so the low band is now mostly the input pair's and the core mirror's flicker.
+
+One more attempt on the white part, with the preamplifier's tail doubled to sixteen mirror units (8 uA, a probe copy of the comparator at tt, same bench): the gain at 1 kHz rose from 4.98 to 8.34 and the white part fell from 231.5 to 192.2 uV, so the estimate went from 0.857 to 0.718 C. The comparator would draw about 4 uA more, beyond its 10 uA budget line, and the dither step, a ratio of currents times I/gm of the pair, would move, so we did not adopt it. The row stays open with the committed figures.
+
 A bound shows why an eightfold cut is hard. A path that settles from a full-scale step to 0.25 LSB in about 240 ns has a noise bandwidth of at least about 5 MHz. Over that bandwidth the DAC's mid-scale resistance (about 140 kohm of string and the tree) alone gives over 100 uV, where the whole gradient budget allows about 32 uV of white noise at S = 0.9 mV/C. The same bound puts the input pair's share near sqrt(kT/(gm·tau)), about 75 uV at its present 2 uA a side. Meeting the row needs a much lower DAC resistance (which the 1 kohm reference taps turn into gain error), several times the preamplifier current, or more time or more searches per conversion.
 
 ## Real-number model
