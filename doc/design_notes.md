@@ -315,6 +315,23 @@ Monitors check every trial's DAC code against the decisions, the dither of each 
 
 The four runs take about 1 s. The planted fault gradient_sign (site p less site q) gives 76 failures in each run of the bench.
 
+## Run time
+
+signoff's `minutes` is wall time, so each bench keeps at least 1.5 times the CPU that it was measured to take (`/usr/bin/time` of `signoff sim signoff/gyrat.toml BENCH --corner C --samples 0`, which counts ngspice as a child, on commit e05ca5a with six to eight other simulations running on the same 8 cores):
+
+| Bench | CPU per run (s) | minutes |
+|---|---|---|
+| system, tt | 3805 | 100 |
+| comparator, ss_cold | 412 | 30 (default) |
+| dac, three corners | 67 to 87 | 30 (default) |
+| noise, tt and ss_cold | 61 to 78 | 30 (default) |
+| startup, three corners | 45 to 60 | 30 (default) |
+| linearity, three corners | 20 to 22 | 30 (default) |
+| supply, loop and levels | 5 to 9 | 30 (default) |
+| flow | about 190 of wall time on two cores | 10 |
+
+The system run took 63 minutes of CPU and 72 minutes of wall time, against 40 minutes of CPU measured on a quieter host earlier, so CPU time itself grows by about half when every core is busy. The benches changed since then (dac, model, startup, noise, current) have their CPU in their own sections.
+
 ## Design failures
 
 We keep each failure that cost a rerun, with its cause and the fix that stands now.
