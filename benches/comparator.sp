@@ -2,7 +2,7 @@ gyrat_comparator testbench
 .include circuits/gyrat_lines.spice
 
 * SUPPLIES
-* The core has its own source, so supply_ua counts the comparator alone.
+* The core has its own source, so comparator_current_ua counts the comparator alone.
 vdda vdda 0 {vdd}
 vcore vcore 0 {vdd}
 vddl vddl 0 {vddl}
@@ -40,6 +40,9 @@ rdither dither_src dither 1k
 xdut vdda 0 en vpb vpc inp inn strobe dither outb gyrat_comparator
 xdown_n decision outb 0 0 sg13_hv_nmos w=1u l=0.45u
 xdown_p decision outb vddl vddl sg13_hv_pmos w=2u l=0.45u
+
+* The hold latch has a metastable solution, so the operating point of every transient is steered to outb high.
+.nodeset v(xdut.hold)=0 v(outb)={vdd}
 
 .control
 set num_threads=1
@@ -254,7 +257,7 @@ if fail = 0
   echo "decision_ns = $&decision"
   echo "works_015 = $&works_low"
   echo "works_090 = $&works_high"
-  echo "supply_ua = $&supply_micro"
+  echo "comparator_current_ua = $&supply_micro"
 else
   echo "error: comparator measurement failed, no figures printed"
 end

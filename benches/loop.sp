@@ -1,12 +1,17 @@
-Gyrat core loop gain, Middlebrook double injection at the gate of M1
+Gyrat core loop gain, Middlebrook double injection at the gate of M1, from the core's own start-up
+.param all=0
 .include circuits/gyrat_lines.spice
+
 * SUPPLY AND CONTROLS
-vdda vdda 0 {vdd}
-ven en 0 {vdd}
-vsela sela 0 {vdd}
-vselb selb 0 0
-vselc selc 0 0
-vseld seld 0 0
+* The supply and the selects ramp in 1 us for the start-up run. The operating point and the AC runs take
+* the dc values.
+vdda vdda 0 dc {vdd} pwl(0 0 1u {vdd})
+ren vdda en 1k
+rsela vdda sela 1k
+vothers othersrc 0 dc {all*vdd} pwl(0 0 1u {all*vdd})
+rselb othersrc selb 1k
+rselc othersrc selc 1k
+rseld othersrc seld 1k
 
 * CORE, LOOP OPENED AT M1'S GATE
 xcore vdda 0 en sela selb selc seld sa sb sc sd vo1 vo2 g1 vpb vpc gyrat_core
@@ -23,26 +28,107 @@ vstrobe strobe 0 0
 vdither dither 0 0
 xcmp vdda 0 en vpb vpc vo1 vdac strobe dither outb gyrat_comparator
 
+* The comparator's hold latch has a metastable solution, so the operating point is steered to outb high.
+.nodeset v(xcmp.hold)=0 v(outb)={vdd}
+
 .control
 set num_threads=1
-op
-echo "vo1_v = $&v(vo1)"
-ac dec 10 1 10g
-let tv = -v(vo2)/v(g1)
-alter @vinj[acmag] = 0
-alter @iinj[acmag] = 1
-ac dec 10 1 10g
-let ti = -i(vinj)/(1 - i(vinj))
-let tv = ac1.tv
-let t = (tv*ti - 1)/(tv + ti + 2)
-let tdb = db(t)
-meas ac loop_dc_db find tdb at=10
-meas ac loop_peak_db max tdb
-if loop_peak_db > -1000
-  echo "loop_gain_db = $&loop_peak_db"
-  echo "loop_dc_db = $&loop_dc_db"
+
+* LIMITS
+* A running core gives -23 to -36 dB of DC loop gain at the three corners, with one site or four, and
+* the loop table's lowest is -45 dB (ss, 27 C), where mirror and share nearly cancel. A disabled core,
+* or one whose mirror is held off, gives -150 dB, so the floor sits between at -70 dB.
+let floor_db = -70
+let window_low = 0.254
+let window_high = 0.766
+let start_tolerance = 1m
+
+* Vectors kept across the cases are made here, in the const plot, so that destroy leaves them.
+let fail = 0
+let case = 0
+let vo1_start = -1
+let vo1_op = -1
+let dc_db = -1000
+let peak_db = -1000
+let peaks = vector(2)
+let dcs = vector(2)
+let levels = vector(2)
+
+* CASE 0 IS SITE A ALONE, CASE 1 ALL FOUR SITES AS IN THE POWER-UP WAIT
+while case < 2 & fail = 0
+  if case = 1
+    alterparam all = 1
+    reset
+  end
+
+  * start-up from the supply ramp
+  tran 20n 40u 0 100n
+  let vo1_start = -1
+  meas tran settled find v(vo1) at=40u
+  let vo1_start = settled
+  destroy all
+
+  * operating point, held to the start-up's solution
+  op
+  let vo1_op = v(vo1)
+  destroy all
+  if vo1_start < window_low | vo1_start > window_high
+    echo "error: VO1 ends the start-up at $&vo1_start V, outside the DAC window"
+    let fail = 1
+    break
+  end
+  if abs(vo1_op - vo1_start) > start_tolerance
+    echo "error: the operating point puts VO1 at $&vo1_op V, not at the start-up's $&vo1_start V"
+    let fail = 1
+    break
+  end
+
+  * loop gain, from plots ac1 and ac2 since destroy restarts the numbering
+  alter @vinj[acmag] = 1
+  alter @iinj[acmag] = 0
+  ac dec 10 1 10g
+  let tv = -v(vo2)/v(g1)
+  alter @vinj[acmag] = 0
+  alter @iinj[acmag] = 1
+  ac dec 10 1 10g
+  let ti = -i(vinj)/(1 - i(vinj))
+  let tv = ac1.tv
+  let t = (tv*ti - 1)/(tv + ti + 2)
+  let tdb = db(t)
+  let dc_db = -1000
+  let peak_db = -1000
+  meas ac low_db find tdb at=10
+  meas ac high_db max tdb
+  let dc_db = low_db
+  let peak_db = high_db
+  destroy all
+  if dc_db < floor_db
+    echo "error: the loop's DC gain is $&dc_db dB, below the $&floor_db dB of a core that runs"
+    let fail = 1
+    break
+  end
+  let levels[case] = vo1_start
+  let dcs[case] = dc_db
+  let peaks[case] = peak_db
+  let case = case + 1
+end
+
+* FIGURES
+if fail = 0
+  let vo1_one = levels[0]
+  let vo1_four = levels[1]
+  let dc_one = dcs[0]
+  let dc_four = dcs[1]
+  let peak_one = peaks[0]
+  let peak_four = peaks[1]
+  echo "vo1_v = $&vo1_one"
+  echo "loop_dc_db = $&dc_one"
+  echo "loop_gain_db = $&peak_one"
+  echo "vo1_four_v = $&vo1_four"
+  echo "loop_dc_four_db = $&dc_four"
+  echo "loop_gain_db = $&peak_four"
 else
-  echo "loop: measurement failed"
+  echo "error: loop measurement failed, no figures printed"
 end
 .endc
 .end

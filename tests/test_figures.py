@@ -33,18 +33,20 @@ def test_derived_slope_rejects_out_of_range():
 
 
 # LINE DEVIATION
-def test_line_deviation_of_a_parabola():
+def test_line_residuals_of_a_parabola():
     xs = [i / 100 for i in range(-100, 101)]
     ys = [3 * x + x * x for x in xs]
-    worst, slope = figures.line_deviation(xs, ys)
+    residuals, slope = figures.line_residuals(xs, ys)
     # best line to x^2 on [-1, 1] is 1/3 (mean), largest distance 2/3 at the ends
-    assert worst == pytest.approx(2 / 3, abs=6e-3)
+    assert residuals[0] == pytest.approx(2 / 3, abs=6e-3)
+    assert residuals[100] == pytest.approx(-1 / 3, abs=6e-3)
+    assert max(abs(r) for r in residuals) == pytest.approx(2 / 3, abs=6e-3)
     assert slope == pytest.approx(3, abs=1e-6)
 
 
-def test_line_deviation_keeps_sign_of_slope():
+def test_line_residuals_keep_sign_of_slope():
     xs = [0, 1, 2, 3]
-    assert figures.line_deviation(xs, [-2 * x for x in xs])[1] == pytest.approx(-2)
+    assert figures.line_residuals(xs, [-2 * x for x in xs])[1] == pytest.approx(-2)
 
 
 # SETTLE AND CROSSING
@@ -85,10 +87,35 @@ def linearity_folder(tmp_path, bows):
 def test_linearity_worst_site_in_either_order(tmp_path):
     first = dict(figures.linearity(linearity_folder(tmp_path, [4.0, 1.0, 1.0, 1.0]), 27.0))
     second = dict(figures.linearity(linearity_folder(tmp_path, [1.0, 1.0, 1.0, 4.0]), 27.0))
-    # a bow of depth 4 mV leaves 4*2/3 mV at the ends of the best line
-    expected = 4.0 * 2 / 3 / figures.derived_slope(27.0)
+    # a bow of depth 4 mV leaves 4*2/3 mV at the ends of the best line, worst at -40 C where S is lowest
+    expected = 4.0 * 2 / 3 / figures.derived_slope(-40.0)
     assert first["nonlinearity_c"] == pytest.approx(expected, rel=0.05)
     assert second["nonlinearity_c"] == pytest.approx(expected, rel=0.05)
+
+
+def bent(temp_end, bend_mv, offset_v=0.63):
+    # a straight sweep with one end point moved so that its distance from the best line is bend_mv
+    rows = sweep(offset_v=offset_v)
+    temps = [row[0] for row in rows]
+    mean = sum(temps) / len(temps)
+    leverage = 1 / len(temps) + (temp_end - mean) ** 2 / sum((t - mean) ** 2 for t in temps)
+    return [(t, v + (bend_mv / (1 - leverage) * 1e-3 if t == temp_end else 0)) for t, v in rows]
+
+
+def test_linearity_divides_by_s_at_the_bend(tmp_path):
+    # 1.734 mV at -40 C reads 1.66 C with S(-40 C), 1.49 C with S(27 C); 2 mV at 125 C reads 1.54 C
+    # with S(125 C) but 1.72 C with S(27 C), so only S(T) makes the cold bend the worst
+    linearity_folder(tmp_path, [0, 0, 0, 0])
+    for cold, hot in (("b", "c"), ("c", "b")):
+        write(tmp_path / f"linearity_{cold}.txt", bent(-40, 1.734))
+        write(tmp_path / f"linearity_{hot}.txt", bent(125, 2.0))
+        result = dict(figures.linearity(tmp_path, 27.0))
+        assert result["nonlinearity_c"] == pytest.approx(1.734 / figures.derived_slope(-40.0), rel=2e-3)
+        assert result["nonlinearity_c"] == pytest.approx(1.66, abs=0.01)
+    write(tmp_path / "linearity_b.txt", sweep())
+    write(tmp_path / "linearity_c.txt", bent(125, 2.0))
+    result = dict(figures.linearity(tmp_path, 27.0))
+    assert result["nonlinearity_c"] == pytest.approx(2.0 / figures.derived_slope(125.0), rel=2e-3)
 
 
 def test_linearity_site_slope_sign(tmp_path):

@@ -63,16 +63,15 @@ def read_table(path, columns, least=3):
     return rows
 
 
-def line_deviation(xs, ys):
-    """Largest distance of ys from their least-squares line, and the line's slope."""
+def line_residuals(xs, ys):
+    """Distances of ys from their least-squares line, and the line's slope."""
     count = len(xs)
     mean_x, mean_y = sum(xs) / count, sum(ys) / count
     spread = sum((x - mean_x) ** 2 for x in xs)
     if spread == 0:
         raise FigureError("the sweep has a single x value")
     slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
-    worst = max(abs(y - (mean_y + slope * (x - mean_x))) for x, y in zip(xs, ys))
-    return worst, slope
+    return [y - (mean_y + slope * (x - mean_x)) for x, y in zip(xs, ys)], slope
 
 
 def settle_time(times, values, start, band, hold=2e-6):
@@ -127,10 +126,12 @@ def linearity(folder, temp):
         if min(temps) > -40 or max(temps) < 125:
             raise FigureError(f"site {site}: the sweep spans {min(temps)} to {max(temps)} C, not -40 to 125 C")
         check_window(vo1_mv, f"site {site}")
-        deviation, die_slope = line_deviation(temps, vo1_mv)
+        residuals, die_slope = line_residuals(temps, vo1_mv)
         if die_slope >= 0:
             raise FigureError(f"site {site}: VO1 does not fall with die temperature ({die_slope:.3g} mV/C)")
-        worst_c = max(worst_c, deviation / derived_slope(27.0))
+        # each deviation in C at its own die temperature, where S runs from 1.04 to 1.30 mV/C
+        for temp_point, residual in zip(temps, residuals):
+            worst_c = max(worst_c, abs(residual) / derived_slope(temp_point))
         low, high = min(low, min(vo1_mv)), max(high, max(vo1_mv))
         sweeps[site] = (temps, vo1_mv)
     step = read_table(folder / "site_step.txt", 3, least=1)
