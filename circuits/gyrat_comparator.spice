@@ -24,22 +24,23 @@ xtail_e tail enb tail_c vdda sg13_hv_pmos w=4u l=0.4u
 xin_p pre_p inp tail tail sg13_hv_pmos w=32u l=1u ng=4  ; 3-sigma pair offset about 3.4 mV
 xin_n pre_n inn tail tail sg13_hv_pmos w=32u l=1u ng=4
 
-* Each 150 kohm load is tapped at 13.7 % of its value from vss, where the dither current enters. The tap
-* puts the step in the middle of 0.35 to 0.65 LSB, whose ends the slow cold and fast hot corners nearly reach.
+* Each load is tapped about 20 kohm above vss, where the dither current enters. The leg below the tap is
+* rhigh, whose falling resistance with temperature cancels the rise of the pair's I/gm, so the step stays
+* near 0.5 LSB at every corner instead of running from 0.37 LSB cold to 0.63 LSB hot.
 xload_pt pre_p tap_p vss rppd w=0.5u l=251.7u
-xload_pb tap_p vss vss rppd w=0.5u l=39.8u
+xload_pb tap_p vss vss rhigh w=2u l=34u
 xload_nt pre_n tap_n vss rppd w=0.5u l=251.7u
-xload_nb tap_n vss vss rppd w=0.5u l=39.8u
+xload_nb tap_n vss vss rhigh w=2u l=34u
 
 * DITHER
-* One core mirror unit split 1:7 gives 62.5 nA, steered into the tap of one load or the other. The step
-* is then a ratio of currents and of resistors times I/gm of the pair, so it follows no bias level and
-* grows with temperature only as the pair's I/gm does (0.43 LSB cold to 0.65 LSB hot with a 15 % tap).
-xsplit_b split_b vpb vdda vdda sg13_hv_pmos w=2u l=4u
+* One core mirror unit split 1:7 gives about 62 nA, steered into the tap of one load or the other. The
+* step is then a ratio of currents times I/gm of the pair times the tap's share of the load, so it follows
+* no bias level. The source and the split are four times a unit's area (same W/L) to cut their mismatch.
+xsplit_b split_b vpb vdda vdda sg13_hv_pmos w=4u l=8u
 xsplit_c split_c vpc split_b vdda sg13_hv_pmos w=2u l=1u
 xsplit_e split enb split_c vdda sg13_hv_pmos w=2u l=0.4u
-xfine fine vss split vdda sg13_hv_pmos w=2u l=4u
-xdump vss vss split vdda sg13_hv_pmos w=14u l=4u ng=7
+xfine fine vss split vdda sg13_hv_pmos w=4u l=8u
+xdump vss vss split vdda sg13_hv_pmos w=28u l=8u ng=7
 
 * dither high feeds the inn side, as if inp were higher
 xsteer_n fine dithers tap_n vss sg13_hv_nmos w=1u l=0.45u

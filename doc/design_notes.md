@@ -46,11 +46,26 @@ We solve the loop with ngspice on the kit's models at each process corner and te
 | ff | 0.48 | 0.41 | 0.800 | 0.590 | 0.044 | 0.218 | 7.0 |
 <!-- end of loop table -->
 
-L and the closed form agree within 1 dB except near 27 C, where the share and the mirror nearly cancel and L is below -28 dB anyway. A site-only step moves I2 by at most 0.11 %/K, so a 10 C gradient changes I2 by about 1 % and VO1 by under 0.5 mV, which k already contains. The loop bench's Middlebrook probe peaks at -18.5, -19.7 and -17.9 dB at tt, ss_cold and ff_hot on the extracted core (CI run of commit 61033da), and at -19.1, -20.9 and -18.6 dB on the schematic.
+L and the closed form agree within 1 dB except near 27 C, where the share and the mirror nearly cancel and L is below -28 dB anyway. A site-only step moves I2 by at most 0.11 %/K, so a 10 C gradient changes I2 by about 1 % and VO1 by under 0.5 mV, which k already contains. The loop bench's Middlebrook probe peaked at -18.5, -19.7 and -17.9 dB at tt, ss_cold and ff_hot on the extracted core (CI run of commit 61033da), and at -19.1, -20.9 and -18.6 dB on the schematic.
+
+### Loop bench
+
+The loop bench measures the loop only where the core has started on its own. It ramps the supply in 1 us with enable and the selects tied to it through 1 kohm, runs 40 us, and takes VO1 at the end. The operating point of the AC runs must put VO1 within 1 mV of that value, and VO1 must sit inside the DAC window (0.254 to 0.766 V). The loop's gain at 10 Hz must then be above -70 dB. Otherwise the bench prints an error line and no figure. It does this once with site A selected and once with all four sites selected, as in the power-up wait, and prints the peak loop gain of both cases under loop_gain_db, so the row holds both.
+
+| Corner | Sites | VO1 (V) | Loop gain at 10 Hz (dB) | Peak loop gain (dB) | CPU (s) |
+|---|---|---|---|---|---|
+| tt | A | 0.5166 | -36.1 | -18.9 | 26.5 |
+| tt | A to D | 0.4634 | -29.8 | -18.5 | |
+| ss_cold | A | 0.6150 | -24.0 | -19.8 | 22.3 |
+| ss_cold | A to D | 0.5732 | -25.6 | -19.7 | |
+| ff_hot | A | 0.4049 | -23.2 | -17.9 | 17.3 |
+| ff_hot | A to D | 0.3266 | -26.5 | -17.9 | |
+
+These come from `signoff sim signoff/gyrat.toml loop --corner C --samples 0` (extracted core and site, schematic comparator), with CPU time from rusage for the whole run. A disabled core (en tied low in a hand-run copy of the same deck, with the window and start-up checks lifted) gives -152 dB at tt and -153 dB at ss_cold at 10 Hz, while its peak, -19.9 and -20.8 dB, comes from coupling at 0.8 to 2 GHz and would have met the -6 dB row. The planted fault mirror_off_on_enb holds the mirror off with en high. The start-up injector then sets VO2, VO1 ends at 0.685 V inside the window, and the loop gain at 10 Hz is -150 dB on the patched schematic core (hand-run copy at tt) and -135 dB on the patched extracted core (`signoff sim` on a patched copy at tt, 10.9 s of CPU), so only the floor catches it. The loop table's lowest figure, -45 dB at ss and 27 C where mirror and share nearly cancel, still clears the floor by 25 dB.
 
 ### Site slope
 
-We fix S from the typical rows as the derived slope: 1.044, 1.163 and 1.300 mV/C at -40, 27 and 125 C. Gradients and every C-equivalent figure use S at the die temperature, by the quadratic through those three points (tools/figures.py). The linearity bench's site-only step gives 1.1583 mV/C at tt, 1.0758 at ss_cold and 1.2478 at ff_hot (drawn core and site, `signoff sim signoff/gyrat.toml linearity --corner tt,ss_cold,ff_hot --samples 0`, with the step read to a microvolt), so the derived slope misses the slow corner by +3.05 % and the fast one by -4.01 %, just outside the project's 4 % row. Read to six digits, as the bench first wrote it, the fast corner's step gave exactly 4.00 %, which met the row only by rounding. The attempts on this row so far: the derived S of the loop table before the correction feed was split gave 4.15 % at ff_hot (1.247 against 1.301 mV/C, linearity bench with the drawn blocks), the table after the split 4.00 % read to six digits and 4.01 % read to a microvolt. The row stays open, because rhigh's spread moves S at the corners and a single derived S(T) is what the firmware uses. Most of that comes from I2, which is 21 % lower at ss and 39 % higher at ff than at tt (27 C). At 27 C the loop solution gives S = 1.174 mV/C with the ss transistors and typical resistors, and 1.188 mV/C with typical transistors and wcs resistors, so rhigh's process spread causes about two thirds of the slope error. On five mismatch samples at tt the site slope spreads with a sigma of 0.65 %, since the core's own mismatch moves k and I2 for every site alike.
+We fix S from the typical rows as the derived slope: 1.044, 1.163 and 1.300 mV/C at -40, 27 and 125 C. Gradients and every C-equivalent figure use S at the die temperature, by the quadratic through those three points (tools/figures.py). The nonlinearity divides each point's deviation from the best-fit line by S at that point's temperature and takes the worst, so a bend at the cold end counts about 25 % more than the same bend at the hot end. The linearity bench's site-only step gives 1.1583 mV/C at tt, 1.0758 at ss_cold and 1.2478 at ff_hot (drawn core and site, `signoff sim signoff/gyrat.toml linearity --corner tt,ss_cold,ff_hot --samples 0`, with the step read to a microvolt), so the derived slope misses the slow corner by +3.05 % and the fast one by -4.01 %, just outside the project's 4 % row. Read to six digits, as the bench first wrote it, the fast corner's step gave exactly 4.00 %, which met the row only by rounding. The attempts on this row so far: the derived S of the loop table before the correction feed was split gave 4.15 % at ff_hot (1.247 against 1.301 mV/C, linearity bench with the drawn blocks), the table after the split 4.00 % read to six digits and 4.01 % read to a microvolt. The row stays open, because rhigh's spread moves S at the corners and a single derived S(T) is what the firmware uses. Most of that comes from I2, which is 21 % lower at ss and 39 % higher at ff than at tt (27 C). At 27 C the loop solution gives S = 1.174 mV/C with the ss transistors and typical resistors, and 1.188 mV/C with typical transistors and wcs resistors, so rhigh's process spread causes about two thirds of the slope error. On five mismatch samples at tt the site slope spreads with a sigma of 0.65 %, since the core's own mismatch moves k and I2 for every site alike.
 
 ### Reference window
 
@@ -105,13 +120,13 @@ Attempts on the transistor-level core:
 | rcorr retuned (164 to 200 um scanned) | 170 | 66/4 | 16/8 | 0.14 / 0.16 / 0.20 C, 0.25 to 0.46 C on five samples at tt |
 | Final, cascode bias resistor 167 to 250 um | 170 | 66/4 | 16/8 | 0.165 / 0.188 / 0.178 C, 0.27 to 0.48 C on five samples at tt |
 
-The linearity bench gives 0.165 C at tt, 0.188 C at ss_cold and 0.178 C at ff_hot (`signoff sim signoff/gyrat.toml linearity --corner tt`, schematic), under both the 1.5 C limit and the 0.75 C stretch. The crossings give 0.162 C at ff, 125 C and 2.97 V and 0.161 C at ss, -40 C and 3.63 V. Over rcorr from 164 to 176 um the bow stayed under 0.31 C at all three corners, so ±3.5 % on the exponent costs little. The curvature of ln I2, c + b²/2, is 0.212, 0.217 and 0.201 at tt, ss and ff (loop table), within ±6 % of its typical value. Mismatch in the core moves the bow more than process does, because a 1 % error in ΔV changes the share by 4 to 7 %.
+The linearity bench gives 0.179 C at tt, 0.204 C at ss_cold and 0.166 C at ff_hot with each deviation taken over S at its own temperature (`signoff sim signoff/gyrat.toml linearity --corner C --samples 0`, extracted core and site), under both the 1.5 C limit and the 0.75 C stretch. Over S at 27 C, as the figure was first taken, the same sweeps gave 0.165, 0.188 and 0.178 C. The other figures in this section, the crossings and the five-sample spreads, are over S at 27 C. The crossings give 0.162 C at ff, 125 C and 2.97 V and 0.161 C at ss, -40 C and 3.63 V. Over rcorr from 164 to 176 um the bow stayed under 0.31 C at all three corners, so ±3.5 % on the exponent costs little. The curvature of ln I2, c + b²/2, is 0.212, 0.217 and 0.201 at tt, ss and ff (loop table), within ±6 % of its typical value. Mismatch in the core moves the bow more than process does, because a 1 % error in ΔV changes the share by 4 to 7 %.
 
 ## Site offset drift
 
 The offsets are stored at power-up and used at whatever temperature the die reaches later. A site's threshold mismatch reaches VO1 through k, which runs from 1.03 to 0.97 over the range, and a mismatch of the current factor adds n·Ut·ln(β ratio), which grows with absolute temperature. The linearity bench therefore prints offset_drift_c, the largest error of an offset stored at one temperature of its -40 to 125 C sweep and used at another, divided by S at the temperature of use. We hold it to 0.1 C, the share of the gradient budget that is left beside quantisation, slope error, slope mismatch and wire drift, split with the noise estimate.
 
-On five mismatch samples at tt (`signoff sim signoff/gyrat.toml linearity --corner tt`, schematic) the drift is 0.006 to 0.092 C with M3 at 160 um / 4 um, so the row is met. The first cut's 5 um / 1 um M3 drifted 0.39 to 0.96 C and a 20 um / 4 um M3 0.07 to 0.32 C.
+On five mismatch samples at tt (`signoff sim signoff/gyrat.toml linearity --corner tt`, schematic) the drift is 0.006 to 0.092 C with M3 at 160 um / 4 um, so the row is met. The planted fault site_switch_length (site B's switch ten times too long) moves this row as well as the model's: on a patched copy the linearity bench reads an offset drift of 25.0 C at tt (extracted core), and 3.25 C of nonlinearity. The fault's run of this row simulates the three corners and the five mismatch samples, as the sign-off does. Mismatch moves the drift by under 0.1 C, so every one of those runs fails by itself. The first cut's 5 um / 1 um M3 drifted 0.39 to 0.96 C and a 20 um / 4 um M3 0.07 to 0.32 C.
 
 The larger M3 lowers VO1's flicker noise. From 1 Hz to 1 kHz VO1 alone carries 8.9 uV rms against 28.2 uV with the first cut, but from 1 kHz to 1 GHz it carries 81.6 uV against 61.7 uV, because I2 is higher and the correction's share adds its own noise (.noise on the core and the sites at tt with our own deck, schematic, 2 pF of MIM on VO1 in both).
 
@@ -298,6 +313,18 @@ Monitors check every trial's DAC code against the decisions, the dither of each 
 
 The four runs take about 1 s. The planted fault gradient_sign (site p less site q) gives 76 failures in each run of the bench.
 
+## Bench run times
+
+CPU time from rusage (`/usr/bin/time -v` around `signoff sim ... --samples 0`, one run a corner, 8-core host shared with other runs), in seconds.
+
+| Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| loop | 26.5 | 22.3 | 17.3 |
+| linearity | 19.9 | 22.2 | 18.4 |
+| supply | | 7.6 | |
+| noise | 53.7 | 64.9 | 62.3 |
+| comparator | 479 | 452 a run (2712 for six) | 506 |
+
 ## Design failures
 
 We keep each failure that cost a rerun, with its cause and the fix that stands now.
@@ -344,6 +371,10 @@ We keep each failure that cost a rerun, with its cause and the fix that stands n
 - **Falling current in weak inversion.** The plan's ideal-current probe found I2 = I0·exp(-0.5x + 0.2x²) good for 0.3 to 0.6 C with the 5/1 M3. With M3 deep in weak inversion the same current bowed 4.8 mV (3.3 C), because n·Ut·ln I2 then turns a falling current into a concave term. A first estimate also showed that a share of the form exp(ΔV/(n·Ut)) alone is cancelled by M3, which led to the two-share form of the correction.
 - **Bit sources in the DAC bench.** Code steps first drove the DAC gates from B sources that took each bit from a code voltage with floor(). A 200 ns transient then ran for over five minutes against 13 s with plain pwl sources, so the bench keeps one pwl source a bit. A settling measure of the DAC and preamplifier together, with the mid-scale carry from 255 to 256, did not yet give a figure and is not in the bench.
 - **Dither step with core bias.** Biased from the core with site A selected, at 0.606 V common mode (comparator bench, schematic), the dither step is 0.371 LSB at ss_cold, 0.469 LSB at tt and 0.645 LSB at ff_hot against 0.35 to 0.65. The spread of 1.74 times is close to the window's 1.86, so no tap ratio gives margin at both ends. The step follows I/gm of the input pair, which grows with temperature, and a step that tracks the pair's gm is needed. The comparator draws 6.6, 8.4 and 11.2 uA at the three corners.
+- **Loop bench on a dead core.** The loop bench first took the loop gain at a plain operating point and judged only its peak. With enable tied low it printed -26.9 dB, better than the working core, because a dead core's loop gain at 10 Hz is about -150 dB and its peak comes from coupling above 100 MHz. The bench now starts the core from a supply ramp, holds the operating point to the start-up's VO1 and to the DAC window, and fails below -70 dB at 10 Hz (Loop bench, above). The all-sites case of the power-up wait had no figure before and now prints -18.5 to -19.7 dB.
+- **Dither step under mismatch.** Five mismatch samples at ss_cold (`signoff sim signoff/gyrat.toml comparator --corner ss_cold --samples 5`, schematic comparator) gave 0.371, 0.391 and 0.273 LSB on samples 1 to 3, so one sample fell below 0.35 LSB, and the last two were stopped. The step was 0.371 LSB nominal at ss_cold, 0.469 at tt and 0.625 at ff_hot, because it follows the pair's I/gm, which grows with temperature, and a single 2/4 PMOS split from seven sets the dither current. Two changes mend it. The leg of each load below the dither tap is now rhigh (2 um by 34 um), whose resistance falls about 0.23 %/K, against rppd above it, so the tap's share of the load falls as the pair's I/gm rises. The dither source and its 1:7 split are four times a unit's area at the same W/L. A DC probe of the preamplifier and second stage (own deck, threshold shift at the second stage's outputs) read 0.361, 0.458 and 0.631 LSB at ss_cold, tt and ff_hot for the old circuit, 0.479, 0.477 and 0.449 LSB with a 30 um rhigh leg, and 0.494, 0.502 and 0.483 LSB for the committed one. At the crossings the same probe reads 0.404 LSB (ff, bcs, -40 C, 3.63 V) to 0.602 LSB (ss, wcs, 125 C, 2.97 V). The comparator bench on the committed circuit (schematic comparator, extracted core) gives 0.508 LSB at tt and 0.488 LSB at ff_hot, 0.488 LSB at ss_cold, 0.488, 0.449, 0.430, 0.488 and 0.488 LSB on the five samples at ss_cold, and 0.508 and 0.625 LSB on two samples at tt, all within 0.35 to 0.65 LSB. The second tt sample sits 0.025 LSB under the ceiling, and the DC probe with that sample's seed reads only 0.513 LSB, so under mismatch the transient step can differ from the DC one by about 0.1 LSB. We have not found why, and ff_hot has not been run with mismatch.
+- **Comparator current.** The comparator bench takes the current from a 4 us transient with the decision flipping every strobe, so the hold latch is resolved. The committed circuit draws 8.17 uA at tt, 6.43 uA at ss_cold (6.10 to 6.61 uA on five samples) and 11.98 uA at ff_hot. The budget of 10 uA is met at tt, and ff_hot exceeds it by 2 uA.
+- **Hold latch at the operating point.** The comparator's NAND hold latch has a metastable solution with both strobe inputs idle, which the design review found drawing 114 uA at ss, -40 C and 2.97 V. Every bench that starts the comparator from an operating point (comparator, loop, linearity, supply, noise) now gives a nodeset of 0 V on the hold node and the supply on outb. Our own operating-point probe of the comparator bench at ss_cold resolved the latch with and without the nodeset (6.05 uA from VDDA), so the nodeset guards against a solver path rather than changing these runs. The startup bench starts from a zero supply and holds en low until VDDL is present, which forces outb high, and the levels bench has no comparator.
 - **Strobe after enable falls.** The abort case during site D's conversion dropped enable in the middle of a trial, and the mode test saw one more strobe with en_a low, because strobe followed the trial flag until the next rising edge. The comparator gates its own latch clock with en, so no decision was affected, but strobe is now also gated by enable in the sequencer.
 - **Wait after reset release.** The mode test's exact count found that busy falls 49 rising edges after a reset release with enable high, not 48. The first edge sees enable rise against the cleared enable_q and restarts the wait, so the wait is 48 cycles after the edge that samples the release, the same as after a rise of enable. We kept the behaviour and the test holds both counts exactly.
 - **Dither step at the new window.** With the comparator biased from the corrected core and its inputs at 0.51 V, the middle of the new window, the step read 0.664 LSB at ff_hot against 0.65 (comparator bench, schematic). The dither tap moved from 14 % to 13.7 % of each load, and the step is now 0.371, 0.469 and 0.625 LSB at ss_cold, tt and ff_hot (`signoff sim signoff/gyrat.toml comparator --corner C`). The margin at the slow end is 0.02 LSB, so a step that follows the pair's gm is still the better fix.
