@@ -102,8 +102,9 @@ def test_linearity_site_slope_sign(tmp_path):
 def test_linearity_window_margins(tmp_path):
     result = dict(figures.linearity(linearity_folder(tmp_path, [0, 0, 0, 0]), 27.0))
     # sweep(): 0.63 V at 27 C falling 0.8 mV/C, so 0.6836 V at -40 C and 0.5516 V at 125 C
-    assert result["window_floor_margin_mv"] == pytest.approx(551.6 - 1e3 * figures.WINDOW_V[0], abs=0.01)
-    assert result["window_ceiling_margin_mv"] == pytest.approx(1e3 * figures.WINDOW_V[1] - 683.6, abs=0.01)
+    # margins against the loaded taps, 257.7 and 762.3 mV
+    assert result["window_floor_margin_mv"] == pytest.approx(551.6 - 257.7, abs=0.01)
+    assert result["window_ceiling_margin_mv"] == pytest.approx(762.3 - 683.6, abs=0.01)
 
 
 def test_linearity_flat_vo1_fails(tmp_path):

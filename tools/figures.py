@@ -20,6 +20,9 @@ SETTLE_BAND_MV = 1.0
 # DAC WINDOW
 # the reference taps of every deck (V); tests/test_figures.py checks the decks against it
 WINDOW_V = (0.254, 0.766)
+# The string current lifts vrefl and lowers vrefh through the 1 kohm taps by up to 3.7 mV (3.66 at
+# ff_hot, res bcs and 125 C), so the margins are taken against the loaded taps.
+TAP_SHIFT_V = 0.0037
 
 
 class FigureError(Exception):
@@ -149,8 +152,8 @@ def linearity(folder, temp):
     figures.append(("slope_error_abs_pct", abs(slope_error)))
     figures.append(("vo1_min_mv", low))
     figures.append(("vo1_max_mv", high))
-    figures.append(("window_floor_margin_mv", low - WINDOW_V[0] * 1e3))
-    figures.append(("window_ceiling_margin_mv", WINDOW_V[1] * 1e3 - high))
+    figures.append(("window_floor_margin_mv", low - (WINDOW_V[0] + TAP_SHIFT_V) * 1e3))
+    figures.append(("window_ceiling_margin_mv", (WINDOW_V[1] - TAP_SHIFT_V) * 1e3 - high))
     return figures
 
 

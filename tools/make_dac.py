@@ -13,8 +13,10 @@ def netlist(segment_w, segment_l, switch_w, switch_l):
              f".subckt gyrat_dac vrefl vrefh {bits} {bars} vdac vss", ""]
 
     lines.append("* STRING")
-    lines.append("* 512 segments of about 1.1 kohm draw about 0.9 uA, which lifts vrefl and lowers vrefh by about")
-    lines.append("* 0.9 mV through the 1 kohm reference taps. The shift is common to every code.")
+    lines.append("* 512 square segments of about 300 ohm, 150 kohm in all, draw about 3.4 uA. That lifts vrefl and")
+    lines.append("* lowers vrefh by about 3.4 mV through the 1 kohm reference taps, common to every code, and the")
+    lines.append("* loaded span is 1.3 % short of 512 mV. The segments are square, not 1u by 4u, at the same area,")
+    lines.append("* so the string's RC tail (about R*C/pi^2) dies out well within the 243 ns before a latch.")
     for k in range(TAPS):
         low = "vrefl" if k == 0 else f"t{k}"
         high = "vrefh" if k == TAPS - 1 else f"t{k + 1}"
@@ -53,8 +55,8 @@ def netlist(segment_w, segment_l, switch_w, switch_l):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("output")
-    parser.add_argument("--segment-w", default="1u")
-    parser.add_argument("--segment-l", default="4u")
+    parser.add_argument("--segment-w", default="2u")
+    parser.add_argument("--segment-l", default="2u")
     parser.add_argument("--switch-w", default="1u")
     parser.add_argument("--switch-l", default="0.45u")
     args = parser.parse_args()

@@ -148,6 +148,29 @@ Attempts so far, on the same probe at tt (schematic, settling not yet checked, n
 
 A bound shows why an eightfold cut is hard. A path that settles from a full-scale step to 0.25 LSB in about 240 ns has a noise bandwidth of at least about 5 MHz. Over that bandwidth the DAC's mid-scale resistance (about 140 kohm of string and the tree) alone gives over 100 uV, where the whole gradient budget allows about 32 uV of white noise at S = 0.9 mV/C. The same bound puts the input pair's share near sqrt(kT/(gm·tau)), about 75 uV at its present 2 uA a side. Meeting the row needs a much lower DAC resistance (which the 1 kohm reference taps turn into gain error), several times the preamplifier current, or more time or more searches per conversion.
 
+## DAC
+
+The DAC is a string of 512 rppd segments between the reference taps and a binary tree of 1022 thick-oxide NMOS switches (1 um by 0.45 um), bit 0 at the string. Each segment is 2 um by 2 um, about 300 ohm, so the string is about 150 kohm and carries about 3.4 uA of reference current. Through the two 1 kohm taps that current lifts vrefl and lowers vrefh by 3.10, 3.36 and 3.66 mV at ss_cold, tt and ff_hot (tap_error_lsb of the dac bench), so the loaded span is 505.3 mV at tt, 1.3 % short of 512 mV. The LSB that the firmware uses must be the loaded one (0.987 mV at tt). The system bench already takes its LSB and expected codes from the loaded vrefl and vrefh in its waveforms. The linearity bench's window margins are now taken against taps moved in by 3.7 mV (tools/figures.py), which lowers them by that much. The real-number model still uses the unloaded 0.254 and 0.766 V.
+
+### Settling at the latch
+
+A trial code moves every tree node whose bits change, and that charge returns through the string. The slowest part is the string's own distributed mode, about R·C/π², which with the first-cut segments (1 um by 4 um, 563 kohm in all) was near 170 ns. The square segments keep the same area and capacitance at about a quarter of the resistance.
+
+The dac bench drives the tree through nine up-shifters, each input from a logic-level source through 1 kohm with 2 ns edges and each gate line loaded with 100 fF. The comparator, biased from the core, loads vdac and its strobe comes through a tenth up-shifter, so the latch fires and resets at every trial as in a search. A search's first trial (256) is set one clock cycle early and has 750 ns to its latch, and every later code is set at a rising edge and latched at the next falling edge, 250 ns later. The bench reads vdac at the falling edge at the up-shifter inputs, about 243 ns after the up-shifters have moved the tree, and compares it with the operating point of the same code. It runs two whole searches, 255 to 256 to 384 down to 257 and 250 to 256 to 128 up to 255, and the steps 0 to 256 to 320 and 511 to 256 to 192.
+
+| Figure | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| Worst error at the latch (LSB) | 0.051 | 0.038 | 0.065 |
+| Step of the worst error | 256 to 192 | 256 to 192 | 258 to 257 |
+| Worst first trial into 256, 750 ns (LSB) | 0.00002 | 0.000003 | 0.00003 |
+| 0 to 511 within 0.25 LSB, from the input edge (ns) | 45.1 | 67.4 | 87.4 |
+| Static error against the loaded taps (LSB) | 0.022 | 0.020 | 0.019 |
+| Bench CPU, rusage (s) | 1376 | 1388 | 1294 |
+
+These come from `signoff sim signoff/gyrat.toml dac --corner C --samples 0` on the schematic, one corner at a time. Every step stays below 0.1 LSB at every corner. At ff_hot the error grows toward the low bits (0.025, 0.044 and 0.065 LSB for the steps into 260, 258 and 257), where one up-shifter drives up to 512 switches. We take the cause to be the overlap of d and db, which briefly shorts neighbouring taps along the whole string, but no probe has confirmed it. The 0 to 511 settling now includes the up-shifter delay and that overlap, and at ff_hot it leaves 13 ns of the 100 ns row. Break-before-make drive in the up-shifter is the next lever for both and was not tried.
+
+The square segments do not change the DAC's transient CPU. The former dac bench's 600 ns transient (code 0 to 511, gates through 2 kohm, ss_cold, run by hand from the deck that signoff wrote, with `rusage all`) took 22.5 s, 641 time points and 1419 iterations with the first-cut string and 23.3 s, 645 points and 1460 iterations with the new one, about 16 ms an iteration in both. The switch count is unchanged, so the system bench should keep its pace. The dac bench itself now takes about 23 minutes of CPU a corner, most of it in 30 operating points with gmin stepping and 12 us of transient, so its time limit is 60 minutes.
+
 ## Real-number model
 
 The model (model/gyrat_analog.sv) stands in for the core, the four sites, the DAC and the comparator in logic testbenches. Each site's VO1 is a whole-die term plus a site term, with x = T - T0 and T0 = 40 C:
@@ -350,4 +373,5 @@ We keep each failure that cost a rerun, with its cause and the fix that stands n
 - **Open outputs in the routed netlist.** The clock tree's dummy loads (sg13g2_inv_1 with only A connected) in OpenROAD's 6_final.v came out of write_spice with one pin too few, so every later pin of the instance line would have been shifted. The pin check against the kit's subcircuits (tools/spice_supply_pins.py) stopped it. tools/routed_netlist.py now gives each open output a net of its own and puts the ports in the synthesised netlist's order, which OpenROAD writes sorted by name.
 - **Reset from time 0 in the RTL.** The reset test first declared rst_n with an initial value of 0. An initial value gives no falling edge, so the RTL's flip-flops (asynchronous reset on the falling edge of rst_n) stayed unknown until the first rising clock edge, and 56 output bits read x at 1 ns while the gate netlist read none. Silicon resets on the level, so the test now drives rst_n from x to 0 at time 0, and the RTL then reads no unknown bit either.
 - **Runt strobe in the gate netlist.** The logic bench first dropped enable exactly at a falling clock edge. In the zero-delay gate netlist the strobe then rose and fell in the same instant, and the model's latch fired once with en_a already low. The RTL showed nothing, and in silicon the comparator gates its own latch with en, so the bench now drops enable inside the strobe, away from the clock edges, and checks that strobe and en_a end with it.
+- **DAC settling at the latch.** The first-cut string (1 um by 4 um segments, 563 kohm) left the DAC far from its code at the latch. On the dac bench at ss_cold (schematic, `signoff sim signoff/gyrat.toml dac --corner ss_cold --samples 0`) the errors were -1.45 LSB after 256 to 384, -1.31 after 256 to 128, -1.14 after 256 to 320 and -0.77 after 128 to 192, and -0.11 to -0.20 LSB for the first trials into 256 with their 750 ns. That run was stopped before its last two steps (511 to 256 to 192), after 19 minutes of CPU. Square segments of the same area (2 um by 2 um, about a quarter of the resistance) brought the worst error to 0.051, 0.038 and 0.065 LSB at ss_cold, tt and ff_hot, and are the fix that stands. Break-before-make drive and other switch sizes were not tried.
 - **Four sites in the model.** The model's first fit held M3's slope factor n at the mean of its three fit points. With all four sites selected it then missed VO1 by 4.2 mV at 125 C (model bench, tt), because the drop of the four diodes in parallel grows faster than n·Ut with temperature. n is now the quadratic through its three points, like every other fitted term, and the four-site error is 0.26 to 0.45 mV at the three corners.
