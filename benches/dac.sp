@@ -116,6 +116,12 @@ let edge = 0
 let latch = 0
 let stop = 0
 let worst_latch = -1
+let vo1_search = 0
+let wrong = -1
+let result = -1
+let decided = -1
+let expected = -1
+let vo1_code = -1
 let settled = 0 * vector(10)
 let wave = 0 * vector(38)
 let strobe_wave = 0 * vector(74)
@@ -318,6 +324,12 @@ while run <= runs
   end
   alter @vstrobe[pwl] = strobe_wave
 
+  * The first run is the search of a VO1 half an LSB above code 256 plus a typical threshold
+  * (0.3 mV, the offset and half the dither step), after a previous conversion at 255.
+  if run = 1
+    let vo1_search = settled[1] + 0.5 * lsb + 0.3m
+    alter vinp dc = vo1_search
+  end
   tran 1n $&stop
   let index = 1
   while index < steps
@@ -339,6 +351,38 @@ while run <= runs
     end
     let index = index + 1
   end
+
+  * decisions of the search, read just before each next rising edge; outb low means VO1 above VDAC
+  if run = 1 & fail = 0
+    let wrong = 0
+    let result = 0
+    let index = 1
+    while index < steps
+      let latch = start + period * index + 480n
+      let decided = -1
+      meas tran outb_at find v(outb) at=$&latch
+      if outb_at < 0.2 * vsupply
+        let decided = 1
+      end
+      if outb_at > 0.8 * vsupply
+        let decided = 0
+      end
+      let expected = 0
+      if vo1_search - settled[index] > 0.3m
+        let expected = 1
+        let result = sequence[index]
+      end
+      let code = sequence[index]
+      echo "search trial $&code: decision $&decided, expected $&expected"
+      if decided <> expected
+        let wrong = wrong + 1
+      end
+      let index = index + 1
+    end
+    let vo1_code = (vo1_search - settled[1]) / lsb + 256
+    echo "search of VO1 at code $&vo1_code: result $&result"
+    alter vinp dc = 0.510
+  end
   destroy all
   let run = run + 1
 end
@@ -350,6 +394,7 @@ if fail = 0
   echo "tap_error_lsb = $&tap"
   echo "dac_settle_ns = $&settle_ns"
   echo "latch_error_lsb = $&worst_latch"
+  echo "wrong_decisions = $&wrong"
 else
   echo "error: DAC measurement failed, no figures printed"
 end

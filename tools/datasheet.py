@@ -26,9 +26,8 @@ SOURCES = {
     "noise": "extracted core and site, other blocks schematic, estimate from .noise",
     "comparator": "schematic",
     "dac": "schematic",
-    "search": "schematic",
     "levels": "schematic",
-    "model": "model against extracted core and site",
+    "model": "model against extracted core and site, comparator and DAC schematic",
     "logic": "RTL and gate netlist in Icarus, around the model",
     "flow": "routed layout",
 }

@@ -108,7 +108,7 @@ A conversion is 16 settle cycles and two searches of 10 cycles (18 us at 2 MHz).
 
 ### Site slope
 
-Gradients in degrees divide the half-LSB gradient (0.5 mV per count) by the site slope S at the die temperature. S is derived from the loop equations at the typical corner (doc/design_notes.md, `make table`, schematic):
+Gradients in degrees divide the half-LSB gradient by the site slope S at the die temperature. One count is half the loaded DAC step, (VREFH - VREFL)/1024 at the DAC's ends, which is 0.493 mV at tt because the string's 3.4 uA moves each 1 kohm reference tap by about 3.4 mV (dac bench, schematic). S is derived from the loop equations at the typical corner (doc/design_notes.md, `make table`, schematic):
 
 | Die temperature (C) | -40 | 27 | 125 |
 |---|---|---|---|

@@ -1,6 +1,6 @@
 # Gyrat datasheet
 
-Gyrat reads the temperature difference between any two of four sites on an IHP SG13G2 die. Each site is a diode-connected thick-oxide NMOS (M3) on lumped sense and return lines, switched one at a time into a threshold-voltage inverse-Widlar loop with curvature correction. A 9-bit resistor-string DAC and a latched comparator digitise the loop's output VO1 twice per conversion, the second time with the comparator's offset stepped by half an LSB. At power-up, with the die isothermal, the sequencer stores the offsets of sites B, C and D against site A, and every later reading returns a signed gradient in half-LSB counts of the 1 mV DAC step.
+Gyrat reads the temperature difference between any two of four sites on an IHP SG13G2 die. Each site is a diode-connected thick-oxide NMOS (M3) on lumped sense and return lines, switched one at a time into a threshold-voltage inverse-Widlar loop with curvature correction. A 9-bit resistor-string DAC and a latched comparator digitise the loop's output VO1 twice per conversion, the second time with the comparator's offset stepped by half an LSB. At power-up, with the die isothermal, the sequencer stores the offsets of sites B, C and D against site A, and every later reading returns a signed gradient in half-LSB counts of the DAC step (0.987 mV at tt with the bench's 1 kohm reference taps).
 
 The core and the site are drawn in Magic, and every transistor figure below simulates their extracted netlists (the site with its trise restored). The DAC, comparator and level shifters are schematics with estimated wire loads. Each figure names the run that made it and its netlist.
 
@@ -46,7 +46,7 @@ A trial code is set at a rising clock edge, the latch fires at the next falling 
 
 ## Converting a gradient to degrees
 
-A gradient in degrees is the count times 0.5 mV divided by the site slope S at the die temperature. S is the slope of VO1 against the selected site's temperature alone, derived from the loop equations at the typical corner (`make table`, schematic). Sdie is the slope when the whole die moves.
+A gradient in degrees is the count times half the loaded DAC step divided by the site slope S at the die temperature. The step is (VREFH - VREFL)/512 at the DAC's ends. The string draws about 3.4 uA, which moves each 1 kohm reference tap inwards by about 3.4 mV, so the step is 0.987 mV at tt (a count is 0.493 mV) rather than the 1 mV of the unloaded taps (dac bench, schematic). S is the slope of VO1 against the selected site's temperature alone, derived from the loop equations at the typical corner (`make table`, schematic). Sdie is the slope when the whole die moves.
 
 | Die temperature (C) | -40 | 27 | 125 |
 |---|---|---|---|

@@ -170,7 +170,7 @@ A bound shows why an eightfold cut is hard. A path that settles from a full-scal
 
 ## DAC
 
-The DAC is a string of 512 rppd segments between the reference taps and a binary tree of 1022 thick-oxide NMOS switches (1 um by 0.45 um), bit 0 at the string. Each segment is 2 um by 2 um, about 300 ohm, so the string is about 150 kohm and carries about 3.4 uA of reference current. Through the two 1 kohm taps that current lifts vrefl and lowers vrefh by 3.10, 3.36 and 3.66 mV at ss_cold, tt and ff_hot (tap_error_lsb of the dac bench), so the loaded span is 505.3 mV at tt, 1.3 % short of 512 mV. The LSB that the firmware uses must be the loaded one (0.987 mV at tt). The system bench already takes its LSB and expected codes from the loaded vrefl and vrefh in its waveforms. The linearity bench's window margins are now taken against taps moved in by 3.7 mV (tools/figures.py), which lowers them by that much. The real-number model still uses the unloaded 0.254 and 0.766 V.
+The DAC is a string of 512 rppd segments between the reference taps and a binary tree of 1022 thick-oxide NMOS switches (1 um by 0.45 um), bit 0 at the string. Each segment is 2 um by 2 um, about 300 ohm, so the string is about 150 kohm and carries about 3.4 uA of reference current. Through the two 1 kohm taps that current lifts vrefl and lowers vrefh by 3.10, 3.36 and 3.66 mV at ss_cold, tt and ff_hot (tap_error_lsb of the dac bench), so the loaded span is 505.3 mV at tt, 1.3 % short of 512 mV. The LSB that the firmware uses must be the loaded one (0.987 mV at tt). The system bench already takes its LSB and expected codes from the loaded vrefl and vrefh in its waveforms. The linearity bench's window margins are now taken against taps moved in by 3.7 mV (tools/figures.py), which lowers them by that much. The model bench takes the loaded taps at each corner from its own transistor search, and only the model's defaults, which the logic bench uses, keep the unloaded 0.254 and 0.766 V.
 
 ### Settling at the latch
 
