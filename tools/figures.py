@@ -343,10 +343,7 @@ def system(folder, temp):
             ("unheated_repeat_half_lsb", repeat), ("gradient_half_lsb", int(reading_second["gradient"]))]
 
 
-# CURRENT
-CONVERSION_US = 18.0        # 16 settle cycles and two 10-cycle searches at 2 MHz
-
-
+# WAVEFORMS
 def crossings(times, values, level):
     """Times where values cross level, rising (+1) or falling (-1), interpolated."""
     found = []
@@ -365,26 +362,6 @@ def average(times, values, start, end):
             slope = (v1 - v0) / (t1 - t0)
             area += (high - low) * (v0 + slope * ((low + high) / 2 - t0))
     return area / (end - start)
-
-
-def current(folder, logic_supply):
-    """Supply current averaged over the one conversion during which busy is high."""
-    rows = read_table(folder / "current.txt", 5)
-    times = [row[0] for row in rows]
-    edges = crossings(times, [row[1] for row in rows], logic_supply / 2)
-    if [direction for _, direction in edges] != [1, -1]:
-        raise FigureError(f"busy crosses half the logic supply {len(edges)} times, not once up and once down")
-    start, end = edges[0][0], edges[1][0]
-    if abs((end - start) * 1e6 - CONVERSION_US) > 0.3:
-        raise FigureError(f"busy is high for {(end - start) * 1e6:.2f} us, not one {CONVERSION_US:.0f} us conversion")
-    if rows[-1][2] < logic_supply / 2:
-        raise FigureError("valid is low at the end of the run")
-    analog = -average(times, [row[3] for row in rows], start, end) * 1e6
-    logic = -average(times, [row[4] for row in rows], start, end) * 1e6
-    if analog <= 0 or logic <= 0:
-        raise FigureError(f"the supplies deliver {analog:.3g} and {logic:.3g} uA, not a positive current")
-    return [("supply_ua", analog + logic), ("analog_ua", analog), ("logic_ua", logic),
-            ("conversion_us", (end - start) * 1e6)]
 
 
 # NOISE
@@ -416,7 +393,7 @@ def noise(folder, temp):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=("linearity", "supply", "startup", "system", "noise", "current"))
+    parser.add_argument("bench", choices=("linearity", "supply", "startup", "system", "noise"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     folder = Path(args.folder)
@@ -432,8 +409,6 @@ def main(argv=None):
             figures = startup(folder, 2.97)
         elif args.bench == "noise":
             figures = noise(folder, temp)
-        elif args.bench == "current":
-            figures = current(folder, float(os.environ.get("SIGNOFF_VDDL", "nan")))
         else:
             figures = system(folder, temp)
     except FigureError as error:

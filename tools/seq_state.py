@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
-"""List the sequencer's flip-flops for the state capture of the current bench.
+"""List the sequencer's flip-flops and nets for the state capture of the current bench.
 
 Reads the gate netlist twice, as Verilog and as SPICE, matches each sg13g2_dfrbpq_1 of one to
 the other by the net on its Q pin, and writes one SystemVerilog line a flip-flop that reports
 the flip-flop's state as an ngspice .ic line on its slave storage node (net5 of the kit cell,
-equal to Q). Any flip-flop found in one netlist and not the other is an error.
+equal to Q). Any flip-flop found in one netlist and not the other is an error. With --nets it
+writes one line a net of the SPICE netlist instead, for a .nodeset on every net; a port is
+named as the bench's own node (dots written as underscores).
 """
 import argparse
 import re
@@ -64,15 +66,66 @@ def report_lines(verilog_text, spice_text, instance):
     return lines
 
 
+def subckt_ports(text):
+    """Port names of the gate netlist's subcircuit, without the supplies."""
+    lines = text.splitlines()
+    for number, line in enumerate(lines):
+        if line.lower().startswith(".subckt"):
+            words = line.split()[2:]
+            for follow in lines[number + 1:]:
+                if not follow.startswith("+"):
+                    break
+                words += follow[1:].split()
+            if words[-2:] != ["VDD", "VSS"]:
+                raise NetlistError("the subcircuit does not end in VDD VSS")
+            return words[:-2]
+    raise NetlistError("no .subckt line in the SPICE netlist")
+
+
+def verilog_nets(text):
+    """Every net name of the Verilog module, SPICE-spelled (bus bits as name.N)."""
+    nets = set()
+    for match in re.finditer(r"^\s*(?:wire|input|output)\s+(?:\[(\d+):(\d+)\]\s+)?\\?(\S+?)\s*;", text, re.M):
+        if match.group(1) is None:
+            nets.add(match.group(3))
+        else:
+            high, low = int(match.group(1)), int(match.group(2))
+            nets.update(f"{match.group(3)}.{bit}" for bit in range(min(high, low), max(high, low) + 1))
+    return nets
+
+
+def net_lines(verilog_text, spice_text, instance):
+    ports = subckt_ports(spice_text)
+    declared = verilog_nets(verilog_text)
+    nodes = []
+    for line in spice_text.splitlines():
+        words = line.split()
+        if len(words) >= 4 and words[0][0] in "xX":
+            nodes += [node for node in words[1:-1] if node not in ("VDD", "VSS") and node not in nodes]
+    if not nodes:
+        raise NetlistError("no cell instances in the SPICE netlist")
+    lines = []
+    for node in nodes:
+        if node not in declared:
+            raise NetlistError(f"net {node} of the SPICE netlist is not in the Verilog netlist")
+        name = node.replace(".", "_") if node in ports else f"{instance}.{node}"
+        bus = re.fullmatch(r"(.+)\.(\d+)", node)
+        reference = f"{bus.group(1)}[{bus.group(2)}]" if bus else node
+        lines.append(f'report_net("{name}", dut.{reference});')
+    return lines
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--verilog", required=True, type=Path)
     parser.add_argument("--spice", required=True, type=Path)
     parser.add_argument("--instance", default="xseq", help="the sequencer's instance in the bench")
+    parser.add_argument("--nets", action="store_true", help="list every net instead of the flip-flops")
     parser.add_argument("output", type=Path)
     args = parser.parse_args()
     try:
-        lines = report_lines(args.verilog.read_text(), args.spice.read_text(), args.instance.lower())
+        make = net_lines if args.nets else report_lines
+        lines = make(args.verilog.read_text(), args.spice.read_text(), args.instance.lower())
     except (OSError, NetlistError) as error:
         print(f"seq_state: {error}", file=sys.stderr)
         return 1

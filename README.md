@@ -56,7 +56,7 @@ Runs:
 | VDDL level at which the core and comparator are released, below the 1.08 V minimum (schematic) | 0.5 to 1 V | 0.787 V | 0.870 V | 0.663 V | levels | schematic | 1 |
 <!-- end of characteristics -->
 
-The start-up row gives two figures at each corner, for a 1 us and a 1 ms supply ramp. The supply current row has no figure because the current bench stops with "timestep too small" (signoff/pending).
+The start-up row gives two figures at each corner, for a 1 us and a 1 ms supply ramp. The supply current row has no figure because the current bench's transistor run of the sequencer stops with "timestep too small" (signoff/pending). The project row supply_current_sta holds the same limit with the sequencer's share from OpenSTA's power on the routed netlist.
 
 The drawn blocks in their own configurations (`signoff run signoff/gyrat_site.toml` and `signoff run signoff/gyrat_core.toml`) have zero DRC errors and an LVS match, with the site's nonlinearity and the core's start-up on their extracted netlists.
 
@@ -121,7 +121,7 @@ Between these points S is the quadratic through them (tools/figures.py). The ref
 
 The kit is found under `$PDK_ROOT` (default /opt/pdk). Two commands do all the set-up:
 
-- `make` builds the sequencer (Yosys netlist, the Verilator library for d_cosim, the SPICE netlist of its kit cells, the current bench's starting state), the DAC netlist and the layouts of the core and site (GDS and the site's extraction with trise, all in build/), then runs the system bench at tt, which prints each search code, the offsets and the gradient.
+- `make` builds the sequencer (Yosys netlist, the Verilator library for d_cosim, the SPICE netlist of its kit cells, the Icarus build that gives the current bench its starting state), the DAC netlist and the layouts of the core and site (GDS and the site's extraction with trise, all in build/), then runs the system bench at tt, which prints each search code, the offsets and the gradient.
 - `make test` runs the tests of the measurement scripts (pytest), the sequencer's mode test, its self-checking bench around the model and its reset test, each in Icarus on the RTL and on the gate netlist, and an Icarus build of the model.
 
 `make signoff` runs the whole sign-off, `make flow` takes the sequencer through the stock OpenROAD flow (build/flow), `make logic` runs its logic bench and reset test, `make table` recomputes the loop table of the design notes, `make layout-png` redraws the layout pictures in doc/, and `make crossings` runs each block's shortest bench at the corner crossings (crossings/gyrat_crossings.toml), outside CI. `.ci/run` does what CI does: it builds everything, runs `signoff run` on each configuration in signoff/, runs `make test`, and prints signoff/pending and its own wall time.
@@ -132,7 +132,7 @@ The project needs the `signoff` command of this machine, which holds every bench
 
 The model bench (tools/model_bench.py) fits the model at -20, 40 and 100 C on the extracted core and site at each corner and compares it with them at -40, 0, 27, 85 and 125 C. The logic bench and reset test run in Icarus, and the flow bench times the routed sequencer with OpenSTA at the kit's slow and fast Liberty corners.
 
-The current bench simulates the synthesised netlist of the sequencer, not the routed one that `make flow-netlist` writes. The routed netlist adds 23 % more transistors (clock tree, port and hold buffers) to a run that already stops with "timestep too small".
+The current bench simulates the synthesised netlist of the sequencer at transistor level, not the routed one that `make flow-netlist` writes, because the routed netlist adds 23 % more transistors (clock tree, port and hold buffers) to a run that already stops with "timestep too small". Its OpenSTA figure comes from the routed netlist, which the bench builds with the stock flow in its own folder, since the flow bench rebuilds build/flow at the same time in CI.
 
 The eight system runs (three corners and five mismatch samples at tt) take 42 to 45 minutes of CPU each, and the limits' row order makes signoff start them first. In the CI run of commit 61033da the current bench started only when they ended, and CI took 64 minutes of wall time on 8 cores. `.ci/run` now runs the whole circuit's configuration with one job more than there are cores, so that the current bench runs beside the system runs, and the drawn blocks' configurations beside it. The CI run of commit ccae37a took 48 minutes.
 

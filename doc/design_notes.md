@@ -298,6 +298,22 @@ Monitors check every trial's DAC code against the decisions, the dither of each 
 
 The four runs take about 1 s. The planted fault gradient_sign (site p less site q) gives 76 failures in each run of the bench.
 
+## Supply current
+
+The current bench (tools/current_bench.py) measures one conversion in two transistor runs and adds them. The analog run is the system testbench's circuit with the sequencer through d_cosim, the firmware model's second run (skip_cal, offsets of zero written back) and one reading of site B against site A, so its first conversion (site B) starts two cycles after the power-up wait. It averages VDDA, the VDDL of the analog blocks (the up-shifters, the down-shifter and the VDDL sense) and the VDDL of the kit buffers that stand in for the sequencer's output cells, over the 36 cycles from a quarter period before rising edge 1 of the conversion, and reads the decision just ahead of every rising edge. Icarus then repeats that conversion on the gate netlist with those decisions (benches/current_window.sv, with its edge 0 checked against the analog run's) and writes every net's value as a .nodeset and the flip-flops' storage nodes as .ic at the start of the logic run. The logic run (benches/current_logic.sp) simulates the gate netlist alone from there over two settle cycles and the first search with its store (rising edges 15 to 26), fed the same decisions through 1 kohm and loaded by sixteen gyrat_level_up cells. The sequencer's share of the conversion is 16 times the mean charge of the two settle cycles plus twice that of the ten search cycles, over 36 cycles.
+
+The logic run does not get through its window (Design failures), so the locked row supply_current has no figure. The same bench also runs the stock flow into its own folder, simulates the routed netlist in Icarus over the same conversion with the same decisions, and takes the sequencer's power from OpenSTA (`report_power` with the VCD of every cell pin, the flow's SPEF, the kit's typical Liberty). supply_sta_ua is the analog run plus that share, held by the project row supply_current_sta at the same 60 uA. Over the cycles that the logic run completes, the bench prints its transistor figure beside OpenSTA's for the same gate netlist and cycles.
+
+| Figure at tt (`signoff sim signoff/gyrat.toml current --corner tt --samples 0`) | uA |
+|---|---|
+| VDDA, analog blocks and the up-shifters' VDDA side | ANALOG |
+| VDDL of the analog blocks | SHIFTERS |
+| VDDL of the kit buffers in place of the sequencer's output cells | BUFFERS |
+| sequencer, OpenSTA on the routed netlist | STA |
+| supply_sta_ua | TOTAL |
+
+The analog blocks are the extracted core and site with the other blocks from their schematics. The analog run's codes were 262 and 263, as in the system bench. The buffers' share is counted twice, because the routed netlist has its own output cells, which is on the safe side by less than 0.1 uA. CPUCOST
+
 ## Design failures
 
 We keep each failure that cost a rerun, with its cause and the fix that stands now.
@@ -337,6 +353,12 @@ We keep each failure that cost a rerun, with its cause and the fix that stands n
   - a truncation tolerance (trtol) of 1: 1.1256 us. trtol 3 with itl4 50: 12.1254 us, after 25 minutes of CPU. trtol 3 with backward Euler: 8.624 us, after 29 minutes.
   - the Sparse solver in place of KLU spent over 30 minutes in the operating point and was stopped there. Source stepping in place of gmin stepping drove the DAC segments beyond their model's voltage range and was stopped after 10 minutes. A transient operating point (optran) failed at its first point.
   Every stop since the shunt was added names node vrefl or clk with a time step of 2.5e-20 s, at a clock edge. The stops move with every small change of the circuit or the solver settings. The last stops fell 1.4 to 1.6 ns into an edge, both rising and falling, in the settle cycles as well as in the searches, where the sequencer draws up to 3 mA from VDDL for about a nanosecond. Probe decks made from the same run at tt gave no cause. The sequencer alone ran 4 us, and the whole circuit ran 2 us both with the analog inputs tied off and with the conversion held off. But the deck that stopped at 0.8754 us also ran past that edge when only its stop time was cut to 0.9 us, so a short probe that runs through proves little. A run saved at every node showed the analog nodes moving by less than 1 mV at a clock edge. The step falls from about 0.6 ns to 2.5e-20 s at one time point, which suggests that the retries never restart from a converged solution, but we have not traced this in ngspice. The operating point alone takes 7 to 12 minutes of CPU in dynamic gmin stepping, so even a run that goes through would miss the 20 minute aim without a faster start. The bench keeps the settings of the 18.12 us run, and supply_current stays open with no figure.
+- **Logic run of the current bench.** The two-run current bench simulates the sequencer's gate netlist alone (878 kit cells, 34,700 equations) from every net's value in Icarus, 200 ns ahead of rising edge 15 of the conversion, over 12 cycles to 6.075 us. Three attempts, each a hand-run copy of benches/current_logic.sp at tt with KLU and the project's options (reltol 1e-4, gear, a 1 Tohm shunt), decisions of codes 262 and 263, and CPU from /usr/bin/time:
+  - A sine clock through sg13g2_buf_1 and sg13g2_buf_4 on a supply of their own, so that no source breakpoint falls on a clock edge. The operating point converged from the nodesets in about 6 minutes. The run passed two rising edges and one falling edge and stopped at 0.9457 us, at the second falling edge, with a step of 6.25e-21 s and "trouble with node xclk1.net1", the inner node of the first clock buffer, which the sine holds near mid-rail for tens of nanoseconds. 790 s of CPU, 502 time points accepted and 164 rejected.
+  - A capacitance of 1 fF from every node to ground (ngspice's cshunt, 4994 nodes) with the clock as a pulse through 1 kohm: stopped at 0.7002 us, at the second rising edge ("trouble with node clk"), after 577 s. The last time point alone took 1313 Newton iterations.
+  - The sine clock with the loosest tolerances of the one-deck runs (reltol 1e-3, abstol 1 nA, vntol 0.1 mV, chgtol 0.1 pC), on the netlist with the preset cycle: the operating point needed dynamic gmin stepping (about 9 minutes), and the run stopped at 0.4455 us, at the first falling edge, inside a NAND gate (xseq.x1.net2), after 1096 s.
+
+  The bench keeps the sine clock. In its own run on the netlist with the preset cycle and the analog run's decisions (`signoff sim signoff/gyrat.toml current --corner tt --samples 0`) the operating point needed gmin stepping as well, and the logic run stopped at 0.4459 us, at the first falling edge, in the clock buffer again (1147 s). Every stop lies at a clock edge, inside a kit cell, where the step falls to 6.25e-21 s after more than 1300 Newton iterations at one time point. The stops move with the clock's shape, the node capacitance and the tolerances, and none passed a second falling edge, so a clock edge at which thousands of PSP devices switch together is where Newton fails, not a source's breakpoint. supply_current stays open, and the bench prints supply_sta_ua (Supply current).
 - **Noise bench at ss_cold.** The bench first ran two .noise analyses, one for each band. At ss_cold the second one's operating point spent over ten minutes in gmin stepping. One sweep from 1 mHz to 1 GHz is now split at 1 kHz by a trapezoidal sum of the output density, which agrees with ngspice's own integral within 0.5 % at tt.
 - **Start-up left on with the larger M3.** With M3 at 160 um / 4 um, VO1 sits about 0.1 V lower, and the first kill device on VO1 (10 um / 1 um) lost to its pull-up. The injector stayed on and fed VO2, so a site-only step at -40 C moved VO1 by only 0.13 mV/C (own probe deck, tt). With four sites selected at ff, -40 C and 3.63 V a 100 um / 1 um kill device still lost, and the injector carried 11.6 % of I2. The short kill devices also proved four times weaker per square than an L = 4 um copy of M3 at ss and -40 C, where their threshold is higher.
 - **Slow pull-up.** Six 0.3 um / 100 um PMOS devices in series brought the pull-up under 0.09 uA, so that an L = 4 um kill device on VO1 won by 3.4 times, but the 600 um of channel charges so slowly that the core settled in 16.6 us at tt and the ss_cold run stopped with "timestep too small". The kill device now senses md instead, whose current does not fall with the number of sites selected, so the pull-up could go back to two such devices.
