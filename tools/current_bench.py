@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Supply current of one conversion from two transistor runs and OpenSTA's power report.
-
-The analog run simulates the analog blocks with the sequencer through d_cosim over the power-up
-wait and the first conversion of a reading. Icarus then repeats that conversion on the gate
-netlist with the run's decisions and writes the start state and activity of the logic run, which
-simulates the gate netlist alone at transistor level over two settle cycles and one search.
-"""
+"""Supply current of one conversion from two transistor runs and OpenSTA's power report."""
 import math
 import os
 import re

@@ -102,7 +102,7 @@ Offsets are stored at the die temperature of the power-up and used at any other.
 
 ## Supply current
 
-The supply current row averages VDDA and VDDL over one dithered conversion at tt, with the sequencer as kit cells at transistor level and the reference taps excluded. The estimate by block is 8 uA for the core, 10 uA for the comparator, 6 uA for the level shifters and DAC tree gates and 4 uA for the sequencer. The comparator alone draws 6.6 to 11.7 uA from the slow cold to the fast hot corners (comparator bench, schematic).
+The supply current row averages VDDA and VDDL over one dithered conversion at tt, with the sequencer as kit cells at transistor level and the reference taps excluded. It has no figure, because the sequencer's transistor run stops with "timestep too small" at a clock edge. With the sequencer's share from OpenSTA's power on the routed netlist, the current is 37.7 uA (12.7 uA for the analog blocks and up-shifters, 24.9 uA for the sequencer; current bench, tt). The estimate by block is 8 uA for the core, 10 uA for the comparator, 6 uA for the level shifters and DAC tree gates and 4 uA for the sequencer. The comparator alone draws 6.6 to 11.7 uA from the slow cold to the fast hot corners (comparator bench, schematic).
 
 ## Layout
 
