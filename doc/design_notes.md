@@ -312,11 +312,11 @@ The logic run does not get through its window (Design failures), so the locked r
 | sequencer, OpenSTA on the routed netlist | 24.94 |
 | supply_sta_ua | 37.71 |
 
-The analog run is `signoff sim signoff/gyrat.toml current --corner tt --samples 0` with the extracted core and site and the other blocks from their schematics. Its codes were 262 and 263, as in the system bench. The logic run, the flow and OpenSTA then ran by the bench's script in the same folder after a fix to the edge search. The buffers' share is counted twice, because the routed netlist has its own output cells, which is on the safe side by less than 0.1 uA. The sequencer's 24.9 uA is far above the 4 uA of the plan's budget. Most of it is the flip-flops (16.6 uW) and the clock tree (11.4 uW) in OpenSTA's report of the routed netlist.
+The figures come from `signoff sim signoff/gyrat.toml current --corner tt --samples 0`, with the extracted core and site and the other blocks from their schematics, and an earlier run of the same steps gave the same figures. The analog run's codes were 262 and 263, as in the system bench. The buffers' share is counted twice, because the routed netlist has its own output cells, which is on the safe side by less than 0.1 uA. The sequencer's 24.9 uA is far above the 4 uA of the plan's budget. Most of it is the flip-flops (16.6 uW) and the clock tree (11.4 uW) in OpenSTA's report of the routed netlist.
 
-The logic run stopped before the falling edge of its first cycle, so the comparison covers its first half period alone (75 to 325 ns, rising edge 15). There the transistors drew 5.89 uA and OpenSTA gives 14.76 uA for the same gate netlist with Icarus's activity (ratio 0.40). OpenSTA spreads the mean of a clock pin's rise and fall energy over the span, while the transistor run holds the rising edge alone, so the two agree only if a flip-flop draws the same charge at both edges, and the ratio is no calibration of OpenSTA's figure.
+The logic run stopped before the falling edge of its first cycle, so the comparison covers its first half period alone (75 to 325 ns, rising edge 15). There the transistors drew 5.89 uA and OpenSTA gives 14.76 uA for the same gate netlist with Icarus's activity (ratio 0.40). These two figures were computed with the bench's own functions from the earlier run's logic data, which stopped at the same 0.4459 us, because the sign-off run above predates the half-period comparison and printed none. OpenSTA spreads the mean of a clock pin's rise and fall energy over the span, while the transistor run holds the rising edge alone, so the two agree only if a flip-flop draws the same charge at both edges, and the ratio is no calibration of OpenSTA's figure.
 
-The bench took 2480 s of CPU (rusage): 595 s for the analog run, 1147 s for the logic run up to its stop, most of it in the operating point's gmin stepping, and 738 s for the flow on one core, Icarus and OpenSTA. Its time limit is 70 minutes.
+The sign-off run took 2055 s of CPU (rusage of `signoff sim`, 35 minutes of wall time): 605 s for the analog run, 852 s for the logic run up to its stop, most of it in the operating point's gmin stepping, and 589 s for the flow on one core, Icarus and OpenSTA. The earlier run took 2480 s (595, 1147 and 738 s) on a busier machine, so the bench's time limit is 70 minutes.
 
 ## Design failures
 
@@ -362,7 +362,7 @@ We keep each failure that cost a rerun, with its cause and the fix that stands n
   - A capacitance of 1 fF from every node to ground (ngspice's cshunt, 4994 nodes) with the clock as a pulse through 1 kohm: stopped at 0.7002 us, at the second rising edge ("trouble with node clk"), after 577 s. The last time point alone took 1313 Newton iterations.
   - The sine clock with the loosest tolerances of the one-deck runs (reltol 1e-3, abstol 1 nA, vntol 0.1 mV, chgtol 0.1 pC), on the netlist with the preset cycle: the operating point needed dynamic gmin stepping (about 9 minutes), and the run stopped at 0.4455 us, at the first falling edge, inside a NAND gate (xseq.x1.net2), after 1096 s.
 
-  The bench keeps the sine clock. In the bench's own run on the netlist with the preset cycle and the analog run's decisions (Supply current) the operating point needed gmin stepping as well, and the logic run stopped at 0.4459 us, at the first falling edge, in the clock buffer again (1147 s). Every stop lies at a clock edge, inside a kit cell, where the step falls to 6.25e-21 s after more than 1300 Newton iterations at one time point. The stops move with the clock's shape, the node capacitance and the tolerances, and none passed a second falling edge, so a clock edge at which thousands of PSP devices switch together is where Newton fails, not a source's breakpoint. supply_current stays open, and the bench prints supply_sta_ua (Supply current).
+  The bench keeps the sine clock. In the bench's own runs on the netlist with the preset cycle and the analog run's decisions (Supply current) the operating point needed gmin stepping as well, and the logic run stopped at 0.4459 us, at the first falling edge, in the clock buffer again (852 and 1147 s). Every stop lies at a clock edge, inside a kit cell, where the step falls to 6.25e-21 s after more than 1300 Newton iterations at one time point. The stops move with the clock's shape, the node capacitance and the tolerances, and none passed a second falling edge, so a clock edge at which thousands of PSP devices switch together is where Newton fails, not a source's breakpoint. supply_current stays open, and the bench prints supply_sta_ua (Supply current).
 - **Noise bench at ss_cold.** The bench first ran two .noise analyses, one for each band. At ss_cold the second one's operating point spent over ten minutes in gmin stepping. One sweep from 1 mHz to 1 GHz is now split at 1 kHz by a trapezoidal sum of the output density, which agrees with ngspice's own integral within 0.5 % at tt.
 - **Start-up left on with the larger M3.** With M3 at 160 um / 4 um, VO1 sits about 0.1 V lower, and the first kill device on VO1 (10 um / 1 um) lost to its pull-up. The injector stayed on and fed VO2, so a site-only step at -40 C moved VO1 by only 0.13 mV/C (own probe deck, tt). With four sites selected at ff, -40 C and 3.63 V a 100 um / 1 um kill device still lost, and the injector carried 11.6 % of I2. The short kill devices also proved four times weaker per square than an L = 4 um copy of M3 at ss and -40 C, where their threshold is higher.
 - **Slow pull-up.** Six 0.3 um / 100 um PMOS devices in series brought the pull-up under 0.09 uA, so that an L = 4 um kill device on VO1 won by 3.4 times, but the 600 um of channel charges so slowly that the core settled in 16.6 us at tt and the ss_cold run stopped with "timestep too small". The kill device now senses md instead, whose current does not fall with the number of sites selected, so the pull-up could go back to two such devices.
