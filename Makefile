@@ -11,22 +11,6 @@ include flow/flow.mk
 
 build: seq-synth seq-cosim current-window dac layout
 
-# CURRENT BENCH STATE CAPTURE
-# The current bench runs this Icarus build of the gate netlist with the decisions of its analog
-# run, for the logic run's start state and the conversion's activity.
-CURRENT_VVP := $(SEQ_BUILD)/current_window.vvp
-
-.PHONY: current-window
-
-current-window: $(CURRENT_VVP)
-
-$(SEQ_BUILD)/seq_nets.svh: $(SEQ_GATES_V) $(SEQ_GATES_SP) tools/seq_state.py
-	python3 tools/seq_state.py --nets --verilog $(SEQ_GATES_V) --spice $(SEQ_GATES_SP) $@
-
-$(CURRENT_VVP): benches/current_window.sv $(SEQ_BUILD)/seq_flops.svh $(SEQ_BUILD)/seq_nets.svh $(SEQ_ICARUS_V)
-	iverilog -g2012 -I $(SEQ_BUILD) -s current_window -o $@ \
-	  benches/current_window.sv $(SEQ_GATES_V) -l $(SEQ_ICARUS_V) -l $(SEQ_UDP_V)
-
 # The committed DAC netlist is generated; signoff compares it with this fresh copy.
 dac: build/dac/gyrat_dac.spice
 

@@ -37,7 +37,7 @@ SEQ_SYNTH_SCRIPT := \
   write_verilog -noattr -noexpr $(SEQ_GATES_V); \
   write_spice -big_endian -neg VSS -pos VDD $(SEQ_BUILD)/gyrat_seq_gates_raw.spice
 
-.PHONY: seq-synth seq-cosim seq-state seq-test
+.PHONY: seq-synth seq-cosim current-window seq-test
 
 seq-synth: $(SEQ_GATES_V) $(SEQ_GATES_SP)
 
@@ -84,22 +84,22 @@ $(SEQ_COSIM_SO): benches/gyrat_seq_cosim.sv $(SEQ_GATES_V) $(SEQ_ICARUS_V)
 	test -f $(SEQ_BUILD)/verilator/gyrat_seq_cosim.so || { tail -20 $(SEQ_BUILD)/verilator/vlnggen.log; exit 1; }
 	cp $(SEQ_BUILD)/verilator/gyrat_seq_cosim.so $@.new && mv $@.new $@
 
-# CURRENT BENCH START STATE
-# The current bench starts at the end of the power-up wait, from the flip-flop states that the
-# same gate netlist reaches in Icarus.
-SEQ_STATE_IC := $(SEQ_BUILD)/current_state.ic
+# CURRENT BENCH STATE CAPTURE
+# The current bench runs this Icarus build of the gate netlist with the decisions of its analog
+# run, for the logic run's start state and the conversion's activity.
+CURRENT_VVP := $(SEQ_BUILD)/current_window.vvp
 
-seq-state: $(SEQ_STATE_IC)
+current-window: $(CURRENT_VVP)
 
 $(SEQ_BUILD)/seq_flops.svh: $(SEQ_GATES_V) $(SEQ_GATES_SP) tools/seq_state.py
 	python3 tools/seq_state.py --verilog $(SEQ_GATES_V) --spice $(SEQ_GATES_SP) $@
 
-$(SEQ_STATE_IC): benches/current_state.sv $(SEQ_BUILD)/seq_flops.svh $(SEQ_ICARUS_V)
-	iverilog -g2012 -I $(SEQ_BUILD) -s current_state -o $(SEQ_BUILD)/current_state.vvp \
-	  benches/current_state.sv $(SEQ_GATES_V) -l $(SEQ_ICARUS_V) -l $(SEQ_UDP_V)
-	vvp -n $(SEQ_BUILD)/current_state.vvp +out=$@.new | tee $(SEQ_BUILD)/current_state.log
-	grep -q 'state written' $(SEQ_BUILD)/current_state.log
-	mv $@.new $@
+$(SEQ_BUILD)/seq_nets.svh: $(SEQ_GATES_V) $(SEQ_GATES_SP) tools/seq_state.py
+	python3 tools/seq_state.py --nets --verilog $(SEQ_GATES_V) --spice $(SEQ_GATES_SP) $@
+
+$(CURRENT_VVP): benches/current_window.sv $(SEQ_BUILD)/seq_flops.svh $(SEQ_BUILD)/seq_nets.svh $(SEQ_ICARUS_V)
+	iverilog -g2012 -I $(SEQ_BUILD) -s current_window -o $@ \
+	  benches/current_window.sv $(SEQ_GATES_V) -l $(SEQ_ICARUS_V) -l $(SEQ_UDP_V)
 
 # MODE TEST
 # The same testbench runs on the RTL and on the synthesised netlist.

@@ -416,7 +416,7 @@ We keep each failure that cost a rerun, with its cause and the fix that stands n
 - **Start-up at 2.97 V.** At the slow corner the supply ends exactly at 2.97 V. The 1 ms ramp of the startup bench ended at 940 us, before such a supply reached its level, and the measurement looked for a strict crossing. The slow run now lasts 1040 us and the crossing is found within 0.1 mV of the level.
 - **Latch decisions in the system bench.** On the corrected core the system bench at tt stopped with "timestep too small" at 62.5 us of its second run, in site A's dithered search, and with a 1 Tohm shunt on every node one of three runs (tt and two mismatch samples) stopped at 44.0 us of its first run, in the same search. Without a decision inverter a hand-run copy stopped at 98 us. With the shunt and the truncation test tightened from xtrtol 20 to 7, the nominal run and mismatch sample 1 at tt ran through, and xtrtol 7 without the shunt ran through at tt as well (`signoff sim signoff/gyrat.toml system --corner tt` on copies of the deck). Every run read a gradient of 23 or 24 half-LSB (9.9 to 10.3 C). The tighter test costs about a quarter more CPU, about 40 minutes a run on a loaded machine, so the bench's time limit is 60 minutes.
 - **Shunt missing from the drawn blocks' configurations.** The first CI run with the node shunt had it only in signoff/gyrat.toml, and the site's own configuration failed at tt: the linearity bench's operating point with the schematic core did not converge (gmin and source stepping and the transient operating point all failed). signoff/gyrat_site.toml and signoff/gyrat_core.toml now carry the same shunt, and both pass (`signoff run`, and the CI run of commit ccae37a).
-- **Current bench start.** The current bench simulates the sequencer's 8000 transistors with the analog blocks, 46,000 equations at about 58 ms a Newton iteration. The first bench simulated the power-up wait at transistor level and stopped with "timestep too small" at a clock edge in it (18 us in CI) whatever its tolerances. The bench now starts at the end of the wait, from the flip-flop states that Icarus gives for the same gate netlist (benches/current_state.sv, tools/seq_state.py), with the operating point holding the settled analog blocks, and averages the supplies over the one conversion during which busy is high (tools/figures.py current). Each attempt since, at tt with `signoff sim signoff/gyrat.toml current --corner tt` or a hand-run copy of its deck:
+- **Current bench start.** The current bench simulates the sequencer's 8000 transistors with the analog blocks, 46,000 equations at about 58 ms a Newton iteration. The first bench simulated the power-up wait at transistor level and stopped with "timestep too small" at a clock edge in it (18 us in CI) whatever its tolerances. The bench now starts at the end of the wait, from the flip-flop states that Icarus gives for the same gate netlist (benches/current_state.sv, since replaced by benches/current_window.sv, and tools/seq_state.py), with the operating point holding the settled analog blocks, and averages the supplies over the one conversion during which busy is high (tools/figures.py current). Each attempt since, at tt with `signoff sim signoff/gyrat.toml current --corner tt` or a hand-run copy of its deck:
   - reltol 1e-3 and a maximum step of 100 ns: stopped at the second rising clock edge (0.63 us, "trouble with node clk"), after 7 minutes of CPU, most of it in the operating point.
   - a maximum step of 20 ns: stopped at 8.62 us, at the first DAC code change ("vrefl"), after 10 minutes. Probes from a later state ran through with reltol 1e-3, stopped at once with 1e-4, and stopped at the second edge with a 5 ns maximum step or with a looser charge tolerance alone.
   - a 1 Tohm shunt on every node: stopped at 5.13 us on the first-cut core and at 0.88 us on the corrected core, both at clock edges.
