@@ -187,7 +187,9 @@ The dac bench drives the tree through nine up-shifters, each input from a logic-
 | Static error against the loaded taps (LSB) | 0.022 | 0.020 | 0.019 |
 | Bench CPU, rusage (s) | 1376 | 1388 | 1294 |
 
-These come from `signoff sim signoff/gyrat.toml dac --corner C --samples 0` on the schematic, one corner at a time. Every step stays below 0.1 LSB at every corner. At ff_hot the error grows toward the low bits (0.025, 0.044 and 0.065 LSB for the steps into 260, 258 and 257), where one up-shifter drives up to 512 switches. We take the cause to be the overlap of d and db, which briefly shorts neighbouring taps along the whole string, but no probe has confirmed it. The 0 to 511 settling now includes the up-shifter delay and that overlap, and at ff_hot it leaves 13 ns of the 100 ns row. Break-before-make drive in the up-shifter is the next lever for both and was not tried.
+These come from `signoff sim signoff/gyrat.toml dac --corner C --samples 0` on the schematic, one corner at a time.
+
+The first search also checks the comparator's decisions. Its VO1 (at inp, through 50 kohm) is set half an LSB above code 256 plus 0.3 mV, a typical threshold (the offset and half the dither step), so the search must end at 256 after a conversion at 255. Every decision is read just before the next rising edge and compared with the sign of VO1 minus the code's settled output and that threshold, and the bench prints the count of wrong ones (search_decisions, held at 0 at every corner). Every step stays below 0.1 LSB at every corner. At ff_hot the error grows toward the low bits (0.025, 0.044 and 0.065 LSB for the steps into 260, 258 and 257), where one up-shifter drives up to 512 switches. We take the cause to be the overlap of d and db, which briefly shorts neighbouring taps along the whole string, but no probe has confirmed it. The 0 to 511 settling now includes the up-shifter delay and that overlap, and at ff_hot it leaves 13 ns of the 100 ns row. Break-before-make drive in the up-shifter is the next lever for both and was not tried.
 
 The square segments do not change the DAC's transient CPU. The former dac bench's 600 ns transient (code 0 to 511, gates through 2 kohm, ss_cold, run by hand from the deck that signoff wrote, with `rusage all`) took 22.5 s, 641 time points and 1419 iterations with the first-cut string and 23.3 s, 645 points and 1460 iterations with the new one, about 16 ms an iteration in both. The switch count is unchanged, so the system bench should keep its pace. The dac bench itself now takes about 23 minutes of CPU a corner, most of it in 30 operating points with gmin stepping and 12 us of transient, so its time limit is 60 minutes.
 
@@ -208,7 +210,7 @@ The model bench (tools/model_bench.py) fits and checks the model at the corner s
 
 The figure is the worst VO1 error of a single site, heated or not, over the five temperatures. The error with all four sites selected is printed but not judged, since the sequencer never converts in that state. The model has no settling, noise or DAC INL.
 
-The conversion's parameters come from the same corner. The bench runs the comparator bench's own deck (benches/comparator.sp) with the corner's header and takes the comparator's signed offset and its dither step from it. A transistor search of site A at the die temperature (core, sites, DAC and comparator, the code set through 2 kohm at VDDA levels) then gives the loaded reference taps and each search's code. It starts at the code that the model's equations give for the transistor VO1 and walks one code at a time until two decisions bracket VO1, each from the second of two strobes. The bench prints both codes beside the model's (search_code_difference), and fails when no bracket is found within six codes.
+The conversion's parameters come from the same corner. The bench runs the comparator bench's own deck (benches/comparator.sp) with the corner's header and takes the comparator's signed offset and its dither step from it. A transistor search of site A at the die temperature (core, sites, DAC and comparator, the code set through 2 kohm at VDDA levels) then gives the loaded reference taps and each search's code. It tries the code that the model's equations give for the transistor VO1 and the code above it in one transient, each judged on the second of two strobes, and where those two do not bracket VO1 it walks on one code at a time, each from its own operating point. The bench prints both codes beside the model's (search_code_difference), and fails when no bracket is found within six codes.
 
 | Corner | Sdie, S at 40 C (mV/C) | n | Error at -40, 0, 27, 85, 125 C (mV) | Heated site (mV) | Four sites (mV) |
 |---|---|---|---|---|---|
