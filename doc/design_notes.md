@@ -136,10 +136,11 @@ ngspice has no periodic noise analysis, so the noise bench is an estimate from .
 
 | Corner | Low band, uV rms | White, uV rms | Gradient, 3 sigma |
 |---|---|---|---|
-| tt | 28.6 | 231.5 | 0.857 C |
-| ss_cold | 26.0 | 191.4 | 0.792 C |
+| tt | 28.5 | 222.8 | 0.826 C |
+| ss_cold | 26.0 | 177.7 | 0.737 C |
+| ff_hot | 35.4 | 283.2 | 0.938 C |
 
-These come from `signoff sim signoff/gyrat.toml noise --corner tt` and `--corner ss_cold` on commit e05ca5a (extracted core and site, DAC and comparator schematic), against the 0.15 C we allow, so the row is unmet. Each run took 61 and 78 s of CPU.
+These come from `signoff sim signoff/gyrat.toml noise --corner C` on commit fbe8b35, with the square-segment string and the comparator's rhigh dither taps (extracted core and site, DAC and comparator schematic), against the 0.15 C we allow, so the row is unmet. Each run took 79 to 94 s of CPU. On commit e05ca5a, with the first-cut string, tt gave 231.5 uV white and 0.857 C.
 
 We separated the shares with the per-device contributions of the same .noise sweep (pts_per_summary = 1), grouped by instance, with the DAC at code 256 at tt (schematic):
 
@@ -162,7 +163,7 @@ Attempts so far, on the same probe at tt (schematic, settling not yet checked, n
 - 1 pF across the preamplifier outputs: 69 uV white, but a time constant near 300 ns, far too slow.
 - 100 fF across the outputs with 1 um string segments and 4 um tree switches: 114 uV white.
 
-The bench also splits each band into the part that the selected site and its lines make, which does not cancel between two sites, and the part common to both sites (core, DAC and comparator), from each device's integrated share of two further .noise sweeps. On commit 5a1a707 at tt (`signoff sim signoff/gyrat.toml noise --corner tt`, extracted core and site, other blocks schematic) the site makes 3.1 uV of the 28.6 uV low band and 26.4 uV of the 231.5 uV white part, and the common part is 28.2 uV and 228.7 uV. The input pair alone makes about 170 uV white on each side, and the preamplifier's load resistors about 85 uV each. M3's flicker is small in the drawn 160 um / 4 um site, so the low band is now mostly the input pair's and the core mirror's flicker.
+The bench also splits each band into the part that the selected site and its lines make, which does not cancel between two sites, and the part common to both sites (core, DAC and comparator), from each device's integrated share of two further .noise sweeps. At tt the site makes 3.1 uV of the 28.5 uV low band and 26.7 uV of the 222.8 uV white part, and the common part is 28.2 uV and 220.0 uV (same runs). The input pair alone makes about 170 uV white on each side, and the preamplifier's load resistors about 85 uV each. M3's flicker is small in the drawn 160 um / 4 um site, so the low band is now mostly the input pair's and the core mirror's flicker.
 
 One more attempt on the white part, with the preamplifier's tail doubled to sixteen mirror units (8 uA, a probe copy of the comparator at tt, same bench): the gain at 1 kHz rose from 4.98 to 8.34 and the white part fell from 231.5 to 192.2 uV, so the estimate went from 0.857 to 0.718 C. The comparator would draw about 4 uA more, beyond its 10 uA budget line, and the dither step, a ratio of currents times I/gm of the pair, would move, so we did not adopt it. The row stays open with the committed figures.
 
@@ -383,7 +384,7 @@ signoff's `minutes` is wall time, so each bench keeps at least 1.5 times the CPU
 |---|---|---|---|---|
 | system (commit e05ca5a) | 3805 | | | 100 |
 | comparator, one run or mismatch sample | 479 | 452 | 506 | 30 (default) |
-| noise | 53.7 | 64.9 | 62.3 | 30 (default) |
+| noise (with the two sweeps of the split) | 78.6 | 93.7 | 93.1 | 30 (default) |
 | startup (with the late enable and VDDL cases) | | 87.5 | | 30 (default) |
 | loop | 26.5 | 22.3 | 17.3 | 30 (default) |
 | linearity | 19.9 | 22.2 | 18.4 | 30 (default) |
