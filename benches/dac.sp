@@ -123,6 +123,7 @@ let decided = -1
 let expected = -1
 let vo1_code = -1
 let settled = 0 * vector(10)
+let cache = 0 * vector(512) - 1
 let wave = 0 * vector(38)
 let strobe_wave = 0 * vector(74)
 compose static_codes values 0 255 256 511
@@ -160,6 +161,10 @@ while index < 4
   end
   if code = 511
     let final = v(vdac)
+  end
+  if error >= 0
+    let cache[code] = v(vdac)
+    let lsb = (v(vrefh) - v(vrefl)) / 512
   end
   destroy all
   if error < 0
@@ -240,37 +245,42 @@ while run <= runs
   let steps = length(sequence)
   let settled = 0 * vector(10)
 
+  * A code's operating point is solved once and kept for every later run that steps to it.
   let index = 0
   while index < steps
     let code = sequence[index]
-    let bit = 0
-    let weight = 1
-    while bit < 9
-      set name = $&bit
-      let high_bit = floor(code / weight) - 2 * floor(code / (2 * weight))
-      alter vc$name dc = high_bit * vlogic
-      let weight = 2 * weight
-      let bit = bit + 1
+    if cache[code] < 0
+      let bit = 0
+      let weight = 1
+      while bit < 9
+        set name = $&bit
+        let high_bit = floor(code / weight) - 2 * floor(code / (2 * weight))
+        alter vc$name dc = high_bit * vlogic
+        let weight = 2 * weight
+        let bit = bit + 1
+      end
+      op
+      let value = -1
+      let value = v(vdac)
+      let lsb = (v(vrefh) - v(vrefl)) / 512
+      destroy all
+      if value < 0
+        echo "error: no operating point at code $&code"
+        let fail = 1
+        break
+      end
+      let cache[code] = value
     end
-    op
-    let value = -1
-    let value = v(vdac)
-    let lsb = (v(vrefh) - v(vrefl)) / 512
-    destroy all
-    if value < 0
-      echo "error: no operating point at code $&code"
-      let fail = 1
-      break
-    end
-    let settled[index] = value
+    let settled[index] = cache[code]
     let index = index + 1
   end
   if fail = 1
     break
   end
 
-  * bit waves, each code change a 2 ns edge; points past the run's end pad the fixed-length vector
-  let stop = start + period * (steps - 1) + 255n
+  * bit waves, each code change a 2 ns edge; points past the run's end pad the fixed-length vector.
+  * The run ends 490 ns after the last trial's rising edge, so that the last decision is read too.
+  let stop = start + period * (steps - 1) + 490n
   let bit = 0
   let weight = 1
   while bit < 9
@@ -335,6 +345,7 @@ while run <= runs
   while index < steps
     let latch = start + period * index + 250n
     let value = -1
+    let at_latch = -1
     meas tran at_latch find v(vdac) at=$&latch
     let value = at_latch
     if value < 0
@@ -360,6 +371,7 @@ while run <= runs
     while index < steps
       let latch = start + period * index + 480n
       let decided = -1
+      let outb_at = -1
       meas tran outb_at find v(outb) at=$&latch
       if outb_at < 0.2 * vsupply
         let decided = 1

@@ -184,15 +184,15 @@ The dac bench drives the tree through nine up-shifters, each input from a logic-
 | Worst error at the latch (LSB) | 0.051 | 0.038 | 0.065 |
 | Step of the worst error | 256 to 192 | 256 to 192 | 258 to 257 |
 | Worst first trial into 256, 750 ns (LSB) | 0.00002 | 0.000003 | 0.00003 |
-| 0 to 511 within 0.25 LSB, from the input edge (ns) | 45.1 | 67.4 | 87.4 |
+| 0 to 511 within 0.25 LSB, from the input edge (ns) | 45.9 | 67.4 | 87.4 |
 | Static error against the loaded taps (LSB) | 0.022 | 0.020 | 0.019 |
-| Bench CPU, rusage (s) | 1376 | 1388 | 1294 |
+| Bench CPU, rusage (s) | 809 | 1388 | 1294 |
 
-These come from `signoff sim signoff/gyrat.toml dac --corner C --samples 0` on the schematic, one corner at a time.
+These come from `signoff sim signoff/gyrat.toml dac --corner C --samples 0` on the schematic, one corner at a time. The ss_cold column is from the deck that keeps each code's operating point and reads the last trial's decision inside the run (below); tt and ff_hot are from an earlier deck, which at ss_cold took 1376 s and gave the same latch and static figures and 45.1 ns of settling.
 
 The first search also checks the comparator's decisions. Its VO1 (at inp, through 50 kohm) is set half an LSB above code 256 plus 0.3 mV, a typical threshold (the offset and half the dither step), so the search must end at 256 after a conversion at 255. Every decision is read just before the next rising edge and compared with the sign of VO1 minus the code's settled output and that threshold, and the bench prints the count of wrong ones (search_decisions, held at 0 at every corner). Every step stays below 0.1 LSB at every corner. At ff_hot the error grows toward the low bits (0.025, 0.044 and 0.065 LSB for the steps into 260, 258 and 257), where one up-shifter drives up to 512 switches. We take the cause to be the overlap of d and db, which briefly shorts neighbouring taps along the whole string, but no probe has confirmed it. The 0 to 511 settling now includes the up-shifter delay and that overlap, and at ff_hot it leaves 13 ns of the 100 ns row. Break-before-make drive in the up-shifter is the next lever for both and was not tried.
 
-The square segments do not change the DAC's transient CPU. The former dac bench's 600 ns transient (code 0 to 511, gates through 2 kohm, ss_cold, run by hand from the deck that signoff wrote, with `rusage all`) took 22.5 s, 641 time points and 1419 iterations with the first-cut string and 23.3 s, 645 points and 1460 iterations with the new one, about 16 ms an iteration in both. The switch count is unchanged, so the system bench should keep its pace. The dac bench itself now takes about 23 minutes of CPU a corner, most of it in 30 operating points with gmin stepping and 12 us of transient, so its time limit is 60 minutes.
+The square segments do not change the DAC's transient CPU. The former dac bench's 600 ns transient (code 0 to 511, gates through 2 kohm, ss_cold, run by hand from the deck that signoff wrote, with `rusage all`) took 22.5 s, 641 time points and 1419 iterations with the first-cut string and 23.3 s, 645 points and 1460 iterations with the new one, about 16 ms an iteration in both. The switch count is unchanged, so the system bench should keep its pace. The dac bench first took about 23 minutes of CPU a corner, most of it in 30 operating points with gmin stepping and 12 us of transient. It now solves each code's operating point once and keeps it for every later search that steps to that code (20 distinct codes of the 30), which brought ss_cold from 1376 to 809 s, so its time limit of 60 minutes is more than 1.5 times its CPU.
 
 ## Real-number model
 
@@ -399,6 +399,8 @@ The system run took 63 minutes of CPU and 72 minutes of wall time, against 40 mi
 ## Design failures
 
 We keep each failure that cost a rerun, with its cause and the fix that stands now.
+
+- **Last decision of the search read after the run.** The dac bench read each decision 480 ns after its trial's rising edge, but its transient ended 255 ns after the last one, so the measure of the last trial (257) failed and ngspice's vector still held the trial before it; the count of wrong decisions took that stale value. signoff refused the figure because the measure had failed. The run now ends 490 ns after the last rising edge, and each measure's vector is cleared before it runs, so a measure that finds nothing can only count as a wrong decision (ss_cold: nine decisions, none wrong, result 256 for VO1 at code 256.8).
 
 - **Loop gain above 100 MHz.** The first core had no capacitor at VO2. The Middlebrook probe at M1's gate showed the loop gain rising to +16 dB above 100 MHz, where the mirror's and M2's capacitances stop loading VO2 and M1 sees VO2 almost unattenuated. A 20 um by 20 um MIM capacitor (about 0.6 pF) on VO2 holds the loop gain under its DC value at every frequency. The loop bench now reports the peak over 1 Hz to 10 GHz.
 - **Start-up stall.** The kill device of the start-up first had its gate on VO2. The injector raises VO2 itself, so the kill device turned the injector off as soon as it acted. The startup bench settled in 18 us at tt and 29 us at ss_cold (schematic), over the 20 us limit. The kill device then sensed VO1, which only rises once the selected M3 conducts, and now senses the correction's diode md, which only conducts once the mirror runs. Settling takes 3.5, 6.0 and 3.3 us at tt, ss_cold and ff_hot (`signoff sim signoff/gyrat.toml startup --corner tt`, schematic). The planted start-up fault puts the kill device back on VO2 and settles in 34 us at tt and 36 us at ss_cold.
