@@ -134,6 +134,19 @@ def comparator_deck(header, netlist):
                       f".include {header}", f".include {netlist}", *body, ""])
 
 
+def decision_lines(measure, name, indent):
+    """ngspice lines that set name to 1 (outb low: VO1 above the DAC), 0 (outb high) or -1 between."""
+    return [
+        f"{indent}let {name} = -1",
+        f"{indent}if {measure} < 0.2 * vsupply",
+        f"{indent}  let {name} = 1",
+        f"{indent}end",
+        f"{indent}if {measure} > 0.8 * vsupply",
+        f"{indent}  let {name} = 0",
+        f"{indent}end",
+    ]
+
+
 def search_deck(header, netlist, offset_v, dither_v):
     """Each search's result on transistors, site A at the die temperature.
 
@@ -253,20 +266,8 @@ def search_deck(header, netlist, offset_v, dither_v):
         f"  tran 2n {4.4 * SLOT_NS:g}n",
         f"  meas tran outb_now find v(outb) at={2.2 * SLOT_NS:g}n",
         f"  meas tran outb_next find v(outb) at={4.4 * SLOT_NS:g}n",
-        "  let decision = -1",
-        "  let decision_next = -1",
-        "  if outb_now < 0.2 * vsupply",
-        "    let decision = 1",
-        "  end",
-        "  if outb_now > 0.8 * vsupply",
-        "    let decision = 0",
-        "  end",
-        "  if outb_next < 0.2 * vsupply",
-        "    let decision_next = 1",
-        "  end",
-        "  if outb_next > 0.8 * vsupply",
-        "    let decision_next = 0",
-        "  end",
+        *decision_lines("outb_now", "decision", "  "),
+        *decision_lines("outb_next", "decision_next", "  "),
         "  destroy all",
         "  let next_code = trial + 1",
         "  echo \"trial dither=$&dith code=$&trial decision=$&decision\"",
@@ -309,13 +310,7 @@ def search_deck(header, netlist, offset_v, dither_v):
         "    end",
         f"    tran 2n {2.2 * SLOT_NS:g}n",
         f"    meas tran outb_now find v(outb) at={2.2 * SLOT_NS:g}n",
-        "    let decision = -1",
-        "    if outb_now < 0.2 * vsupply",
-        "      let decision = 1",
-        "    end",
-        "    if outb_now > 0.8 * vsupply",
-        "      let decision = 0",
-        "    end",
+        *decision_lines("outb_now", "decision", "    "),
         "    destroy all",
         "    echo \"trial dither=$&dith code=$&trial decision=$&decision\"",
         "    if decision < 0",
