@@ -382,7 +382,9 @@ signoff's `minutes` is wall time, so each bench keeps at least 1.5 times the CPU
 
 | Bench | tt | ss_cold | ff_hot | minutes |
 |---|---|---|---|---|
-| system (commit e05ca5a) | 3805 | | | 100 |
+| system (commit e05ca5a, busy host) | 3805 | | | 100 |
+| system (commit 5e7f5b7, two other simulations beside it) | 2572 | | | 100 |
+| dac (with each code's operating point kept) | | 809 | | 60 |
 | comparator, one run or mismatch sample | 479 | 452 | 506 | 30 (default) |
 | noise (with the two sweeps of the split) | 78.6 | 93.7 | 93.1 | 30 (default) |
 | startup (with the late enable and VDDL cases) | | 87.5 | | 30 (default) |
@@ -394,7 +396,7 @@ signoff's `minutes` is wall time, so each bench keeps at least 1.5 times the CPU
 | current (analog run, logic run to its stop, flow, Icarus, OpenSTA) | 2055 | | | 70 |
 | flow | about 190 of wall time on two cores | | | 10 |
 
-The system run took 63 minutes of CPU and 72 minutes of wall time, against 40 minutes of CPU measured on a quieter host earlier, so CPU time itself grows by about half when every core is busy. The dac and current benches have their CPU in their own sections.
+The system run of commit e05ca5a took 63 minutes of CPU and 72 minutes of wall time with every core busy. On commit 5e7f5b7, with the square-segment string, the preset first trial, the new comparator and only two other simulations on the 8 cores, it took 43 minutes of CPU and 43 minutes of wall time (gradient 9.76 C, 23 half-LSB, no wrong codes), so CPU time itself grows by about half when every core is busy. The dac and current benches have their CPU in their own sections.
 
 ## Design failures
 
