@@ -17,7 +17,7 @@ Gyrat is a multi-site die-temperature and thermal-gradient sensor for a microcon
 
 ## Results
 
-The core and the site are drawn in Magic, and every transistor bench of signoff/gyrat.toml simulates their extracted netlists (the site with its trise restored). The DAC, comparator and level shifters are schematics with estimated wire loads. The table is the datasheet's (doc/datasheet.md), written by tools/datasheet.py from the values of the run it names.
+The core and the site are drawn in Magic, and every transistor bench of signoff/gyrat.toml simulates their extracted netlists (the site with its trise restored). The DAC, comparator and level shifters are schematics with estimated wire loads. The table is the datasheet's (Characteristics), written by tools/datasheet.py from the values of the run it names.
 
 <!-- characteristics: written by tools/datasheet.py -->
 Runs:
@@ -108,7 +108,7 @@ A conversion is 16 settle cycles and two searches of 10 cycles (18 us at 2 MHz).
 
 ### Site slope
 
-Gradients in degrees divide the half-LSB gradient by the site slope S at the die temperature. One count is half the loaded DAC step, (VREFH - VREFL)/1024 at the DAC's ends, which is 0.493 mV at tt because the string's 3.4 uA moves each 1 kohm reference tap by about 3.4 mV (dac bench, schematic). S is derived from the loop equations at the typical corner (doc/design_notes.md, `make table`, schematic):
+Gradients in degrees divide the half-LSB gradient by the site slope S at the die temperature. One count is half the loaded DAC step, (VREFH - VREFL)/1024 at the DAC's ends, which is 0.493 mV at tt because the string's 3.4 uA moves each 1 kohm reference tap by about 3.4 mV (dac bench, schematic). S is derived from the loop equations at the typical corner (design notes, Loop solution, `make table`, schematic):
 
 | Die temperature (C) | -40 | 27 | 125 |
 |---|---|---|---|
