@@ -37,25 +37,25 @@ set num_threads=1
 * LIMITS
 * A running core gives -23 to -36 dB of DC loop gain at the three corners, with one site or four, and
 * the loop table's lowest is -45 dB (ss, 27 C), where mirror and share nearly cancel. A disabled core,
-* or one whose mirror is held off, gives -150 dB, so the floor sits between at -70 dB.
+* or one whose mirror is held off, gives -150 dB, so the floor sits between at -70 dB; the project's
+* loop_dc_gain row holds it. A dead core has a low loop gain, so the peak loop gain, whose row it
+* would pass, is printed only for a case whose VO1 and DC gain show a running core; each figure is
+* printed as its case is measured, and the first case that fails ends the run.
 let floor_db = -70
 let window_low = 0.254
 let window_high = 0.766
 let start_tolerance = 1m
 
 * Vectors kept across the cases are made here, in the const plot, so that destroy leaves them.
-let fail = 0
+let running = 1
 let case = 0
 let vo1_start = -1
 let vo1_op = -1
 let dc_db = -1000
 let peak_db = -1000
-let peaks = vector(2)
-let dcs = vector(2)
-let levels = vector(2)
 
 * CASE 0 IS SITE A ALONE, CASE 1 ALL FOUR SITES AS IN THE POWER-UP WAIT
-while case < 2 & fail = 0
+while case < 2 & running = 1
   if case = 1
     alterparam all = 1
     reset
@@ -67,19 +67,20 @@ while case < 2 & fail = 0
   meas tran settled find v(vo1) at=40u
   let vo1_start = settled
   destroy all
+  echo "vo1_v = $&vo1_start"
+  if vo1_start < window_low | vo1_start > window_high
+    echo "loop: case $&case: VO1 ends the start-up outside the DAC window $&window_low to $&window_high V, so no loop gain is printed"
+    let running = 0
+    break
+  end
 
   * operating point, held to the start-up's solution
   op
   let vo1_op = v(vo1)
   destroy all
-  if vo1_start < window_low | vo1_start > window_high
-    echo "error: VO1 ends the start-up at $&vo1_start V, outside the DAC window"
-    let fail = 1
-    break
-  end
   if abs(vo1_op - vo1_start) > start_tolerance
     echo "error: the operating point puts VO1 at $&vo1_op V, not at the start-up's $&vo1_start V"
-    let fail = 1
+    let running = 0
     break
   end
 
@@ -102,33 +103,14 @@ while case < 2 & fail = 0
   let dc_db = low_db
   let peak_db = high_db
   destroy all
+  echo "loop_dc_db = $&dc_db"
   if dc_db < floor_db
-    echo "error: the loop's DC gain is $&dc_db dB, below the $&floor_db dB of a core that runs"
-    let fail = 1
+    echo "loop: case $&case: the DC loop gain is below the $&floor_db dB of a core that runs, so no loop gain is printed"
+    let running = 0
     break
   end
-  let levels[case] = vo1_start
-  let dcs[case] = dc_db
-  let peaks[case] = peak_db
+  echo "loop_gain_db = $&peak_db"
   let case = case + 1
-end
-
-* FIGURES
-if fail = 0
-  let vo1_one = levels[0]
-  let vo1_four = levels[1]
-  let dc_one = dcs[0]
-  let dc_four = dcs[1]
-  let peak_one = peaks[0]
-  let peak_four = peaks[1]
-  echo "vo1_v = $&vo1_one"
-  echo "loop_dc_db = $&dc_one"
-  echo "loop_gain_db = $&peak_one"
-  echo "vo1_four_v = $&vo1_four"
-  echo "loop_dc_four_db = $&dc_four"
-  echo "loop_gain_db = $&peak_four"
-else
-  echo "error: loop measurement failed, no figures printed"
 end
 .endc
 .end

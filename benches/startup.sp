@@ -35,6 +35,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames=false
 save v(vdda) v(vo1)
+* Each start-up run lasts 39 us or more after its start (the supply's crossing of the low limit or
+* the edge's end), so a core that has not settled by the end is given a lower bound above 20 us.
 tran 20n 40u
 wrdata startup_fast.txt v(vdda) v(vo1)
 alterparam ramp = 1m

@@ -56,10 +56,15 @@ def test_settle_time_of_a_step():
     assert figures.settle_time(times, values, 1e-6, 1.0) == pytest.approx(4e-6, abs=2e-7)
 
 
-def test_settle_time_fails_when_still_moving():
+def test_settle_time_is_none_when_still_moving():
+    times = [i * 1e-7 for i in range(100)]
+    assert figures.settle_time(times, [t * 1e9 for t in times], 0.0, 1.0) is None
+
+
+def test_settle_time_fails_when_the_run_ends_before_the_start():
     times = [i * 1e-7 for i in range(100)]
     with pytest.raises(figures.FigureError):
-        figures.settle_time(times, [t * 1e9 for t in times], 0.0, 1.0)
+        figures.settle_time(times, [0.0] * 100, 2e-5, 1.0)
 
 
 def test_crossing_time_interpolates():
@@ -283,27 +288,42 @@ def test_startup_late_cases_in_both_orders(tmp_path):
     assert result["late_vddl_settle_us"] == pytest.approx(2.0, abs=0.06)
 
 
-def test_startup_late_cases_fail_on_a_dead_core_or_an_edge_high_from_the_start(tmp_path):
+def test_startup_late_cases_bound_a_dead_core_and_fail_on_an_edge_high_from_the_start(tmp_path):
     write(tmp_path / "startup_fast.txt", startup_rows(10e-6))
     write(tmp_path / "startup_slow.txt", startup_rows(4e-6))
     write(tmp_path / "startup_novddl.txt", [(i * 1e-6, 0.001) for i in range(10)])
+    # VO1 never steps into place after the enable edge: 60 us run, edge ends at 21 us
     write_late_cases(tmp_path, enable=(20e-6, 80e-6))
-    with pytest.raises(figures.FigureError):
-        figures.startup(tmp_path, 2.97)
+    result = dict(figures.startup(tmp_path, 2.97)[3:])
+    assert result["enable_settle_us"] == pytest.approx(39.0, abs=0.06)
+    assert result["late_vddl_settle_us"] == pytest.approx(5.0, abs=0.06)
     write_late_cases(tmp_path, late=(-2e-6, 3e-6))
     with pytest.raises(figures.FigureError):
         figures.startup(tmp_path, 2.97)
 
 
-def test_startup_of_a_dead_core_fails(tmp_path):
+def test_startup_of_a_dead_core_gives_the_run_as_a_lower_bound(tmp_path):
     # VO1 never leaves 0 V: it is settled from the start, but outside the DAC window
     dead = [(t, supply, 0.0) for t, supply, _ in startup_rows(0)]
     write(tmp_path / "startup_fast.txt", dead)
     write(tmp_path / "startup_slow.txt", startup_rows(4e-6))
     write(tmp_path / "startup_novddl.txt", [(i * 1e-6, 0.001) for i in range(10)])
     write_late_cases(tmp_path)
-    with pytest.raises(figures.FigureError):
-        figures.startup(tmp_path, 2.97)
+    result = figures.startup(tmp_path, 2.97)
+    # the 40 us run less the supply's crossing of 2.97 V at 0.9 us: a lower bound over 20 us
+    assert result[0] == ("settle_us", pytest.approx(39.1, abs=0.06))
+    assert result[1][1] == pytest.approx(4.0 - 0.9, abs=0.06)
+
+
+def test_startup_of_a_core_still_moving_gives_the_run_as_a_lower_bound(tmp_path):
+    moving = [(t, supply, 0.3 + 1e3 * t) for t, supply, _ in startup_rows(0)]
+    write(tmp_path / "startup_fast.txt", startup_rows(10e-6))
+    write(tmp_path / "startup_slow.txt", moving)
+    write(tmp_path / "startup_novddl.txt", [(i * 1e-6, 0.001) for i in range(10)])
+    write_late_cases(tmp_path)
+    result = figures.startup(tmp_path, 2.97)
+    assert result[0][1] == pytest.approx(10.0 - 0.9, abs=0.06)
+    assert result[1][1] == pytest.approx(39.1, abs=0.06)
 
 
 def test_startup_missing_case_fails(tmp_path):

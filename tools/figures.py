@@ -78,7 +78,10 @@ def line_residuals(xs, ys):
 
 
 def settle_time(times, values, start, band, hold=2e-6):
-    """Time from start until values stay within band of their last value for at least hold."""
+    """Time from start until values stay within band of their last value for at least hold.
+
+    None when they have not stayed there for hold before the run ends.
+    """
     if times[-1] <= start:
         raise FigureError(f"the run ends at {times[-1]} s, before the start at {start} s")
     final = values[-1]
@@ -89,7 +92,7 @@ def settle_time(times, values, start, band, hold=2e-6):
     if last_out is None:
         return 0.0
     if last_out > times[-1] - hold:
-        raise FigureError("the signal had not settled when the run ended")
+        return None
     return last_out - start
 
 
@@ -114,6 +117,28 @@ def check_window(vo1_mv, what):
     outside = [value for value in vo1_mv if not low <= value <= high]
     if outside:
         raise FigureError(f"{what}: VO1 reaches {outside[0]:.1f} mV, outside the DAC window {low:.0f} to {high:.0f} mV")
+
+
+def core_settle_us(times, vo1_mv, start, what):
+    """Settling time of VO1 after start, in us, from a start-up run.
+
+    A core whose VO1 ends the run outside the DAC window, or has not settled by its end, has not
+    reached its operating point within the run, so its settling time is at least the run's length
+    after start. That length is given, as a lower bound, and said on stderr. Each start-up run of
+    the bench lasts more than 35 us after its start, longer than the specification's 20 us.
+    """
+    low, high = WINDOW_V[0] * 1e3, WINDOW_V[1] * 1e3
+    settle = settle_time(times, vo1_mv, start, SETTLE_BAND_MV)
+    if low <= vo1_mv[-1] <= high and settle is not None:
+        return settle * 1e6
+    bound = (times[-1] - start) * 1e6
+    if not low <= vo1_mv[-1] <= high:
+        why = f"VO1 ends the run at {vo1_mv[-1]:.1f} mV, outside the DAC window {low:.0f} to {high:.0f} mV"
+    else:
+        why = "VO1 had not settled when the run ended"
+    print(f"startup: {what}: {why}; settling time given as the run's {bound:.2f} us after the start, a lower bound",
+          file=sys.stderr)
+    return bound
 
 
 # LINEARITY
@@ -198,9 +223,7 @@ def startup(folder, low_supply):
         times = [row[0] for row in rows]
         start = crossing_time(times, [row[1] for row in rows], low_supply)
         vo1_mv = [row[2] * 1e3 for row in rows]
-        check_window(vo1_mv[-1:], f"{case} ramp, end of run")
-        settle = settle_time(times, vo1_mv, start, SETTLE_BAND_MV)
-        figures.append(("settle_us", settle * 1e6))
+        figures.append(("settle_us", core_settle_us(times, vo1_mv, start, f"{case} ramp")))
     rows = read_table(folder / "startup_novddl.txt", 2)
     figures.append(("off_without_vddl_mv", max(abs(row[1]) for row in rows) * 1e3))
 
@@ -213,8 +236,7 @@ def startup(folder, low_supply):
         if start <= times[0]:
             raise FigureError(f"{case}: the edge is already high when the run starts")
         vo1_mv = [row[2] * 1e3 for row in rows]
-        check_window(vo1_mv[-1:], f"{case}, end of run")
-        figures.append((name, settle_time(times, vo1_mv, start, SETTLE_BAND_MV) * 1e6))
+        figures.append((name, core_settle_us(times, vo1_mv, start, case)))
     return figures
 
 
