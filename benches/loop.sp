@@ -37,7 +37,7 @@ set num_threads=1
 * LIMITS
 * A running core gives -23 to -36 dB of DC loop gain at the three corners, with one site or four, and
 * the loop table's lowest is -45 dB (ss, 27 C), where mirror and share nearly cancel. A disabled core,
-* or one whose mirror is held off, gives -150 dB, so the floor sits between at -70 dB; the project's
+* or one whose mirror is held off, gives -89 to -150 dB, so the floor sits between at -70 dB; the project's
 * loop_dc_gain row holds it. A dead core has a low loop gain, so the peak loop gain, whose row it
 * would pass, is printed only for a case whose VO1 and DC gain show a running core; each figure is
 * printed as its case is measured, and the first case that fails ends the run.
@@ -78,11 +78,6 @@ while case < 2 & running = 1
   op
   let vo1_op = v(vo1)
   destroy all
-  if abs(vo1_op - vo1_start) > start_tolerance
-    echo "error: the operating point puts VO1 at $&vo1_op V, not at the start-up's $&vo1_start V"
-    let running = 0
-    break
-  end
 
   * loop gain, from plots ac1 and ac2 since destroy restarts the numbering
   alter @vinj[acmag] = 1
@@ -103,9 +98,16 @@ while case < 2 & running = 1
   let dc_db = low_db
   let peak_db = high_db
   destroy all
+  * The DC gain is that of the operating point. A core that runs has a single one, the start-up's; a
+  * dead core's start-up may still be drifting at 40 us (5 mV at ff_hot with the mirror held off).
   echo "loop_dc_db = $&dc_db"
   if dc_db < floor_db
-    echo "loop: case $&case: the DC loop gain is below the $&floor_db dB of a core that runs, so no loop gain is printed"
+    echo "loop: case $&case: the DC loop gain is below the $&floor_db dB of a core that runs, so no loop gain is printed (VO1 $&vo1_start V after the start-up, $&vo1_op V at the operating point)"
+    let running = 0
+    break
+  end
+  if abs(vo1_op - vo1_start) > start_tolerance
+    echo "error: the operating point puts VO1 at $&vo1_op V, not at the start-up's $&vo1_start V"
     let running = 0
     break
   end

@@ -61,7 +61,7 @@ The loop bench measures the loop only where the core has started on its own. It 
 | ff_hot | A | 0.4049 | -23.2 | -17.9 | 17.3 |
 | ff_hot | A to D | 0.3266 | -26.5 | -17.9 | |
 
-These come from `signoff sim signoff/gyrat.toml loop --corner C --samples 0` (extracted core and site, schematic comparator), with CPU time from rusage for the whole run. A disabled core (en tied low in a hand-run copy of the same deck, with the window and start-up checks lifted) gives -152 dB at tt and -153 dB at ss_cold at 10 Hz, while its peak, -19.9 and -20.8 dB, comes from coupling at 0.8 to 2 GHz and would have met the -6 dB row. The planted fault mirror_off_on_enb holds the mirror off with en high. The start-up injector then sets VO2, VO1 ends at 0.685 V inside the window, and the loop gain at 10 Hz is -150 dB on the patched schematic core (hand-run copy at tt) and -135 dB on the patched extracted core (`signoff sim` on a patched copy at tt, 10.9 s of CPU), so only the floor catches it. The bench prints VO1 and the gain at 10 Hz of each case, under the rows loop_window and loop_dc_gain, and the peak loop gain only for a case that passes both, so a dead core fails loop_dc_gain by its figure (-135.2 dB under the fault, `signoff sim` on a patched copy of this bench at tt) and loop_stability by having no value. A bench that only errors is not a caught fault: in the CI run of commit 1c2225f the loop bench stopped with an error under the fault, and signoff's faults check failed because no row went from pass to fail. The loop table's lowest figure, -45 dB at ss and 27 C where mirror and share nearly cancel, still clears the floor by 25 dB.
+These come from `signoff sim signoff/gyrat.toml loop --corner C --samples 0` (extracted core and site, schematic comparator), with CPU time from rusage for the whole run. A disabled core (en tied low in a hand-run copy of the same deck, with the window and start-up checks lifted) gives -152 dB at tt and -153 dB at ss_cold at 10 Hz, while its peak, -19.9 and -20.8 dB, comes from coupling at 0.8 to 2 GHz and would have met the -6 dB row. The planted fault mirror_off_on_enb holds the mirror off with en high. The start-up injector then sets VO2, VO1 ends at 0.685 V inside the window, and the loop gain at 10 Hz is -150 dB on the patched schematic core (hand-run copy at tt) and -135 dB on the patched extracted core (`signoff sim` on a patched copy at tt, 10.9 s of CPU), so only the floor catches it. The bench prints VO1 and the gain at 10 Hz of each case, under the rows loop_window and loop_dc_gain, and the peak loop gain only for a case that passes both, so a dead core fails loop_dc_gain by its figure (-135.2, -134.1 and -88.7 dB at tt, ss_cold and ff_hot under the fault, `signoff sim` on a patched copy of this bench) and loop_stability by having no value. A bench that only errors is not a caught fault: in the CI run of commit 1c2225f the loop bench stopped with an error under the fault, and signoff's faults check failed because no row went from pass to fail. The loop table's lowest figure, -45 dB at ss and 27 C where mirror and share nearly cancel, still clears the floor by 25 dB.
 
 ### Site slope
 
@@ -464,4 +464,4 @@ We keep each failure that cost a rerun, with its cause and the fix that stands n
 - **Runt strobe in the gate netlist.** The logic bench first dropped enable exactly at a falling clock edge. In the zero-delay gate netlist the strobe then rose and fell in the same instant, and the model's latch fired once with en_a already low. The RTL showed nothing, and in silicon the comparator gates its own latch with en, so the bench now drops enable inside the strobe, away from the clock edges, and checks that strobe and en_a end with it.
 - **DAC settling at the latch.** The first-cut string (1 um by 4 um segments, 563 kohm) left the DAC far from its code at the latch. On the dac bench at ss_cold (schematic, `signoff sim signoff/gyrat.toml dac --corner ss_cold --samples 0`) the errors were -1.45 LSB after 256 to 384, -1.31 after 256 to 128, -1.14 after 256 to 320 and -0.77 after 128 to 192, and -0.11 to -0.20 LSB for the first trials into 256 with their 750 ns. That run was stopped before its last two steps (511 to 256 to 192), after 19 minutes of CPU. Square segments of the same area (2 um by 2 um, about a quarter of the resistance) brought the worst error to 0.051, 0.038 and 0.065 LSB at ss_cold, tt and ff_hot, and are the fix that stands. Break-before-make drive and other switch sizes were not tried.
 - **Four sites in the model.** The model's first fit held M3's slope factor n at the mean of its three fit points. With all four sites selected it then missed VO1 by 4.2 mV at 125 C (model bench, tt), because the drop of the four diodes in parallel grows faster than n·Ut with temperature. n is now the quadratic through its three points, like every other fitted term, and the four-site error is 0.26 to 0.45 mV at the three corners.
-- **Faults that stopped a bench instead of failing a row.** In the CI run of commit 1c2225f signoff's faults check failed on two planted faults that the benches did see. Under mirror_off_on_enb the loop bench printed an error and no figure, because its DC gain (-135.2 dB) was under the floor, and under startup_kill_on_vo2 the startup bench's script stopped because VO1 ended the enable case at 43 mV, outside the DAC window. signoff counts a run that gives no value as not measured, not as a failed row, so neither fault went from pass to fail. The loop bench now prints VO1 and the DC gain of each case, held by the project rows loop_window and loop_dc_gain, and the peak loop gain only for a running core. The startup script gives a core that has not settled, or has settled outside the window, by the end of a run the run's length after its start as its settling time, a lower bound of 39 us or more (tools/figures.py, core_settle_us). On patched copies (`signoff sim`, extracted core and site) the loop fault now misses loop_dc_gain at tt (-135.2 dB against -70 dB) and the start-up fault misses startup_settle at ss_cold (39 us against 20 us).
+- **Faults that stopped a bench instead of failing a row.** In the CI run of commit 1c2225f signoff's faults check failed on two planted faults that the benches did see. Under mirror_off_on_enb the loop bench printed an error and no figure, because its DC gain (-135.2 dB) was under the floor, and under startup_kill_on_vo2 the startup bench's script stopped because VO1 ended the enable case at 43 mV, outside the DAC window. signoff counts a run that gives no value as not measured, not as a failed row, so neither fault went from pass to fail. The loop bench now prints VO1 and the DC gain of each case, held by the project rows loop_window and loop_dc_gain, and the peak loop gain only for a running core. The startup script gives a core that has not settled, or has settled outside the window, by the end of a run the run's length after its start as its settling time, a lower bound of 39 us or more (tools/figures.py, core_settle_us). The next CI run (commit 496338c) still failed the loop fault at ff_hot, where the bench stopped with an error because the operating point put VO1 at 0.644 V against 0.639 V at the end of the start-up: with the mirror held off, VO1 is still drifting at 40 us. The bench now prints the DC gain at the operating point before it compares the two, and stops with that error only for a core whose DC gain clears the floor. On patched copies (`signoff sim`, extracted core and site) the loop fault now misses loop_dc_gain at all three corners (-135.2, -134.1 and -88.7 dB at tt, ss_cold and ff_hot against -70 dB), the unpatched bench meets it (-36.1 to -23.2 dB), and the start-up fault misses startup_settle at ss_cold (39 us against 20 us).
