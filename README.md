@@ -22,41 +22,47 @@ The core and the site are drawn in Magic, and every transistor bench of signoff/
 <!-- characteristics: written by tools/datasheet.py -->
 Runs:
 
-1. `signoff run signoff/gyrat.toml` in `.ci/run` on a clean clone of commit ccae37a (48 minutes of CI wall time on 8 cores)
+1. `signoff run signoff/gyrat.toml` in `.ci/run` on a clean clone of commit d7ce020 (67 minutes of CI wall time on 8 cores)
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Bench | Netlist | Run |
 |---|---|---|---|---|---|---|---|
 | Calibration of sites A to D and one gradient reading give correct codes (transistors) | at most 0 codes | 0 codes | 0 codes | 0 codes | system | extracted core and site, other blocks schematic | 1 |
-| Site B 10 C above site A after calibration, extracted core, with mismatch | 8 to 12 C | 9.00 to 10.3 C (5 samples) |  |  | system | extracted core and site, other blocks schematic | 1 |
-| VO1 deviation from its best-fit line, -40 to 125 C, extracted core | at most 1.5 C | 0.160 C | 0.185 C | 0.186 C | linearity | extracted core and site, other blocks schematic | 1 |
+| Site B 10 C above site A after calibration, extracted core, with mismatch | 8 to 12 C | 10.2 to 10.2 C (5 samples) |  |  | system | extracted core and site, other blocks schematic | 1 |
+| VO1 deviation from its best-fit line, -40 to 125 C, extracted core | at most 1.5 C | 0.178 C | 0.204 C | 0.166 C | linearity | extracted core and site, other blocks schematic | 1 |
 | VO1 change for a supply change from 2.97 to 3.63 V (transistors) | at most 4 C | 0.0979 C | 0.0271 C | 0.0883 C | supply | extracted core and site, other blocks schematic | 1 |
-| Core settling time after the supply reaches 2.97 V (transistors) | at most 20 us | 4.25 us, 0 us | 4.95 us, 0 us | 3.34 us, 0 us | startup | extracted core and site, other blocks schematic | 1 |
+| Core settling time after the supply reaches 2.97 V (transistors) | at most 20 us | 4.37 us, 0 us | 5.06 us, 0 us | 3.54 us, 0 us | startup | extracted core and site, other blocks schematic | 1 |
 | Analog and logic supply current while converting, reference current excluded (transistors) | at most 60 uA | no figure |  |  | current | extracted core and site, sequencer as kit cells, other blocks schematic |  |
-| Model against transistor VO1 at five temperatures | at most 2 mV | 0.388 mV | 0.364 mV | 0.326 mV | model | model against extracted core and site | 1 |
-| VO1 deviation from its best-fit line, stretch goal | at most 0.75 C | 0.160 C | 0.185 C | 0.186 C | linearity | extracted core and site, other blocks schematic | 1 |
-| Site B 10 C above site A after calibration, typical corner (transistors) | 8 to 12 C | 9.85 C |  |  | system | extracted core and site, other blocks schematic | 1 |
-| Site B 10 C above site A after calibration, every corner (transistors) | 8 to 12 C | 9.85 C | 10.5 C | 9.58 C | system | extracted core and site, other blocks schematic | 1 |
-| Peak loop gain of the self-biased core over frequency | at most -6 dB | -18.5 dB | -19.7 dB | -17.9 dB | loop | extracted core and site, other blocks schematic | 1 |
+| Model against transistor VO1 at five temperatures | at most 2 mV | 0.388 mV | 0.364 mV | 0.326 mV | model | model against extracted core and site, comparator and DAC schematic | 1 |
+| VO1 deviation from its best-fit line, stretch goal | at most 0.75 C | 0.178 C | 0.204 C | 0.166 C | linearity | extracted core and site, other blocks schematic | 1 |
+| Site B 10 C above site A after calibration, typical corner (transistors) | 8 to 12 C | 9.76 C |  |  | system | extracted core and site, other blocks schematic | 1 |
+| Site B 10 C above site A after calibration, every corner (transistors) | 8 to 12 C | 9.76 C | 10.4 C | 9.48 C | system | extracted core and site, other blocks schematic | 1 |
+| Peak loop gain of the self-biased core over frequency | at most -6 dB | -18.7 dB, -18.9 dB | -19.7 dB, -19.8 dB | -17.9 dB, -17.9 dB | loop | extracted core and site, other blocks schematic | 1 |
 | Self-checking sequencer bench around the model | at most 0 failures | 0 failures |  |  | logic | RTL and gate netlist in Icarus, around the model | 1 |
 | Outputs unknown after reset in Icarus | at most 0 outputs | 0 outputs |  |  | logic | RTL and gate netlist in Icarus, around the model | 1 |
-| Setup slack of the routed sequencer at the slow and fast corners | at least 0 ns | 97.7 ns |  |  | flow | routed layout | 1 |
-| Hold slack of the routed sequencer at the slow and fast corners | at least 0 ns | 0.0966 ns |  |  | flow | routed layout | 1 |
+| Setup slack of the routed sequencer at the slow and fast corners | at least 0 ns | 93.4 ns |  |  | flow | routed layout | 1 |
+| Hold slack of the routed sequencer at the slow and fast corners | at least 0 ns | 0.0955 ns |  |  | flow | routed layout | 1 |
 | Violations left in the routed sequencer | at most 0 violations | 0 violations |  |  | flow | routed layout | 1 |
 | Error of a site offset stored at one die temperature and used at another, -40 to 125 C, with mismatch (extracted core and site) | at most 0.1 C | 0.0316 to 0.0789 C (5 samples) |  |  | linearity | extracted core and site, other blocks schematic | 1 |
-| Three-sigma gradient error from noise, an estimate from .noise (extracted core and site) | at most 0.15 C | 0.857 C | 0.792 C | 0.942 C | noise | extracted core and site, other blocks schematic, estimate from .noise | 1 |
-| Site-only slope from a trise step against the derived S at the corner's die temperature; 4 % is 0.4 C of a 10 C gradient (extracted core and site) | at most 4 % | 0.404 % | 3.05 % | 4.01 % | linearity | extracted core and site, other blocks schematic | 1 |
-| Lowest VO1 of any site above VREFL, room for site mismatch (15), comparator offset (10) and a 5 LSB guard (extracted core and site) | at least 30 mV | 176 mV | 204 mV | 151 mV | linearity | extracted core and site, other blocks schematic | 1 |
-| Highest VO1 of any site below VREFH, room for site mismatch (15), comparator offset (10) and a 5 LSB guard (extracted core and site) | at least 30 mV | 190 mV | 151 mV | 228 mV | linearity | extracted core and site, other blocks schematic | 1 |
+| Supply current while converting, reference current excluded: analog blocks and up-shifters at transistor level, sequencer from OpenSTA's power on the routed netlist (extracted core and site) | at most 60 uA | 37.8 uA |  |  | current | extracted core and site, sequencer as kit cells, other blocks schematic | 1 |
+| Three-sigma gradient error from noise, an estimate from .noise (extracted core and site) | at most 0.15 C | **0.825905 C (unmet)** | **0.73741 C (unmet)** | **0.938469 C (unmet)** | noise | extracted core and site, other blocks schematic, estimate from .noise | 1 |
+| Site-only slope from a trise step against the derived S at the corner's die temperature; 4 % is 0.4 C of a 10 C gradient (extracted core and site) | at most 4 % | 0.404 % | 3.05 % | **4.01269 % (unmet)** | linearity | extracted core and site, other blocks schematic | 1 |
+| DC loop gain of the core at 10 Hz, with site A and with all four sites; a disabled core or a mirror held off gives -89 to -150 dB (extracted core and site) | at least -70 dB | -36.1 dB, -29.8 dB | -24.0 dB, -25.6 dB | -23.2 dB, -26.5 dB | loop | extracted core and site, other blocks schematic | 1 |
+| VO1 at the end of the loop bench's start-up, inside the DAC window, with site A and with all four sites (extracted core and site) | 0.254 to 0.766 V | 0.517 V, 0.463 V | 0.615 V, 0.573 V | 0.405 V, 0.327 V | loop | extracted core and site, other blocks schematic | 1 |
+| Lowest VO1 of any site above VREFL, room for site mismatch (15), comparator offset (10) and a 5 LSB guard (extracted core and site) | at least 30 mV | 172 mV | 201 mV | 147 mV | linearity | extracted core and site, other blocks schematic | 1 |
+| Highest VO1 of any site below VREFH, room for site mismatch (15), comparator offset (10) and a 5 LSB guard (extracted core and site) | at least 30 mV | 186 mV | 147 mV | 225 mV | linearity | extracted core and site, other blocks schematic | 1 |
 | VO1 with VDDA up and VDDL absent: the core is held off (extracted core and site) | at most 50 mV | 16.9 mV | 14.6 mV | 18.9 mV | startup | extracted core and site, other blocks schematic | 1 |
-| Offset step of the dithered search; 0.35 to 0.65 LSB keeps four codes within 1.3 LSB (schematic) | 0.35 to 0.65 LSB | 0.469 LSB | 0.371 LSB | 0.625 LSB | comparator | schematic | 1 |
+| Offset step of the dithered search with mismatch; 0.35 to 0.65 LSB keeps four codes within 1.3 LSB (schematic) | 0.35 to 0.65 LSB | 0.508 to 0.645 LSB (5 samples) |  |  | comparator | schematic | 1 |
 | Correct decisions 2 mV either side of the threshold at 0.15 V common mode (schematic) | at least 1 pass | 1 pass | 1 pass | 1 pass | comparator | schematic | 1 |
 | Correct decisions 2 mV either side of the threshold at 0.9 V common mode (schematic) | at least 1 pass | 1 pass | 1 pass | 1 pass | comparator | schematic | 1 |
-| DAC output within 0.25 LSB after a step from code 0 to 511, of the 250 ns before the latch fires (schematic) | at most 100 ns | 22.0 ns | 23.0 ns | 32.4 ns | dac | schematic | 1 |
+| Worst DAC error at the latch instant after the trial steps of a search, mid-scale carry included (schematic) | at most 0.1 LSB | 0.0375 LSB | 0.0507 LSB | 0.0649 LSB | dac | schematic | 1 |
+| Wrong decisions of a search on transistors (DAC, up-shifters, comparator) of a VO1 just above code 256 after a conversion at 255 (schematic) | at most 0 decisions | 0 decisions | 0 decisions | 0 decisions | dac | schematic | 1 |
+| Model's plain and dithered codes against a transistor search of site A at the corner, comparator offset and dither step from a comparator run at the same corner (extracted core and site) | at most 1 codes | 0 codes | 0 codes | 0 codes | model | model against extracted core and site, comparator and DAC schematic | 1 |
+| DAC output within 0.25 LSB after a step from code 0 to 511, of the 250 ns before the latch fires (schematic) | at most 100 ns | 67.4 ns | 45.9 ns | 87.4 ns | dac | schematic | 1 |
 | Up-shifter delay into the worst DAC bit load (schematic) | at most 50 ns | 5.85 ns | 6.63 ns | 6.51 ns | levels | schematic | 1 |
 | VDDL level at which the core and comparator are released, below the 1.08 V minimum (schematic) | 0.5 to 1 V | 0.787 V | 0.870 V | 0.663 V | levels | schematic | 1 |
 <!-- end of characteristics -->
 
-The start-up row gives two figures at each corner, for a 1 us and a 1 ms supply ramp. The supply current row has no figure because the current bench's transistor run of the sequencer stops with "timestep too small" (signoff/pending). The project row supply_current_sta holds the same limit with the sequencer's share from OpenSTA's power on the routed netlist.
+The start-up row gives two figures at each corner, for a 1 us and a 1 ms supply ramp. The loop rows give two figures at each corner, with site A alone and with all four sites selected. The supply current row has no figure because the current bench's transistor run of the sequencer stops with "timestep too small" (signoff/pending). The project row supply_current_sta holds the same limit with the sequencer's share from OpenSTA's power on the routed netlist.
 
 The drawn blocks in their own configurations (`signoff run signoff/gyrat_site.toml` and `signoff run signoff/gyrat_core.toml`) have zero DRC errors and an LVS match, with the site's nonlinearity and the core's start-up on their extracted netlists.
 
@@ -143,7 +149,7 @@ The model bench (tools/model_bench.py) fits the model at -20, 40 and 100 C on th
 
 The current bench simulates the synthesised netlist of the sequencer at transistor level, not the routed one that `make flow-netlist` writes, because the routed netlist adds 23 % more transistors (clock tree, port and hold buffers) to a run that already stops with "timestep too small". Its OpenSTA figure comes from the routed netlist, which the bench builds with the stock flow in its own folder, since the flow bench rebuilds build/flow at the same time in CI.
 
-The eight system runs (three corners and five mismatch samples at tt) take 50 to 63 minutes of CPU each on a busy host (63 minutes at tt on commit e05ca5a, design notes, Run time), so the bench's time limit is 100 minutes, and the limits' row order makes signoff start them first. In the CI run of commit 61033da the current bench started only when they ended, and CI took 64 minutes of wall time on 8 cores. `.ci/run` now runs the whole circuit's configuration with one job more than there are cores, so that the current bench runs beside the system runs, and the drawn blocks' configurations beside it. The CI run of commit ccae37a took 48 minutes.
+The eight system runs (three corners and five mismatch samples at tt) take 50 to 63 minutes of CPU each on a busy host (63 minutes at tt on commit e05ca5a, design notes, Run time), so the bench's time limit is 100 minutes, and the limits' row order makes signoff start them first. In the CI run of commit 61033da the current bench started only when they ended, and CI took 64 minutes of wall time on 8 cores. `.ci/run` now runs the whole circuit's configuration with one job more than there are cores, so that the current bench runs beside the system runs, and the drawn blocks' configurations beside it. The CI run of commit ccae37a took 48 minutes, and that of commit d7ce020, with the dac bench's transistor searches and the comparator's five mismatch samples, 67 minutes of wall time and 385 minutes of user CPU over all its processes (`/usr/bin/time -v` around `.ci/run`).
 
 The system bench runs the synthesised sequencer through d_cosim. Its two transients are joined by an ngspice `reset`, and Icarus's libvvp cannot be started a second time in one process, so the gate netlist is compiled with Verilator (ngspice's vlnggen) for d_cosim. Icarus runs the sequencer's mode test.
 

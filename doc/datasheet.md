@@ -57,41 +57,47 @@ Between these points S is the quadratic through them. The die temperature comes 
 
 ## Characteristics
 
-Every row of the specification and every project row, at each corner it names. The gradient rows heat site B by 10 C against A after a calibration at an isothermal die. "No figure" means that the bench gave no value there, and signoff/pending says why. The start-up row gives two figures at each corner, for a 1 us and a 1 ms supply ramp. With the slow ramp the core has settled before the supply reaches 2.97 V.
+Every row of the specification and every project row, at each corner it names. The gradient rows heat site B by 10 C against A after a calibration at an isothermal die. "No figure" means that the bench gave no value there, and signoff/pending says why. The start-up row gives two figures at each corner, for a 1 us and a 1 ms supply ramp. With the slow ramp the core has settled before the supply reaches 2.97 V. The loop rows give two figures at each corner, with site A alone and with all four sites selected.
 
 <!-- characteristics: written by tools/datasheet.py -->
 Runs:
 
-1. `signoff run signoff/gyrat.toml` in `.ci/run` on a clean clone of commit ccae37a (48 minutes of CI wall time on 8 cores)
+1. `signoff run signoff/gyrat.toml` in `.ci/run` on a clean clone of commit d7ce020 (67 minutes of CI wall time on 8 cores)
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Bench | Netlist | Run |
 |---|---|---|---|---|---|---|---|
 | Calibration of sites A to D and one gradient reading give correct codes (transistors) | at most 0 codes | 0 codes | 0 codes | 0 codes | system | extracted core and site, other blocks schematic | 1 |
-| Site B 10 C above site A after calibration, extracted core, with mismatch | 8 to 12 C | 9.00 to 10.3 C (5 samples) |  |  | system | extracted core and site, other blocks schematic | 1 |
-| VO1 deviation from its best-fit line, -40 to 125 C, extracted core | at most 1.5 C | 0.160 C | 0.185 C | 0.186 C | linearity | extracted core and site, other blocks schematic | 1 |
+| Site B 10 C above site A after calibration, extracted core, with mismatch | 8 to 12 C | 10.2 to 10.2 C (5 samples) |  |  | system | extracted core and site, other blocks schematic | 1 |
+| VO1 deviation from its best-fit line, -40 to 125 C, extracted core | at most 1.5 C | 0.178 C | 0.204 C | 0.166 C | linearity | extracted core and site, other blocks schematic | 1 |
 | VO1 change for a supply change from 2.97 to 3.63 V (transistors) | at most 4 C | 0.0979 C | 0.0271 C | 0.0883 C | supply | extracted core and site, other blocks schematic | 1 |
-| Core settling time after the supply reaches 2.97 V (transistors) | at most 20 us | 4.25 us, 0 us | 4.95 us, 0 us | 3.34 us, 0 us | startup | extracted core and site, other blocks schematic | 1 |
+| Core settling time after the supply reaches 2.97 V (transistors) | at most 20 us | 4.37 us, 0 us | 5.06 us, 0 us | 3.54 us, 0 us | startup | extracted core and site, other blocks schematic | 1 |
 | Analog and logic supply current while converting, reference current excluded (transistors) | at most 60 uA | no figure |  |  | current | extracted core and site, sequencer as kit cells, other blocks schematic |  |
-| Model against transistor VO1 at five temperatures | at most 2 mV | 0.388 mV | 0.364 mV | 0.326 mV | model | model against extracted core and site | 1 |
-| VO1 deviation from its best-fit line, stretch goal | at most 0.75 C | 0.160 C | 0.185 C | 0.186 C | linearity | extracted core and site, other blocks schematic | 1 |
-| Site B 10 C above site A after calibration, typical corner (transistors) | 8 to 12 C | 9.85 C |  |  | system | extracted core and site, other blocks schematic | 1 |
-| Site B 10 C above site A after calibration, every corner (transistors) | 8 to 12 C | 9.85 C | 10.5 C | 9.58 C | system | extracted core and site, other blocks schematic | 1 |
-| Peak loop gain of the self-biased core over frequency | at most -6 dB | -18.5 dB | -19.7 dB | -17.9 dB | loop | extracted core and site, other blocks schematic | 1 |
+| Model against transistor VO1 at five temperatures | at most 2 mV | 0.388 mV | 0.364 mV | 0.326 mV | model | model against extracted core and site, comparator and DAC schematic | 1 |
+| VO1 deviation from its best-fit line, stretch goal | at most 0.75 C | 0.178 C | 0.204 C | 0.166 C | linearity | extracted core and site, other blocks schematic | 1 |
+| Site B 10 C above site A after calibration, typical corner (transistors) | 8 to 12 C | 9.76 C |  |  | system | extracted core and site, other blocks schematic | 1 |
+| Site B 10 C above site A after calibration, every corner (transistors) | 8 to 12 C | 9.76 C | 10.4 C | 9.48 C | system | extracted core and site, other blocks schematic | 1 |
+| Peak loop gain of the self-biased core over frequency | at most -6 dB | -18.7 dB, -18.9 dB | -19.7 dB, -19.8 dB | -17.9 dB, -17.9 dB | loop | extracted core and site, other blocks schematic | 1 |
 | Self-checking sequencer bench around the model | at most 0 failures | 0 failures |  |  | logic | RTL and gate netlist in Icarus, around the model | 1 |
 | Outputs unknown after reset in Icarus | at most 0 outputs | 0 outputs |  |  | logic | RTL and gate netlist in Icarus, around the model | 1 |
-| Setup slack of the routed sequencer at the slow and fast corners | at least 0 ns | 97.7 ns |  |  | flow | routed layout | 1 |
-| Hold slack of the routed sequencer at the slow and fast corners | at least 0 ns | 0.0966 ns |  |  | flow | routed layout | 1 |
+| Setup slack of the routed sequencer at the slow and fast corners | at least 0 ns | 93.4 ns |  |  | flow | routed layout | 1 |
+| Hold slack of the routed sequencer at the slow and fast corners | at least 0 ns | 0.0955 ns |  |  | flow | routed layout | 1 |
 | Violations left in the routed sequencer | at most 0 violations | 0 violations |  |  | flow | routed layout | 1 |
 | Error of a site offset stored at one die temperature and used at another, -40 to 125 C, with mismatch (extracted core and site) | at most 0.1 C | 0.0316 to 0.0789 C (5 samples) |  |  | linearity | extracted core and site, other blocks schematic | 1 |
-| Three-sigma gradient error from noise, an estimate from .noise (extracted core and site) | at most 0.15 C | 0.857 C | 0.792 C | 0.942 C | noise | extracted core and site, other blocks schematic, estimate from .noise | 1 |
-| Site-only slope from a trise step against the derived S at the corner's die temperature; 4 % is 0.4 C of a 10 C gradient (extracted core and site) | at most 4 % | 0.404 % | 3.05 % | 4.01 % | linearity | extracted core and site, other blocks schematic | 1 |
-| Lowest VO1 of any site above VREFL, room for site mismatch (15), comparator offset (10) and a 5 LSB guard (extracted core and site) | at least 30 mV | 176 mV | 204 mV | 151 mV | linearity | extracted core and site, other blocks schematic | 1 |
-| Highest VO1 of any site below VREFH, room for site mismatch (15), comparator offset (10) and a 5 LSB guard (extracted core and site) | at least 30 mV | 190 mV | 151 mV | 228 mV | linearity | extracted core and site, other blocks schematic | 1 |
+| Supply current while converting, reference current excluded: analog blocks and up-shifters at transistor level, sequencer from OpenSTA's power on the routed netlist (extracted core and site) | at most 60 uA | 37.8 uA |  |  | current | extracted core and site, sequencer as kit cells, other blocks schematic | 1 |
+| Three-sigma gradient error from noise, an estimate from .noise (extracted core and site) | at most 0.15 C | **0.825905 C (unmet)** | **0.73741 C (unmet)** | **0.938469 C (unmet)** | noise | extracted core and site, other blocks schematic, estimate from .noise | 1 |
+| Site-only slope from a trise step against the derived S at the corner's die temperature; 4 % is 0.4 C of a 10 C gradient (extracted core and site) | at most 4 % | 0.404 % | 3.05 % | **4.01269 % (unmet)** | linearity | extracted core and site, other blocks schematic | 1 |
+| DC loop gain of the core at 10 Hz, with site A and with all four sites; a disabled core or a mirror held off gives -89 to -150 dB (extracted core and site) | at least -70 dB | -36.1 dB, -29.8 dB | -24.0 dB, -25.6 dB | -23.2 dB, -26.5 dB | loop | extracted core and site, other blocks schematic | 1 |
+| VO1 at the end of the loop bench's start-up, inside the DAC window, with site A and with all four sites (extracted core and site) | 0.254 to 0.766 V | 0.517 V, 0.463 V | 0.615 V, 0.573 V | 0.405 V, 0.327 V | loop | extracted core and site, other blocks schematic | 1 |
+| Lowest VO1 of any site above VREFL, room for site mismatch (15), comparator offset (10) and a 5 LSB guard (extracted core and site) | at least 30 mV | 172 mV | 201 mV | 147 mV | linearity | extracted core and site, other blocks schematic | 1 |
+| Highest VO1 of any site below VREFH, room for site mismatch (15), comparator offset (10) and a 5 LSB guard (extracted core and site) | at least 30 mV | 186 mV | 147 mV | 225 mV | linearity | extracted core and site, other blocks schematic | 1 |
 | VO1 with VDDA up and VDDL absent: the core is held off (extracted core and site) | at most 50 mV | 16.9 mV | 14.6 mV | 18.9 mV | startup | extracted core and site, other blocks schematic | 1 |
-| Offset step of the dithered search; 0.35 to 0.65 LSB keeps four codes within 1.3 LSB (schematic) | 0.35 to 0.65 LSB | 0.469 LSB | 0.371 LSB | 0.625 LSB | comparator | schematic | 1 |
+| Offset step of the dithered search with mismatch; 0.35 to 0.65 LSB keeps four codes within 1.3 LSB (schematic) | 0.35 to 0.65 LSB | 0.508 to 0.645 LSB (5 samples) |  |  | comparator | schematic | 1 |
 | Correct decisions 2 mV either side of the threshold at 0.15 V common mode (schematic) | at least 1 pass | 1 pass | 1 pass | 1 pass | comparator | schematic | 1 |
 | Correct decisions 2 mV either side of the threshold at 0.9 V common mode (schematic) | at least 1 pass | 1 pass | 1 pass | 1 pass | comparator | schematic | 1 |
-| DAC output within 0.25 LSB after a step from code 0 to 511, of the 250 ns before the latch fires (schematic) | at most 100 ns | 22.0 ns | 23.0 ns | 32.4 ns | dac | schematic | 1 |
+| Worst DAC error at the latch instant after the trial steps of a search, mid-scale carry included (schematic) | at most 0.1 LSB | 0.0375 LSB | 0.0507 LSB | 0.0649 LSB | dac | schematic | 1 |
+| Wrong decisions of a search on transistors (DAC, up-shifters, comparator) of a VO1 just above code 256 after a conversion at 255 (schematic) | at most 0 decisions | 0 decisions | 0 decisions | 0 decisions | dac | schematic | 1 |
+| Model's plain and dithered codes against a transistor search of site A at the corner, comparator offset and dither step from a comparator run at the same corner (extracted core and site) | at most 1 codes | 0 codes | 0 codes | 0 codes | model | model against extracted core and site, comparator and DAC schematic | 1 |
+| DAC output within 0.25 LSB after a step from code 0 to 511, of the 250 ns before the latch fires (schematic) | at most 100 ns | 67.4 ns | 45.9 ns | 87.4 ns | dac | schematic | 1 |
 | Up-shifter delay into the worst DAC bit load (schematic) | at most 50 ns | 5.85 ns | 6.63 ns | 6.51 ns | levels | schematic | 1 |
 | VDDL level at which the core and comparator are released, below the 1.08 V minimum (schematic) | 0.5 to 1 V | 0.787 V | 0.870 V | 0.663 V | levels | schematic | 1 |
 <!-- end of characteristics -->
@@ -102,7 +108,17 @@ Offsets are stored at the die temperature of the power-up and used at any other.
 
 ## Supply current
 
-The supply current row averages VDDA and VDDL over one dithered conversion at tt, with the sequencer as kit cells at transistor level and the reference taps excluded. It has no figure, because the sequencer's transistor run stops with "timestep too small" at a clock edge. With the sequencer's share from OpenSTA's power on the routed netlist, the current is 37.7 uA (12.7 uA for the analog blocks and up-shifters, 24.9 uA for the sequencer; current bench, tt). The estimate by block is 8 uA for the core, 10 uA for the comparator, 6 uA for the level shifters and DAC tree gates and 4 uA for the sequencer. The comparator alone draws 6.6 to 11.7 uA from the slow cold to the fast hot corners (comparator bench, schematic).
+The supply current row averages VDDA and VDDL over one dithered conversion at tt, with the sequencer as kit cells at transistor level and the reference taps excluded. It has no figure, because the sequencer's transistor run stops with "timestep too small" at a clock edge (signoff/pending). With the sequencer's share from OpenSTA's power on the routed netlist, the current is 37.8 uA (the supply_current_sta row above; current bench at tt in the run named above, extracted core and site, other blocks schematic):
+
+| Block | Current (uA) | Source |
+|---|---|---|
+| Core, sites, comparator, DAC tree and bias from VDDA | 12.8 | transistor run with the sequencer through d_cosim |
+| Up-shifters from VDDL | 0.019 | same run |
+| Output buffers from VDDL | 0.044 | same run |
+| Sequencer | 24.96 | OpenSTA, typical Liberty, gate-level activity of the same conversion |
+| Sum | 37.82 | |
+
+The comparator alone draws 6.43, 8.17 and 11.98 uA at ss_cold, tt and ff_hot (comparator bench, schematic, same run), so at ff_hot it is 2 uA over the 10 uA of the plan's budget.
 
 ## Layout
 
@@ -136,4 +152,4 @@ VO1 through both transients of the same run.
 
 The gradient read between sites B and A against the applied gradient at die temperatures of -40, 27 and 125 C, with its error below, converted through the derived S. This curve is from the real-number model at the tt fit around the sequencer RTL (`make plots-model`), because a sweep of 63 gradients is far too long for the transistors.
 
-`make plots` writes the VO1, system and calibration plots from a whole sign-off run's folders, `make plots-model` the gradient transfer, `make layout-png` the layout pictures, and `python3 tools/datasheet.py build/signoff/gyrat/spec/values.csv --run "..."` the table of characteristics. The plots need matplotlib, which CI does not install.
+`make plots` writes the VO1, system and calibration plots from a whole sign-off run's folders, `make plots-model` the gradient transfer, `make layout-png` the layout pictures, and `python3 tools/datasheet.py build/signoff/gyrat/spec/values.csv "RUN IN WORDS"` (and again with `--document README.md`) the table of characteristics. The plots need matplotlib, which CI does not install.
