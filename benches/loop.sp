@@ -47,7 +47,6 @@ let window_high = 0.766
 let start_tolerance = 1m
 
 * Vectors kept across the cases are made here, in the const plot, so that destroy leaves them.
-let running = 1
 let case = 0
 let vo1_start = -1
 let vo1_op = -1
@@ -55,7 +54,7 @@ let dc_db = -1000
 let peak_db = -1000
 
 * CASE 0 IS SITE A ALONE, CASE 1 ALL FOUR SITES AS IN THE POWER-UP WAIT
-while case < 2 & running = 1
+while case < 2
   if case = 1
     alterparam all = 1
     reset
@@ -70,7 +69,6 @@ while case < 2 & running = 1
   echo "vo1_v = $&vo1_start"
   if vo1_start < window_low | vo1_start > window_high
     echo "loop: case $&case: VO1 ends the start-up outside the DAC window $&window_low to $&window_high V, so no loop gain is printed"
-    let running = 0
     break
   end
 
@@ -103,12 +101,10 @@ while case < 2 & running = 1
   echo "loop_dc_db = $&dc_db"
   if dc_db < floor_db
     echo "loop: case $&case: the DC loop gain is below the $&floor_db dB of a core that runs, so no loop gain is printed (VO1 $&vo1_start V after the start-up, $&vo1_op V at the operating point)"
-    let running = 0
     break
   end
   if abs(vo1_op - vo1_start) > start_tolerance
     echo "error: the operating point puts VO1 at $&vo1_op V, not at the start-up's $&vo1_start V"
-    let running = 0
     break
   end
   echo "loop_gain_db = $&peak_db"

@@ -111,12 +111,20 @@ def crossing_time(times, values, level, tolerance=1e-4):
     raise FigureError(f"the supply never reaches {level} V")
 
 
-def check_window(vo1_mv, what):
-    """A VO1 outside the DAC window is a core that failed, not a figure."""
+def window_miss(vo1_mv):
+    """The first VO1 outside the DAC window, said in words, or None when all lie inside it."""
     low, high = WINDOW_V[0] * 1e3, WINDOW_V[1] * 1e3
     outside = [value for value in vo1_mv if not low <= value <= high]
     if outside:
-        raise FigureError(f"{what}: VO1 reaches {outside[0]:.1f} mV, outside the DAC window {low:.0f} to {high:.0f} mV")
+        return f"VO1 reaches {outside[0]:.1f} mV, outside the DAC window {low:.0f} to {high:.0f} mV"
+    return None
+
+
+def check_window(vo1_mv, what):
+    """A VO1 outside the DAC window is a core that failed, not a figure."""
+    miss = window_miss(vo1_mv)
+    if miss:
+        raise FigureError(f"{what}: {miss}")
 
 
 def core_settle_us(times, vo1_mv, start, what):
@@ -125,17 +133,14 @@ def core_settle_us(times, vo1_mv, start, what):
     A core whose VO1 ends the run outside the DAC window, or has not settled by its end, has not
     reached its operating point within the run, so its settling time is at least the run's length
     after start. That length is given, as a lower bound, and said on stderr. Each start-up run of
-    the bench lasts more than 35 us after its start, longer than the specification's 20 us.
+    the bench lasts 39 us or more after its start, longer than the specification's 20 us.
     """
-    low, high = WINDOW_V[0] * 1e3, WINDOW_V[1] * 1e3
+    miss = window_miss(vo1_mv[-1:])
     settle = settle_time(times, vo1_mv, start, SETTLE_BAND_MV)
-    if low <= vo1_mv[-1] <= high and settle is not None:
+    if miss is None and settle is not None:
         return settle * 1e6
     bound = (times[-1] - start) * 1e6
-    if not low <= vo1_mv[-1] <= high:
-        why = f"VO1 ends the run at {vo1_mv[-1]:.1f} mV, outside the DAC window {low:.0f} to {high:.0f} mV"
-    else:
-        why = "VO1 had not settled when the run ended"
+    why = miss or "VO1 had not settled when the run ended"
     print(f"startup: {what}: {why}; settling time given as the run's {bound:.2f} us after the start, a lower bound",
           file=sys.stderr)
     return bound
