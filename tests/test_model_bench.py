@@ -23,7 +23,8 @@ KNOWN = {
 
 
 # A known conversion: loaded taps, and the comparator's offset and dither step in volts.
-CONVERSION = {"vrefl": 0.2555, "vrefh": 0.7645, "offset_v": 0.07e-3, "dither_v": 0.45e-3}
+CONVERSION = {"vrefl": 0.2555, "vrefh": 0.7645, "offset_v": 0.07e-3, "dither_v": 0.45e-3,
+              "quarter_v": 0.22e-3, "three_quarter_v": 0.74e-3}
 
 
 def known_die(temp):
@@ -272,6 +273,8 @@ COMPARATOR_LOG = """comparator tt
 offset_mv = 0.068
 offset_signed_mv = -0.068
 dither_lsb = 0.469
+dither_quarter_lsb = 0.231
+dither_three_quarter_lsb = 0.702
 """
 
 
@@ -279,6 +282,8 @@ def test_parse_comparator_known_answer():
     values = bench.parse_comparator(COMPARATOR_LOG)
     assert values["offset_v"] == pytest.approx(-0.068e-3)
     assert values["dither_v"] == pytest.approx(0.469e-3)
+    assert values["quarter_v"] == pytest.approx(0.231e-3)
+    assert values["three_quarter_v"] == pytest.approx(0.702e-3)
 
 
 @pytest.mark.parametrize("text", [
@@ -287,6 +292,9 @@ def test_parse_comparator_known_answer():
     COMPARATOR_LOG.replace("dither_lsb = 0.469", "dither_lsb = x"),
     COMPARATOR_LOG.replace("dither_lsb = 0.469", "dither_lsb = -0.469"),
     COMPARATOR_LOG + "dither_lsb = 0.5\n",
+    COMPARATOR_LOG.replace("dither_quarter_lsb = 0.231\n", ""),
+    # levels out of order: the quarter and three-quarter steps swapped
+    COMPARATOR_LOG.replace("0.231", "0.999").replace("0.702", "0.231"),
 ])
 def test_parse_comparator_fails_on_missing_garbled_or_repeated_figures(text):
     with pytest.raises(bench.BenchError):
@@ -338,3 +346,25 @@ def test_search_figures_count_the_worse_search_in_either_order():
     for plain, dithered in ((256, 259), (259, 256)):
         found = dict(near, plain=plain, dithered=dithered)
         assert bench.search_figures(found, params)["search_code_difference"] == 3
+
+
+# WORST GRADIENT OVER PHASE
+def test_phase_figures_add_the_noise_to_the_averaged_bound():
+    params = bench.fit(known_fit_runs(), CONVERSION)
+    figures = bench.phase_figures(params, 27.0, 0.15)
+    assert figures["gradient_worst_averaged_c"] == pytest.approx(figures["gradient_worst_averaged_quantised_c"] + 0.15)
+    # 1 LSB of rounding and 0.4 LSB of settling over four conversions, plus the slope error
+    assert 1.1 < figures["gradient_worst_averaged_quantised_c"] < 1.6
+    assert figures["gradient_grid_plain_c"] <= figures["gradient_worst_plain_c"]
+    assert figures["gradient_worst_plain_c"] >= figures["gradient_worst_averaged_quantised_c"]
+
+
+def test_phase_figures_need_a_noise_figure_and_a_die_temperature(monkeypatch):
+    params = bench.fit(known_fit_runs(), CONVERSION)
+    with pytest.raises(bench.BenchError):
+        bench.phase_figures(params, 27.0, math.nan)
+    monkeypatch.setenv("SIGNOFF_TDIE", "warm")
+    with pytest.raises(bench.BenchError):
+        bench.die_temperature()
+    monkeypatch.setenv("SIGNOFF_TDIE", "27")
+    assert bench.die_temperature() == 27.0

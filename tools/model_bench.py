@@ -7,12 +7,14 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from figures import FigureError, read_table  # noqa: E402
+from figures import FigureError, derived_slope, noise, read_table  # noqa: E402
+from phase_sweep import SweepError, gradient_bound, gradient_errors, level_thresholds, worst_error  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCE = ROOT / "model" / "gyrat_analog.sv"
 LINES_SOURCE = ROOT / "circuits" / "gyrat_lines.spice"
 COMPARATOR_BENCH = ROOT / "benches" / "comparator.sp"
+NOISE_BENCH = ROOT / "benches" / "noise.sp"
 
 # TEMPERATURES
 # The model is fitted at three die temperatures and compared at five others.
@@ -30,6 +32,13 @@ SITES = "abcd"
 BITS = 9
 SLOT_NS = 500              # one trial a clock cycle at 2 MHz
 SEARCH_MOVES = 6           # trials a transistor search may take from the model's code
+
+# WORST GRADIENT OVER PHASE
+# Each conversion's settling error is taken at the ceiling of the decision_settle_error row, which
+# the decision bench holds at every corner in the same sign-off.
+SETTLE_LSB = 0.1
+PLAIN_SEARCHES = 2
+AVERAGED_SEARCHES = 32
 
 # VO1 outside this range means the core did not start or the operating point failed.
 VO1_RANGE = (0.2, 0.9)
@@ -124,14 +133,22 @@ def check_deck(header, netlist):
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def comparator_deck(header, netlist):
-    """The comparator bench's own deck, with the corner's header and netlist in front."""
-    if not COMPARATOR_BENCH.is_file():
-        raise BenchError(f"{COMPARATOR_BENCH} is missing")
-    body = COMPARATOR_BENCH.read_text().splitlines()[1:]
+def bench_deck(bench, title, header, netlist):
+    """A bench's own deck, with the corner's header and netlist in front."""
+    if not bench.is_file():
+        raise BenchError(f"{bench} is missing")
+    body = bench.read_text().splitlines()[1:]
     body = [line.replace(".include circuits/", f".include {ROOT / 'circuits'}/") for line in body]
-    return "\n".join(["Gyrat model: comparator offset and dither step at this corner",
-                      f".include {header}", f".include {netlist}", *body, ""])
+    return "\n".join([title, f".include {header}", f".include {netlist}", *body, ""])
+
+
+def comparator_deck(header, netlist):
+    return bench_deck(COMPARATOR_BENCH, "Gyrat model: comparator offset and dither levels at this corner",
+                      header, netlist)
+
+
+def noise_deck(header, netlist):
+    return bench_deck(NOISE_BENCH, "Gyrat model: noise at the comparator input at this corner", header, netlist)
 
 
 def decision_lines(measure, name, indent):
@@ -344,9 +361,9 @@ def search_deck(header, netlist, offset_v, dither_v):
 
 # READING
 def parse_comparator(text):
-    """Offset and dither step in volts from the comparator bench's printed figures."""
+    """Offset and the three dither steps in volts from the comparator bench's printed figures."""
     values = {}
-    for name in ("offset_signed_mv", "dither_lsb"):
+    for name in ("offset_signed_mv", "dither_lsb", "dither_quarter_lsb", "dither_three_quarter_lsb"):
         found = re.findall(rf"^\s*{name} = (\S+)\s*$", text, re.MULTILINE)
         if len(found) != 1:
             raise BenchError(f"the comparator run printed {name} {len(found)} times, not once")
@@ -356,10 +373,13 @@ def parse_comparator(text):
             raise BenchError(f"the comparator run printed {name} = {found[0]!r}")
         if not math.isfinite(values[name]):
             raise BenchError(f"the comparator run printed {name} = {found[0]}")
-    if not 0 < values["dither_lsb"] < 2:
-        raise BenchError(f"dither step of {values['dither_lsb']} LSB is not a step the comparator makes")
-    # The comparator bench states both in units of the nominal 1 mV LSB.
-    return {"offset_v": values["offset_signed_mv"] * 1e-3, "dither_v": values["dither_lsb"] * 1e-3}
+    steps = (values["dither_quarter_lsb"], values["dither_lsb"], values["dither_three_quarter_lsb"])
+    if not 0 < steps[0] < steps[1] < steps[2] < 2:
+        raise BenchError(f"dither steps of {steps} LSB are not steps the comparator makes")
+    # The comparator bench states every figure in units of the nominal 1 mV LSB.
+    return {"offset_v": values["offset_signed_mv"] * 1e-3, "dither_v": values["dither_lsb"] * 1e-3,
+            "quarter_v": values["dither_quarter_lsb"] * 1e-3,
+            "three_quarter_v": values["dither_three_quarter_lsb"] * 1e-3}
 
 
 def parse_search(text):
@@ -475,6 +495,8 @@ def fit(vo1, conversion, centre=FIT_CENTRE, temps=FIT_TEMPS):
         "Vrefh": conversion["vrefh"],
         "ComparatorOffset": conversion["offset_v"],
         "DitherStep": conversion["dither_v"],
+        "DitherQuarterStep": conversion["quarter_v"],
+        "DitherThreeQuarterStep": conversion["three_quarter_v"],
         "offsets": offsets,
     }
 
@@ -497,12 +519,12 @@ def testbench(params):
 module model_check;
   logic [3:0] sel = 4'b0001;
   logic [8:0] dac = 9'd0;
-  logic strobe = 1'b0, dither = 1'b0, en_a = 1'b1;
+  logic strobe = 1'b0, dither = 1'b0, dither_quarter = 1'b0, en_a = 1'b1;
   wire decision;
 
   gyrat_analog #(
 `include "fit.svh"
-  ) dut (.sel, .dac, .strobe, .dither, .en_a, .decision);
+  ) dut (.sel, .dac, .strobe, .dither, .dither_quarter, .en_a, .decision);
 
   // A 9-bit search through the model's DAC and comparator, as the sequencer runs it.
   task automatic search(output logic [8:0] code);
@@ -683,8 +705,23 @@ def main():
             raise BenchError(f"point {number}: the model's search gave {plain} and {dithered}, "
                              f"not {expected[0]} and {expected[1]} for VO1 = {vo1:.4f} V")
 
+    # noise at the comparator input, for the averaged gradient
+    noise_folder = folder / "noise"
+    noise_folder.mkdir(exist_ok=True)
+    (noise_folder / "noise.sp").write_text(noise_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]))
+    check_ngspice_log(run(["ngspice", "-b", "noise.sp"], noise_folder, "run.log"), "noise run")
+    temp = die_temperature()
+    try:
+        noise_figures = dict(noise(noise_folder, temp))
+    except FigureError as error:
+        raise BenchError(f"noise run: {error}") from error
+    if "noise_gradient_32_c" not in noise_figures:
+        raise BenchError("the noise run gave no figure at 32 searches")
+
     for name, value in fit_figures(params).items():
         print(f"{name} = {value:.6g}")
+    for name, value in phase_figures(params, temp, noise_figures["noise_gradient_32_c"]).items():
+        print(f"{name} = {value:.4f}")
     for name, value in compare(model, transistors, cases).items():
         print(f"{name} = {value:.4f}")
     for name, value in search_figures(transistor_search, params).items():
@@ -714,6 +751,44 @@ def search_figures(transistor_search, params):
         "dither_step_mv": params["DitherStep"] * 1e3,
         "vrefl_loaded_v": params["Vrefl"],
         "vrefh_loaded_v": params["Vrefh"],
+    }
+
+
+def die_temperature():
+    text = os.environ.get("SIGNOFF_TDIE", "")
+    try:
+        temp = float(text)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_TDIE is {text!r}, not a die temperature")
+    if not -40.0 <= temp <= 125.0:
+        raise BenchError(f"die temperature {temp} C is outside -40 to 125 C")
+    return temp
+
+
+def phase_figures(params, temp, noise_32_c):
+    """Worst error of a 10 C gradient over quantisation phase, at 2 and at 32 searches (C)."""
+    thresholds = level_thresholds(params["ComparatorOffset"], params["DitherStep"],
+                                  params["DitherQuarterStep"], params["DitherThreeQuarterStep"])
+    offsets = (params["offsets"][0], params["offsets"][1])
+    taps = (params["Vrefl"], params["Vrefh"])
+    slope = derived_slope(temp)
+    if not (math.isfinite(noise_32_c) and noise_32_c > 0):
+        raise BenchError(f"noise at 32 searches of {noise_32_c} C is not a figure")
+    try:
+        plain = gradient_bound(params, offsets, thresholds, *taps, temp, slope, PLAIN_SEARCHES, SETTLE_LSB)
+        averaged = gradient_bound(params, offsets, thresholds, *taps, temp, slope, AVERAGED_SEARCHES, SETTLE_LSB)
+        grid = worst_error(gradient_errors(params, offsets, thresholds, *taps, temp, slope, PLAIN_SEARCHES,
+                                           SETTLE_LSB, steps=8))
+    except SweepError as error:
+        raise BenchError(str(error)) from error
+    return {
+        "gradient_worst_plain_c": plain,
+        "gradient_grid_plain_c": grid,
+        "gradient_worst_averaged_quantised_c": averaged,
+        "gradient_noise_32_c": noise_32_c,
+        "gradient_worst_averaged_c": averaged + noise_32_c,
+        "dither_quarter_mv": params["DitherQuarterStep"] * 1e3,
+        "dither_three_quarter_mv": params["DitherThreeQuarterStep"] * 1e3,
     }
 
 
