@@ -15,6 +15,7 @@ module current_window;
   logic        rst_n = 1'b0;
   logic        enable = 1'b0;
   logic        skip_cal = 1'b1;
+  logic [1:0]  average = 2'd0;
   logic        read = 1'b0;
   logic [1:0]  site_p = '0, site_q = '0;
   logic [1:0]  offset_sel = '0;
@@ -27,7 +28,7 @@ module current_window;
   wire         busy, cal_done, valid, overrange;
   wire  [3:0]  sel;
   wire  [8:0]  dac;
-  wire         strobe, dither, en_a;
+  wire         strobe, dither, dither_quarter, en_a;
 
 `ifdef ROUTED
   gyrat_seq dut (.*);

@@ -13,6 +13,7 @@ module gradient_transfer;
   logic               rst_n = 1'b0;
   logic               enable = 1'b0;
   logic               skip_cal = 1'b0;
+  logic        [1:0]  average = 2'd0;
   logic               read = 1'b0;
   logic        [1:0]  site_p = '0, site_q = '0;
   logic        [1:0]  offset_sel = '0;
@@ -24,12 +25,12 @@ module gradient_transfer;
   logic               busy, cal_done, valid, overrange;
   logic        [3:0]  sel;
   logic        [8:0]  dac;
-  logic               strobe, dither, en_a;
+  logic               strobe, dither, dither_quarter, en_a;
   logic               decision;
 
   gyrat_seq dut (.*);
 
-  gyrat_analog analog (.sel, .dac, .strobe, .dither, .en_a, .decision);
+  gyrat_analog analog (.sel, .dac, .strobe, .dither, .dither_quarter, .en_a, .decision);
 
   always #(Period / 2) clk = ~clk;
 

@@ -3,7 +3,7 @@
 
 module gyrat_seq_cosim (
   input  wire [5:0]  from_spice,
-  output wire [19:0] to_spice
+  output wire [20:0] to_spice
 );
 
   // PORT MAPPING
@@ -12,12 +12,13 @@ module gyrat_seq_cosim (
   wire [10:0] offset_rdata;
   wire [12:0] gradient;
   wire [11:0] reading;
-  wire        busy, cal_done, valid, overrange, strobe, dither, en_a;
+  wire        busy, cal_done, valid, overrange, strobe, dither, dither_quarter, en_a;
   wire [3:0]  sel;
   wire [8:0]  dac;
   reg         read = 1'b0;
   reg  [1:0]  site_p = 2'd0, site_q = 2'd0, offset_sel = 2'd0;
   reg         offset_we = 1'b0;
+  reg  [1:0]  average = 2'd0;          // the system bench converts at 2 searches
   reg  [10:0] offset_wdata = 11'd0;
   reg         started = 1'b0;
 
@@ -27,34 +28,37 @@ module gyrat_seq_cosim (
   // held low for the first nanosecond of each run to make the first real level an event.
   // The output bridges drive a fixed 1.2 V while VDDL still ramps. Holding the outputs low through
   // the ramp instead stopped the ff_hot run with "timestep too small" at their release.
-  wire [19:0] outputs = {en_a, sel, dac, strobe, dither, busy, cal_done, valid, overrange};
-  assign to_spice = started ? outputs : 20'd0;
+  wire [20:0] outputs = {en_a, sel, dac, strobe, dither, dither_quarter, busy, cal_done, valid,
+                         overrange};
+  assign to_spice = started ? outputs : 21'd0;
   initial #1 started = 1'b1;
 
   gyrat_seq_gates sequencer (
-    .clk          (clk),
-    .rst_n        (rst_n),
-    .enable       (enable),
-    .skip_cal     (skip_cal),
-    .read         (read),
-    .site_p       (site_p),
-    .site_q       (site_q),
-    .offset_sel   (offset_sel),
-    .offset_we    (offset_we),
-    .offset_wdata (offset_wdata),
-    .offset_rdata (offset_rdata),
-    .gradient     (gradient),
-    .reading      (reading),
-    .busy         (busy),
-    .cal_done     (cal_done),
-    .valid        (valid),
-    .overrange    (overrange),
-    .sel          (sel),
-    .dac          (dac),
-    .strobe       (strobe),
-    .dither       (dither),
-    .en_a         (en_a),
-    .decision     (decision)
+    .clk            (clk),
+    .rst_n          (rst_n),
+    .enable         (enable),
+    .skip_cal       (skip_cal),
+    .average        (average),
+    .read           (read),
+    .site_p         (site_p),
+    .site_q         (site_q),
+    .offset_sel     (offset_sel),
+    .offset_we      (offset_we),
+    .offset_wdata   (offset_wdata),
+    .offset_rdata   (offset_rdata),
+    .gradient       (gradient),
+    .reading        (reading),
+    .busy           (busy),
+    .cal_done       (cal_done),
+    .valid          (valid),
+    .overrange      (overrange),
+    .sel            (sel),
+    .dac            (dac),
+    .strobe         (strobe),
+    .dither         (dither),
+    .dither_quarter (dither_quarter),
+    .en_a           (en_a),
+    .decision       (decision)
   );
 
   function automatic string site_name(input [3:0] mask);

@@ -13,7 +13,7 @@ set_timing_derate -late 1.05
 # The microcontroller launches its inputs and samples our outputs at the rising edge of the
 # clock it sends, so a fifth of the period goes to its side. rst_n is released the same way,
 # so recovery and removal are timed like any input.
-set mcu_inputs [get_ports {rst_n enable skip_cal read site_p* site_q* offset_sel* offset_we offset_wdata*}]
+set mcu_inputs [get_ports {rst_n enable skip_cal average* read site_p* site_q* offset_sel* offset_we offset_wdata*}]
 set mcu_outputs [get_ports {offset_rdata* gradient* reading* busy cal_done valid overrange}]
 
 set_input_delay -clock clk -max 100 $mcu_inputs
@@ -22,10 +22,10 @@ set_output_delay -clock clk -max 100 $mcu_outputs
 set_output_delay -clock clk -min 0 $mcu_outputs
 
 # ANALOG INTERFACE
-# The DAC code and the dither must reach the DAC and settle before the latch fires at the
-# falling edge: 50 ns for the up-shifter and 100 ns of DAC settling.
-set_output_delay -clock clk -clock_fall -max 150 [get_ports {dac* dither}]
-set_output_delay -clock clk -clock_fall -min 0 [get_ports {dac* dither}]
+# The DAC code and both dither legs must reach the DAC and the comparator and settle before
+# the latch fires at the falling edge: 50 ns for the up-shifter and 100 ns of settling.
+set_output_delay -clock clk -clock_fall -max 150 [get_ports {dac* dither dither_quarter}]
+set_output_delay -clock clk -clock_fall -min 0 [get_ports {dac* dither dither_quarter}]
 
 # A site change settles over several cycles, so sel and en_a only need to arrive within the cycle.
 set_output_delay -clock clk -max 100 [get_ports {sel* en_a}]

@@ -18,16 +18,22 @@ module gyrat_analog #(
 
   // CONVERSION
   // The design's reference taps, and the comparator bench's offset and step at tt (schematic).
-  parameter real Vrefl            = 0.254,          // V
-  parameter real Vrefh            = 0.766,          // V
-  parameter real ComparatorOffset = 0.068e-3,       // V, mean of the two thresholds
-  parameter real DitherStep       = 0.469e-3,       // V, threshold change when dither rises
-  parameter real DecisionDelay    = 20.0            // ns, strobe to decision
+  // The quarter and three-quarter drops are today's step scaled by 1/2 and 3/2 (0.938 of the
+  // design's 1/4 and 3/4 LSB, as the step is of 1/2 LSB) until a comparator run with the
+  // quarter leg gives them.
+  parameter real Vrefl                  = 0.254,          // V
+  parameter real Vrefh                  = 0.766,          // V
+  parameter real ComparatorOffset       = 0.068e-3,       // V, mean of the level 0 and level 2 thresholds
+  parameter real DitherStep             = 0.469e-3,       // V, level 2 threshold below level 0
+  parameter real DitherQuarterStep      = 0.2345e-3,      // V, level 1 threshold below level 0
+  parameter real DitherThreeQuarterStep = 0.7035e-3,      // V, level 3 threshold below level 0
+  parameter real DecisionDelay          = 20.0            // ns, strobe to decision
 ) (
-  input  logic [3:0] sel,      // one-hot site select from the sequencer (all four during the wait)
+  input  logic [3:0] sel,            // one-hot site select from the sequencer (all four during the wait)
   input  logic [8:0] dac,
-  input  logic       strobe,   // latch fires while high (see rtl/gyrat_seq.sv)
-  input  logic       dither,
+  input  logic       strobe,         // latch fires while high (see rtl/gyrat_seq.sv)
+  input  logic       dither,         // 1/2 LSB leg
+  input  logic       dither_quarter, // 1/4 LSB leg
   input  logic       en_a,
   output logic       decision
 );
@@ -103,12 +109,24 @@ module gyrat_analog #(
   endfunction
 
   // COMPARATOR
-  // Decision is high when VO1 is above VDAC by more than the threshold. Dither lowers the
-  // threshold by one step, so the second search reads as if VO1 were higher.
+  // Decision is high when VO1 is above VDAC by more than the threshold. The dither level,
+  // 2*dither + dither_quarter in quarter LSB, lowers the threshold, so a dithered search reads
+  // as if VO1 were higher.
+  function automatic real level_threshold(input logic [1:0] level);
+    case (level)
+      2'd1:    return ComparatorOffset + DitherStep / 2.0 - DitherQuarterStep;
+      2'd2:    return ComparatorOffset - DitherStep / 2.0;
+      2'd3:    return ComparatorOffset + DitherStep / 2.0 - DitherThreeQuarterStep;
+      default: return ComparatorOffset + DitherStep / 2.0;
+    endcase
+  endfunction
+
+  // An unknown leg, left unconnected for example, gives an unknown decision rather than a level.
+  // Icarus 13 gives a wrong $isunknown on some concatenations, so a reduction XOR is used.
   function automatic logic compare();
-    real threshold;
-    threshold = ComparatorOffset + (dither ? -DitherStep / 2.0 : DitherStep / 2.0);
-    return (vo1 - vdac) > threshold;
+    if ((dither ^ dither_quarter) === 1'bx)
+      return 1'bx;
+    return (vo1 - vdac) > level_threshold({dither, dither_quarter});
   endfunction
 
   always @(posedge strobe) begin

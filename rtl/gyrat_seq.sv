@@ -4,6 +4,7 @@ module gyrat_seq (
   input  logic               rst_n,
   input  logic               enable,
   input  logic               skip_cal,
+  input  logic        [1:0]  average,
   input  logic               read,
   input  logic        [1:0]  site_p,
   input  logic        [1:0]  site_q,
@@ -21,6 +22,7 @@ module gyrat_seq (
   output logic        [8:0]  dac,
   output logic               strobe,
   output logic               dither,
+  output logic               dither_quarter,
   output logic               en_a,
   input  logic               decision
 );
@@ -28,6 +30,11 @@ module gyrat_seq (
   localparam int WaitCycles   = 48;
   localparam int SettleCycles = 16;
   localparam int LastTrial    = 9;   // cycle 0 of a search presets the MSB trial, 1 to 9 decide
+
+  // Searches a conversion, from average. The reserved value 2'd3 acts as 2'd0.
+  localparam logic [1:0] TwoSearches       = 2'd0;
+  localparam logic [1:0] EightSearches     = 2'd1;
+  localparam logic [1:0] ThirtyTwoSearches = 2'd2;
 
   typedef enum logic [1:0] {WAIT, IDLE, SETTLE, SEARCH} phase_t;
 
@@ -43,8 +50,9 @@ module gyrat_seq (
   logic        [1:0] site;
   logic        [1:0] site_q_held;
   logic              trial;
-  logic              second;
-  logic        [8:0] first_result;
+  logic        [1:0] mode;           // average latched at the start of a calibration or reading
+  logic        [4:0] search_index;   // search within the conversion
+  logic       [13:0] total;          // rounding half plus the results so far
   logic              rail_seen;
 
   // OFFSETS AND CALIBRATION SCRATCH
@@ -55,7 +63,10 @@ module gyrat_seq (
 
   // DECODE
   logic              enable_rise, read_rise, converting, abort;
-  logic              search_end, rail;
+  logic              search_end, rail, last_search;
+  logic        [1:0] average_mode;
+  logic        [4:0] final_index;
+  logic       [13:0] rounding_half, sum;
   logic        [8:0] trial_bit, trial_next;
   logic        [9:0] code;
   logic signed [10:0] site_offset, code_difference;
@@ -77,8 +88,33 @@ module gyrat_seq (
   assign trial_next = (dac & ~trial_bit) | (decision ? trial_bit : 9'd0) | (trial_bit >> 1);
   assign rail       = (trial_next == 9'd0) || (trial_next == 9'd511);
 
-  // Both searches are summed, so the code is in half-LSB units.
-  assign code = {1'b0, first_result} + {1'b0, trial_next};
+  // The code is the mean of the N results in half-LSB units, 2*sum/N, rounded half up: the
+  // shift drops log2(N/2) bits, and the total starts at half the weight of the lowest bit kept
+  // (2 at 8 searches, 8 at 32, none at two, where the code is the plain sum).
+  assign average_mode = (average == 2'd3) ? TwoSearches : average;
+
+  always_comb begin
+    case (mode)
+      EightSearches: begin
+        final_index   = 5'd7;
+        rounding_half = 14'd2;
+      end
+      ThirtyTwoSearches: begin
+        final_index   = 5'd31;
+        rounding_half = 14'd8;
+      end
+      default: begin
+        final_index   = 5'd1;
+        rounding_half = 14'd0;
+      end
+    endcase
+  end
+
+  assign last_search = search_index == final_index;
+  assign sum         = total + {5'd0, trial_next};
+
+  assign code = (mode == EightSearches)     ? sum[11:2] :
+                (mode == ThirtyTwoSearches) ? sum[13:4] : sum[9:0];
 
   always_comb begin
     case (site)
@@ -103,9 +139,14 @@ module gyrat_seq (
     endcase
   end
 
-  assign busy   = (phase != IDLE) || (enable && pending);
-  assign dither = second;
-  assign en_a   = enable & started;
+  assign busy = (phase != IDLE) || (enable && pending);
+  assign en_a = enable & started;
+
+  // The two low bits of the search index are the dither legs, so the level in quarter LSB,
+  // 2*dither + dither_quarter, runs 0, 2, 1, 3 at 8 and 32 searches and 0, 2 at two: the half
+  // leg alternates at every count, and every four searches use each level once.
+  assign dither         = search_index[0];
+  assign dither_quarter = search_index[1];
 
   // The trial flag changes only at the rising edge, while the inverted clock is low, so strobe cannot glitch.
   // Enable falling mid-trial ends the strobe at once instead of at the next edge.
@@ -125,8 +166,9 @@ module gyrat_seq (
       site         <= '0;
       site_q_held  <= '0;
       trial        <= 1'b0;
-      second       <= 1'b0;
-      first_result <= '0;
+      mode         <= TwoSearches;
+      search_index <= '0;
+      total        <= '0;
       rail_seen    <= 1'b0;
       code_a       <= '0;
       diff_b       <= '0;
@@ -163,17 +205,17 @@ module gyrat_seq (
         valid <= 1'b0;
 
       if (enable_rise) begin
-        phase  <= WAIT;
-        count  <= '0;
-        sel    <= 4'b1111;
-        trial  <= 1'b0;
-        second <= 1'b0;
+        phase        <= WAIT;
+        count        <= '0;
+        sel          <= 4'b1111;
+        trial        <= 1'b0;
+        search_index <= '0;
       end else if (abort) begin
-        phase  <= IDLE;
-        count  <= '0;
-        sel    <= 4'b1111;
-        trial  <= 1'b0;
-        second <= 1'b0;
+        phase        <= IDLE;
+        count        <= '0;
+        sel          <= 4'b1111;
+        trial        <= 1'b0;
+        search_index <= '0;
       end else begin
         case (phase)
           WAIT: begin
@@ -191,12 +233,14 @@ module gyrat_seq (
               sel <= 4'b1111;
             end else if (pending) begin
               calibrating <= 1'b1;
+              mode        <= average_mode;
               site        <= 2'd0;
               sel         <= sel | onehot(2'd0);
               phase       <= SETTLE;
               count       <= '0;
             end else if (read_rise) begin
               calibrating <= 1'b0;
+              mode        <= average_mode;
               at_q        <= 1'b0;
               site        <= site_p;
               site_q_held <= site_q;
@@ -216,6 +260,7 @@ module gyrat_seq (
               phase <= SEARCH;
               count <= '0;
               dac   <= 9'h100;
+              total <= rounding_half;
             end else begin
               count <= count + 1'b1;
             end
@@ -236,13 +281,13 @@ module gyrat_seq (
               if (!calibrating && rail)
                 rail_seen <= 1'b1;
 
-              if (!second) begin
-                first_result <= trial_next;
-                second       <= 1'b1;
+              if (!last_search) begin
+                total        <= sum;
+                search_index <= search_index + 1'b1;
                 dac          <= 9'h100;
               end else begin
-                second <= 1'b0;
-                dac    <= trial_next;
+                search_index <= '0;
+                dac          <= trial_next;
 
                 // calibration store
                 if (calibrating) begin

@@ -11,6 +11,7 @@ module logic_bench;
   logic               rst_n = 1'b0;
   logic               enable = 1'b0;
   logic               skip_cal = 1'b0;
+  logic        [1:0]  average = 2'd0;
   logic               read = 1'b0;
   logic        [1:0]  site_p = '0, site_q = '0;
   logic        [1:0]  offset_sel = '0;
@@ -22,7 +23,7 @@ module logic_bench;
   logic               busy, cal_done, valid, overrange;
   logic        [3:0]  sel;
   logic        [8:0]  dac;
-  logic               strobe, dither, en_a;
+  logic               strobe, dither, dither_quarter, en_a;
   logic               decision;
 
 `ifdef GATES
@@ -31,7 +32,7 @@ module logic_bench;
   gyrat_seq dut (.*);
 `endif
 
-  gyrat_analog analog (.sel, .dac, .strobe, .dither, .en_a, .decision);
+  gyrat_analog analog (.sel, .dac, .strobe, .dither, .dither_quarter, .en_a, .decision);
 
   // A second copy of the model, strobed on one site at a time, gives each site's VO1 to the
   // expectations.
@@ -39,7 +40,7 @@ module logic_bench;
   logic       probe_strobe = 1'b0;
   logic       probe_decision;
   gyrat_analog probe (.sel(probe_sel), .dac(9'd0), .strobe(probe_strobe), .dither(1'b0),
-                      .en_a(1'b1), .decision(probe_decision));
+                      .dither_quarter(1'b0), .en_a(1'b1), .decision(probe_decision));
 
   always #(Period / 2) clk = ~clk;
 
@@ -115,15 +116,25 @@ module logic_bench;
   // DAC ARITHMETIC
   // Tap k of the string is VREFL + k LSB. A search keeps a bit while VO1 is above the tap by
   // more than the comparator's threshold, so it ends at the highest such tap, clipped to 0 and
-  // 511. Dither moves the threshold from half a step above the offset to half a step below.
+  // 511. Level 0 puts the threshold half a step above the offset and level 2 half a step below;
+  // levels 1 and 3 are their own drops below level 0.
   function automatic real lsb();
     return (analog.Vrefh - analog.Vrefl) / 512.0;
   endfunction
 
-  function automatic real position(input int site, input bit dithered);
-    real threshold;
-    threshold = analog.ComparatorOffset + (dithered ? -0.5 : 0.5) * analog.DitherStep;
-    return (site_vo1[site] - threshold - analog.Vrefl) / lsb();
+  function automatic real threshold(input int level);
+    real top;
+    top = analog.ComparatorOffset + 0.5 * analog.DitherStep;
+    case (level)
+      1:       return top - analog.DitherQuarterStep;
+      2:       return top - analog.DitherStep;
+      3:       return top - analog.DitherThreeQuarterStep;
+      default: return top;
+    endcase
+  endfunction
+
+  function automatic real position(input int site, input int level);
+    return (site_vo1[site] - threshold(level) - analog.Vrefl) / lsb();
   endfunction
 
   function automatic int search_result(input real x);
@@ -136,37 +147,77 @@ module logic_bench;
     return $abs(x - $floor(x + 0.5)) < Tolerance;
   endfunction
 
-  function automatic int expected_search(input int site, input bit dithered);
-    return search_result(position(site, dithered));
+  function automatic int expected_search(input int site, input int level);
+    return search_result(position(site, level));
+  endfunction
+
+  // AVERAGING
+  // average selects 2, 8 or 32 searches a conversion; the reserved 3 acts as 2. count_now is
+  // the count the sequencer latched for the calibration or reading in progress.
+  int count_now = 2;
+
+  function automatic int searches_for(input logic [1:0] value);
+    case (value)
+      2'd1:    return 8;
+      2'd2:    return 32;
+      default: return 2;
+    endcase
+  endfunction
+
+  // Dither level of search n of a conversion, in quarter LSB.
+  function automatic int level_of(input int n, input int count);
+    int four_levels [4] = '{0, 2, 1, 3};
+    if (count == 2)
+      return (n % 2 == 0) ? 0 : 2;
+    return four_levels[n % 4];
+  endfunction
+
+  function automatic int search_sum(input int site, input int count);
+    int sum;
+    sum = 0;
+    for (int n = 0; n < count; n++)
+      sum += expected_search(site, level_of(n, count));
+    return sum;
+  endfunction
+
+  // The code is the mean of the N searches in half-LSB units, rounded half up:
+  // code = floor(2 * sum / N + 1/2).
+  function automatic int expected_code_at(input int site, input int count);
+    return int'($floor(2.0 * search_sum(site, count) / count + 0.5));
   endfunction
 
   function automatic int expected_code(input int site);
-    return expected_search(site, 1'b0) + expected_search(site, 1'b1);
+    return expected_code_at(site, count_now);
   endfunction
 
+  // Overrange: any search of the conversion at a rail.
   function automatic bit expected_rail(input int site);
-    int first, second;
-    first = expected_search(site, 1'b0);
-    second = expected_search(site, 1'b1);
-    return first == 0 || first == 511 || second == 0 || second == 511;
+    int result;
+    for (int n = 0; n < count_now; n++) begin
+      result = expected_search(site, level_of(n, count_now));
+      if (result == 0 || result == 511)
+        return 1'b1;
+    end
+    return 1'b0;
   endfunction
 
-  // VO1 in half-LSB above the comparator's undithered threshold, before any rounding.
+  // VO1 in half-LSB above the comparator's level 0 threshold, before any rounding.
   function automatic real ideal_code(input int site);
-    return 2.0 * position(site, 1'b0);
+    return 2.0 * position(site, 0);
   endfunction
 
-  // With an exact half step, floor(x) + floor(x + 1/2) = floor(2x). The model's step is not
-  // exactly half an LSB, so its code may differ from floor(2x) by one half-LSB.
+  // With exact steps, floor(x) + floor(x + 1/2) = floor(2x) at two searches, and the four levels
+  // sum to floor(4x), which rounds to the nearest of 2x. The model's steps are not exact, so its
+  // code may differ from those by one half-LSB.
   task automatic check_identity(input int site);
     real x;
-    int  code;
-    x = position(site, 1'b0);
+    int  code, exact;
+    x = position(site, 0);
     code = expected_code(site);
+    exact = int'($floor(2.0 * x + (count_now == 2 ? 0.0 : 0.5)));
     if (x > 1.0 && x < 510.0 && !near_tap(x) && !near_tap(2.0 * x))
-      check(code - int'($floor(2.0 * x)) >= -1 && code - int'($floor(2.0 * x)) <= 1,
-            $sformatf("site %s code %0d against floor(2x) = %0d", site_name(site), code,
-                      int'($floor(2.0 * x))));
+      check(code - exact >= -1 && code - exact <= 1,
+            $sformatf("site %s code %0d against %0d from 2x", site_name(site), code, exact));
   endtask
 
   // Expectations must not sit on a tap, where the model may round either way.
@@ -175,21 +226,28 @@ module logic_bench;
   endfunction
 
   task automatic check_clear_of_taps(input int site);
-    check(!near_tap_in_range(position(site, 1'b0)) && !near_tap_in_range(position(site, 1'b1)),
-          $sformatf("site %s VO1 clear of a tap", site_name(site)));
+    bit clear;
+    clear = 1'b1;
+    for (int level = 0; level < 4; level++)
+      clear &= !near_tap_in_range(position(site, level));
+    check(clear, $sformatf("site %s VO1 clear of a tap", site_name(site)));
   endtask
 
   // SEARCH MONITOR
   // The latch fires at the falling edge and the sequencer samples its decision at the next
   // rising edge, so 1 ns after a falling edge the decision of the previous trial is valid.
+  // Searches of one conversion follow each other without a gap; a conversion's first search
+  // comes at least 16 settle cycles after the last search of the one before.
   int         trials = 0;
   logic [8:0] trial_dac;
   logic [3:0] search_sel;
-  bit         search_dither;
+  int         search_level;
   int         searches = 0;
   int         search_site [$];
-  bit         search_dithered [$];
+  int         search_levels [$];
   int         monitor_errors = 0;
+  int         in_conversion = 0;     // searches of the conversion already ended
+  realtime    search_ended = 0.0;
 
   task automatic monitor_error(input string what);
     monitor_errors++;
@@ -205,7 +263,12 @@ module logic_bench;
       trials = 1;
       trial_dac = dac;
       search_sel = sel;
-      search_dither = dither;
+      search_level = 2 * int'(dither) + int'(dither_quarter);
+      if ($realtime - search_ended > 3 * Period)
+        in_conversion = 0;
+      if (search_level != level_of(in_conversion, count_now))
+        monitor_error($sformatf("search %0d of %0d at level %0d, expected %0d", in_conversion,
+                                count_now, search_level, level_of(in_conversion, count_now)));
       if (single_site(sel) < 0)
         monitor_error($sformatf("search with sel = %b", sel));
       if (!en_a)
@@ -218,8 +281,9 @@ module logic_bench;
       else if (dac !== expected_dac)
         monitor_error($sformatf("trial %0d dac %h, expected %h after decision %b", trials + 1,
                                 dac, expected_dac, decision));
-      if (sel !== search_sel || dither !== search_dither)
-        monitor_error($sformatf("sel or dither changed inside a search (%b %b)", sel, dither));
+      if (sel !== search_sel || 2 * int'(dither) + int'(dither_quarter) !== search_level)
+        monitor_error($sformatf("sel or dither changed inside a search (%b %b%b)", sel, dither,
+                                dither_quarter));
       trials++;
       trial_dac = dac;
     end else if (strobe) begin
@@ -235,21 +299,26 @@ module logic_bench;
     logic [8:0] expected_dac;
     #1;
     if (trials == 9) begin
-      // The ninth decision completes the result. After the plain search the DAC already presets
-      // the dithered search's MSB trial; after the dithered one it shows the result.
+      // The ninth decision completes the result. Before the conversion's last search the DAC
+      // already presets the next search's MSB trial; after the last it shows the result.
       expected_dac = (trial_dac & ~9'h001) | (decision ? 9'h001 : 9'd0);
-      if (!search_dither && dac !== 9'h100)
-        monitor_error($sformatf("dac %h after a plain search, expected the MSB preset", dac));
-      if (search_dither && dac !== expected_dac)
+      in_conversion++;
+      if (in_conversion < count_now && dac !== 9'h100)
+        monitor_error($sformatf("dac %h after search %0d of %0d, expected the MSB preset", dac,
+                                in_conversion, count_now));
+      if (in_conversion >= count_now && dac !== expected_dac)
         monitor_error($sformatf("search result %h, expected %h", dac, expected_dac));
+      if (in_conversion >= count_now)
+        in_conversion = 0;
+      search_ended = $realtime;
       searches++;
       search_site.push_back(single_site(search_sel));
-      search_dithered.push_back(search_dither);
+      search_levels.push_back(search_level);
       if (single_site(search_sel) >= 0 && int'(expected_dac) != expected_search(single_site(search_sel),
-                                                                                search_dither))
-        monitor_error($sformatf("site %s search %0d with dither %b, expected %0d from VO1",
-                                site_name(single_site(search_sel)), expected_dac, search_dither,
-                                expected_search(single_site(search_sel), search_dither)));
+                                                                                search_level))
+        monitor_error($sformatf("site %s search %0d at level %0d, expected %0d from VO1",
+                                site_name(single_site(search_sel)), expected_dac, search_level,
+                                expected_search(single_site(search_sel), search_level)));
       trials = 0;
     end
   end
@@ -292,7 +361,7 @@ module logic_bench;
   // Icarus 13 gives a wrong $isunknown on some wide concatenations, so a reduction XOR is used.
   function automatic bit outputs_unknown();
     return ^{offset_rdata, gradient, reading, busy, cal_done, valid, overrange, sel, dac, strobe,
-             dither, en_a} === 1'bx;
+             dither, dither_quarter, en_a} === 1'bx;
   endfunction
 
   always @(negedge clk) begin
@@ -414,22 +483,24 @@ module logic_bench;
       check_clear_of_taps(site);
       check_identity(site);
     end
-    wait_idle(400, taken);
+    wait_idle(4 * (20 + 10 * count_now) + 100, taken);
     check(taken > 0, {what, ": calibration finishes"});
     check(cal_done && !valid, {what, ": cal_done without valid"});
-    check(searches - first == 8, $sformatf("%s: %0d searches", what, searches - first));
-    for (int n = 0; n < 8 && first + n < searches; n++) begin
-      check(search_site[first + n] == n / 2 && search_dithered[first + n] == n[0],
-            $sformatf("%s: search %0d at site %s with dither %b", what, n,
-                      site_name(search_site[first + n]), search_dithered[first + n]));
+    check(searches - first == 4 * count_now, $sformatf("%s: %0d searches at %0d a conversion",
+                                                       what, searches - first, count_now));
+    for (int n = 0; n < 4 * count_now && first + n < searches; n++) begin
+      check(search_site[first + n] == n / count_now &&
+            search_levels[first + n] == level_of(n % count_now, count_now),
+            $sformatf("%s: search %0d at site %s at level %0d", what, n,
+                      site_name(search_site[first + n]), search_levels[first + n]));
     end
     code_a = expected_code(0);
     offset_expected = '{0, expected_code(1) - code_a, expected_code(2) - code_a,
                         expected_code(3) - code_a};
     check_offsets(what);
-    $display("%s at %.0f C: codes %0d %0d %0d %0d, offsets %0d %0d %0d", what, die_temperature,
-             code_a, expected_code(1), expected_code(2), expected_code(3), offset_expected[1],
-             offset_expected[2], offset_expected[3]);
+    $display("%s at %.0f C, %0d searches: codes %0d %0d %0d %0d, offsets %0d %0d %0d", what,
+             die_temperature, count_now, code_a, expected_code(1), expected_code(2),
+             expected_code(3), offset_expected[1], offset_expected[2], offset_expected[3]);
   endtask
 
   task automatic reset_and_calibrate(input string what);
@@ -441,6 +512,7 @@ module logic_bench;
   // Runs one reading to its end and checks every result against the model and the offsets.
   int last_gradient = 0;
   int last_reading = 0;
+  int read_cycles = 0;      // read pulse to the fall of busy, of the last reading
 
   task automatic checked_read(input int p, input int q);
     int  taken, first, value_p, value_q, expect_reading, expect_gradient;
@@ -455,8 +527,9 @@ module logic_bench;
     first = searches;
     start_read(p, q);
     check(busy && !valid, {what, ": busy, valid cleared"});
-    wait_idle(200, taken);
+    wait_idle(2 * (20 + 10 * count_now) + 100, taken);
     check(taken > 0, {what, ": finishes"});
+    read_cycles = taken;
 
     value_p = expected_code(p) - offset_expected[p];
     value_q = expected_code(q) - offset_expected[q];
@@ -469,12 +542,13 @@ module logic_bench;
     check(gradient == expect_gradient,
           $sformatf("%s: gradient %0d, expected %0d", what, gradient, expect_gradient));
     check(overrange == expect_over, $sformatf("%s: overrange %b", what, overrange));
-    check(searches - first == ((p == q) ? 2 : 4),
-          $sformatf("%s: %0d searches", what, searches - first));
-    for (int n = 0; n < 4 && first + n < searches; n++)
-      check(search_site[first + n] == (n < 2 ? p : q) && search_dithered[first + n] == n[0],
-            $sformatf("%s: search %0d at site %s with dither %b", what, n,
-                      site_name(search_site[first + n]), search_dithered[first + n]));
+    check(searches - first == ((p == q) ? 1 : 2) * count_now,
+          $sformatf("%s: %0d searches at %0d a conversion", what, searches - first, count_now));
+    for (int n = 0; n < 2 * count_now && first + n < searches; n++)
+      check(search_site[first + n] == (n < count_now ? p : q) &&
+            search_levels[first + n] == level_of(n % count_now, count_now),
+            $sformatf("%s: search %0d at site %s at level %0d", what, n,
+                      site_name(search_site[first + n]), search_levels[first + n]));
 
     // Away from the rails the gradient follows the heat: positive when p is hotter.
     if (!expect_over && p != q) begin
@@ -488,8 +562,8 @@ module logic_bench;
     end
     last_gradient = gradient;
     last_reading = reading;
-    $display("%s at %.0f C: reading %0d, gradient %0d, overrange %b", what, die_temperature,
-             reading, gradient, overrange);
+    $display("%s at %.0f C, %0d searches: reading %0d, gradient %0d, overrange %b", what,
+             die_temperature, count_now, reading, gradient, overrange);
   endtask
 
   // Against the unrounded VO1 of the four codes, with the offsets from the last calibration.
@@ -512,6 +586,17 @@ module logic_bench;
   real temperatures [3] = '{-40.0, 27.0, 125.0};
   int  taken, count_before, value;
   real shift, heat;
+
+  // averaging runs: average value and die temperature
+  logic [1:0] average_values [4] = '{2'd1, 2'd2, 2'd2, 2'd1};
+  real        average_temperatures [4] = '{27.0, 27.0, 125.0, -40.0};
+  int         cycles_at [3];
+  int         sum;
+
+  task automatic set_average(input logic [1:0] value);
+    average = value;
+    count_now = searches_for(value);
+  endtask
 
   initial begin
     $timeformat(-9, 0, " ns", 0);
@@ -566,29 +651,29 @@ module logic_bench;
     shift = mismatch[2];
     mismatch[2] = shift - (site_vo1[2] - analog.Vrefl) - 50.3e-3;      // below VREFL
     apply_die();
-    check(expected_search(2, 1'b0) == 0 && expected_search(2, 1'b1) == 0, "site C below the DAC");
+    check(expected_search(2, 0) == 0 && expected_search(2, 2) == 0, "site C below the DAC");
     checked_read(0, 2);
     checked_read(2, 0);
 
     mismatch[2] = shift - (site_vo1[2] - analog.Vrefh) + 50.3e-3;      // above VREFH
     apply_die();
-    check(expected_search(2, 1'b0) == 511 && expected_search(2, 1'b1) == 511,
+    check(expected_search(2, 0) == 511 && expected_search(2, 2) == 511,
           "site C above the DAC");
     checked_read(0, 2);
     checked_read(2, 3);
 
     // one search at a rail, the other inside
-    mismatch[2] = mismatch[2] - (position(2, 1'b0) - 510.7) * lsb();
+    mismatch[2] = mismatch[2] - (position(2, 0) - 510.7) * lsb();
     apply_die();
-    check(expected_search(2, 1'b0) == 510 && expected_search(2, 1'b1) == 511,
+    check(expected_search(2, 0) == 510 && expected_search(2, 2) == 511,
           "only the dithered search of C at 511");
     checked_read(1, 2);
-    mismatch[2] = mismatch[2] - (position(2, 1'b0) - 0.7) * lsb();
+    mismatch[2] = mismatch[2] - (position(2, 0) - 0.7) * lsb();
     apply_die();
-    check(expected_search(2, 1'b0) == 0 && expected_search(2, 1'b1) == 1,
+    check(expected_search(2, 0) == 0 && expected_search(2, 2) == 1,
           "only the undithered search of C at 0");
     checked_read(2, 1);
-    mismatch[2] = mismatch[2] - (position(2, 1'b0) - 1.7) * lsb();
+    mismatch[2] = mismatch[2] - (position(2, 0) - 1.7) * lsb();
     apply_die();
     check(!expected_rail(2), "both searches of C clear of the rails");
     checked_read(2, 1);
@@ -733,6 +818,112 @@ module logic_bench;
     enable = 1'b1;
     checked_calibration("calibration rerun");
     checked_read(0, 3);
+
+    // AVERAGING
+    // Calibrations and readings at 8 and 32 searches, each code the rounded mean of its searches.
+    foreach (average_values[k]) begin
+      set_average(average_values[k]);
+      test_name = $sformatf("%0d searches at %.0f C", count_now, average_temperatures[k]);
+      set_die(average_temperatures[k], 0.0, 0.0, 0.0, 0.0);
+      reset_and_calibrate("calibration");
+      hold_calibration_ideal();
+      checked_read(0, 1);
+      check_dither_span(0, 1);
+      heat = average_temperatures[k] > 115.0 ? -1.0 : 1.0;
+      set_die(average_temperatures[k], 0.0, 10.0 * heat, 0.0, 0.0);
+      checked_read(1, 0);
+      check_dither_span(1, 0);
+      set_die(average_temperatures[k], 0.0, 0.0, -3.5 * heat, 4.5 * heat);
+      checked_read(3, 2);
+      check_dither_span(3, 2);
+      checked_read(2, 2);
+      check(gradient == 0, "equal sites give no gradient");
+    end
+
+    // A conversion is 16 settle cycles and N searches of 10 cycles, so a reading of two sites
+    // at N searches is 20 (N - 2) cycles longer than at two.
+    test_name = "conversion time";
+    set_die(27.0, 0.0, 0.0, 0.0, 0.0);
+    for (int value = 0; value < 3; value++) begin
+      set_average(value[1:0]);
+      checked_read(0, 1);
+      cycles_at[value] = read_cycles;
+    end
+    $display("reading of two sites, read to idle: %0d, %0d and %0d cycles at 2, 8 and 32 searches",
+             cycles_at[0], cycles_at[1], cycles_at[2]);
+    check(cycles_at[1] - cycles_at[0] == 20 * 6 && cycles_at[2] - cycles_at[0] == 20 * 30,
+          $sformatf("readings take %0d, %0d and %0d cycles at 2, 8 and 32 searches", cycles_at[0],
+                    cycles_at[1], cycles_at[2]));
+
+    test_name = "reserved average";
+    set_average(2'd3);
+    check(count_now == 2, "the reserved value reads as 2 searches");
+    reset_and_calibrate("calibration at the reserved value");
+    checked_read(1, 2);
+    check(read_cycles == cycles_at[0], $sformatf("reading takes %0d cycles, %0d at 2 searches",
+                                                 read_cycles, cycles_at[0]));
+
+    // Site C at 300.5 LSB above the level 0 threshold: the four levels give 300, 300, 300 and
+    // 301 with the model's steps, so the mean of 8 or 32 searches is an exact half.
+    test_name = "rounding of an exact half";
+    shift = mismatch[2];
+    mismatch[2] = mismatch[2] - (position(2, 0) - 300.5) * lsb();
+    apply_die();
+    for (int value = 1; value < 3; value++) begin
+      set_average(value[1:0]);
+      sum = search_sum(2, count_now);
+      check((2 * sum) % count_now == count_now / 2,
+            $sformatf("%0d searches of C sum to %0d, an exact half", count_now, sum));
+      checked_read(2, 2);
+      check(reading + offset_expected[2] == (2 * sum) / count_now + 1,
+            $sformatf("code %0d at %0d searches, %0d.5 rounded up", reading + offset_expected[2],
+                      count_now, (2 * sum) / count_now));
+    end
+
+    // Only the level 3 search of C reaches 511, which two searches never use.
+    test_name = "overrange with averaging";
+    mismatch[2] = mismatch[2] - (position(2, 0) - 510.5) * lsb();
+    apply_die();
+    set_average(2'd1);
+    check(expected_rail(2) && expected_search(2, 3) == 511 && expected_search(2, 2) == 510,
+          "only the level 3 searches of C at 511");
+    checked_read(1, 2);
+    check(overrange, "overrange at 8 searches");
+    set_average(2'd0);
+    check(!expected_rail(2), "no search of C at a rail at 2 searches");
+    checked_read(1, 2);
+    check(!overrange, "no overrange at 2 searches");
+    mismatch[2] = shift;
+    apply_die();
+
+    // The count latched at the start of a calibration or reading holds to its end.
+    test_name = "average changed in a calibration";
+    set_average(2'd2);
+    apply_reset(1'b0, 1'b1);
+    fork
+      begin
+        cycles(48 + 200);
+        check(busy && !cal_done && trials > 0, "calibration at 32 searches running");
+        average = 2'd0;
+      end
+    join_none
+    checked_calibration("calibration at 32 with average changed");
+    count_now = 2;
+    checked_read(0, 1);
+
+    test_name = "average changed in a reading";
+    set_average(2'd1);
+    fork
+      begin
+        cycles(60);
+        check(busy && trials > 0, "reading at 8 searches running");
+        average = 2'd2;
+      end
+    join_none
+    checked_read(3, 0);
+    count_now = 32;
+    checked_read(3, 0);
+    set_average(2'd0);
 
     // closing
     test_name = "monitors";

@@ -3,13 +3,14 @@
 module logic_reset;
 
   localparam int Period = 500;      // ns, 2 MHz
-  localparam int Ports  = 12;
+  localparam int Ports  = 13;
 
   // DUT PORTS
   logic               clk = 1'b0;
   logic               rst_n;
   logic               enable = 1'b1;
   logic               skip_cal = 1'b0;
+  logic        [1:0]  average = 2'd0;
   logic               read = 1'b0;
   logic        [1:0]  site_p = 2'd0, site_q = 2'd1;
   logic        [1:0]  offset_sel = 2'd0;
@@ -22,7 +23,7 @@ module logic_reset;
   wire                busy, cal_done, valid, overrange;
   wire         [3:0]  sel;
   wire         [8:0]  dac;
-  wire                strobe, dither, en_a;
+  wire                strobe, dither, dither_quarter, en_a;
 
 `ifdef GATES
   gyrat_seq_gates dut (.*);
@@ -35,8 +36,8 @@ module logic_reset;
   // UNKNOWN BITS
   string       port_name [Ports] = '{"offset_rdata", "gradient", "reading", "busy", "cal_done",
                                      "valid", "overrange", "sel", "dac", "strobe", "dither",
-                                     "en_a"};
-  int          port_width [Ports] = '{11, 13, 12, 1, 1, 1, 1, 4, 9, 1, 1, 1};
+                                     "dither_quarter", "en_a"};
+  int          port_width [Ports] = '{11, 13, 12, 1, 1, 1, 1, 4, 9, 1, 1, 1, 1};
   logic [15:0] unknown_seen [Ports];
   int          samples = 0;
 
@@ -45,7 +46,7 @@ module logic_reset;
     logic [15:0] value [Ports];
     value = '{16'(offset_rdata), 16'(gradient), 16'(reading), 16'(busy), 16'(cal_done),
               16'(valid), 16'(overrange), 16'(sel), 16'(dac), 16'(strobe), 16'(dither),
-              16'(en_a)};
+              16'(dither_quarter), 16'(en_a)};
     samples++;
     for (int port = 0; port < Ports; port++)
       for (int index = 0; index < port_width[port]; index++)

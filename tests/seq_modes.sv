@@ -5,13 +5,14 @@ module seq_modes;
   localparam int Period   = 500;      // ns, 2 MHz
   localparam int RefLow   = 200000;   // uV at DAC code 0
   localparam int Step     = 1000;     // uV per DAC code
-  localparam int HalfStep = 500;
+  localparam int QuarterStep = 250;    // uV of threshold drop a dither level, levels 0 to 3
 
   // DUT PORTS
   logic              clk = 1'b0;
   logic              rst_n = 1'b0;
   logic              enable = 1'b0;
   logic              skip_cal = 1'b0;
+  logic        [1:0] average = 2'd0;
   logic              read = 1'b0;
   logic        [1:0] site_p = '0, site_q = '0;
   logic        [1:0] offset_sel = '0;
@@ -23,7 +24,7 @@ module seq_modes;
   logic              busy, cal_done, valid, overrange;
   logic        [3:0] sel;
   logic        [8:0] dac;
-  logic              strobe, dither, en_a;
+  logic              strobe, dither, dither_quarter, en_a;
   logic              decision = 1'b0;
 
 `ifdef GATES
@@ -49,6 +50,7 @@ module seq_modes;
   endtask
 
   // COMPARATOR MODEL
+  // The dither level in quarter LSB is 2*dither + dither_quarter.
   int site_uv [4];          // VO1 with each site selected, uV
   bit released = 1'b0;      // rst_n high and seen by the testbench
   int model_errors = 0;
@@ -79,8 +81,8 @@ module seq_modes;
       model_errors++;
       $display("FAIL [%s] strobe with en_a low at %0t", test_name, $realtime);
     end
-    #5 decision = (index >= 0) &&
-                  (site_uv[index] > RefLow + Step * int'(dac) - (dither ? HalfStep : 0));
+    #5 decision = (index >= 0) && (site_uv[index] > RefLow + Step * int'(dac) -
+                                   QuarterStep * (2 * int'(dither) + int'(dither_quarter)));
   end
 
   function automatic int search_result(input int vo_uv, input int shift_uv);
@@ -92,16 +94,46 @@ module seq_modes;
     return result;
   endfunction
 
+  // AVERAGING
+  // average selects 2, 8 or 32 searches a conversion; the reserved 3 acts as 2.
+  int count_now = 2;        // searches a conversion that the sequencer latched for this run
+
+  function automatic int searches_for(input logic [1:0] value);
+    case (value)
+      2'd1:    return 8;
+      2'd2:    return 32;
+      default: return 2;
+    endcase
+  endfunction
+
+  // Dither level of search n of a conversion, in quarter LSB.
+  function automatic int level_of(input int n, input int count);
+    int four_levels [4] = '{0, 2, 1, 3};
+    if (count == 2)
+      return (n % 2 == 0) ? 0 : 2;
+    return four_levels[n % 4];
+  endfunction
+
+  // The code is the mean of the searches in half-LSB units, rounded half up:
+  // code = floor(2 * sum / N + 1/2).
+  function automatic int expected_code_at(input int site, input int count);
+    int sum;
+    sum = 0;
+    for (int n = 0; n < count; n++)
+      sum += search_result(site_uv[site], QuarterStep * level_of(n, count));
+    return int'($floor(2.0 * sum / count + 0.5));
+  endfunction
+
   function automatic int expected_code(input int site);
-    return search_result(site_uv[site], 0) + search_result(site_uv[site], HalfStep);
+    return expected_code_at(site, count_now);
   endfunction
 
   // SEARCH MONITOR
   int trials = 0;
-  bit search_dither;
+  int search_level;
   int searches = 0;
   int search_code [$];
-  bit search_dithered [$];
+  int search_levels [$];
 
   logic [8:0] last_trial;
 
@@ -111,10 +143,10 @@ module seq_modes;
       last_trial = dac;
       if (dac == 9'h100) begin
         trials = 1;
-        search_dither = dither;
+        search_level = 2 * int'(dither) + int'(dither_quarter);
       end else if (trials > 0) begin
         trials++;
-        if (dither !== search_dither) begin
+        if (2 * int'(dither) + int'(dither_quarter) !== search_level) begin
           model_errors++;
           $display("FAIL [%s] dither changed inside a search at %0t", test_name, $realtime);
         end
@@ -131,7 +163,7 @@ module seq_modes;
     if (trials == 9) begin
       searches++;
       search_code.push_back(int'({last_trial[8:1], decision}));
-      search_dithered.push_back(search_dither);
+      search_levels.push_back(search_level);
       trials = 0;
     end
   end
@@ -167,7 +199,7 @@ module seq_modes;
   // Icarus 13 gives a wrong $isunknown on some wide concatenations, so a reduction XOR is used.
   function automatic bit outputs_unknown();
     return ^{offset_rdata, gradient, reading, busy, cal_done, valid, overrange, sel, dac, strobe,
-             dither, en_a} === 1'bx;
+             dither, dither_quarter, en_a} === 1'bx;
   endfunction
 
   always @(negedge clk) begin
@@ -176,7 +208,7 @@ module seq_modes;
       unknown_errors++;
       $display("FAIL [%s] unknown output at %0t: rdata %b gradient %b reading %b status %b%b%b%b",
                test_name, $realtime, offset_rdata, gradient, reading, busy, cal_done, valid,
-               overrange, " sel %b dac %b %b%b%b", sel, dac, strobe, dither, en_a);
+               overrange, " sel %b dac %b %b%b%b%b", sel, dac, strobe, dither, dither_quarter, en_a);
     end
     if (en_a !== (enable & released)) begin
       en_a_errors++;
@@ -277,15 +309,30 @@ module seq_modes;
     check(value == d, $sformatf("%s: offset D %0d, expected %0d", what, value, d));
   endtask
 
+  // Every conversion of the searches from first on runs the levels in order.
+  task automatic check_levels(input int first, input int conversions, input string what);
+    int n;
+    for (int k = 0; k < conversions * count_now; k++) begin
+      n = first + k;
+      if (n < search_levels.size())
+        check(search_levels[n] == level_of(k % count_now, count_now),
+              $sformatf("%s: search %0d of %0d at level %0d, expected %0d", what, k % count_now,
+                        count_now, search_levels[n], level_of(k % count_now, count_now)));
+    end
+  endtask
+
   // Runs one reading to its end and checks the result against the model.
+  int read_cycles = 0;      // read pulse to valid, of the last reading
+
   task automatic checked_read(input logic [1:0] p, input logic [1:0] q, input int off_p,
                               input int off_q, input bit over_expected);
     int taken, first, expect_reading, expect_gradient;
     first = searches;
     start_read(p, q);
     check(busy && !valid, "reading starts, valid cleared");
-    wait_idle(200, taken);
+    wait_idle(800, taken);
     check(taken > 0, "reading finishes");
+    read_cycles = taken;
     expect_reading = expected_code(p) - off_p;
     expect_gradient = (p == q) ? 0 : (expected_code(q) - off_q) - expect_reading;
     check(valid, "valid after reading");
@@ -293,14 +340,16 @@ module seq_modes;
           $sformatf("reading %0d, expected %0d", reading, expect_reading));
     check(gradient == expect_gradient,
           $sformatf("gradient %0d, expected %0d", gradient, expect_gradient));
-    check(searches - first == ((p == q) ? 2 : 4),
+    check(searches - first == ((p == q) ? 1 : 2) * count_now,
           $sformatf("%0d searches in reading", searches - first));
+    check_levels(first, (p == q) ? 1 : 2, "reading");
     check(overrange == over_expected, $sformatf("overrange %b", overrange));
   endtask
 
   // SEQUENCE
-  int taken, count_before, value;
+  int taken, count_before, value, first_search;
   int code_a, code_b, code_c, code_d;
+  int cycles_at_two;
 
   initial begin
     $timeformat(-9, 0, " ns", 0);
@@ -324,7 +373,7 @@ module seq_modes;
     check(code_a == 600 && code_b == 621 && code_c == 590 && code_d == 611, "model codes");
     check(searches == 8, $sformatf("%0d searches in calibration", searches));
     for (int i = 0; i < 8 && i < search_code.size(); i++)
-      check(search_dithered[i] == i[0], $sformatf("search %0d dither %b", i, search_dithered[i]));
+      check(search_levels[i] == 2 * i[0], $sformatf("search %0d level %0d", i, search_levels[i]));
     if (search_code.size() >= 2)
       check(search_code[0] + search_code[1] == 600, "site A code from searches");
     check_offsets(21, -10, 11, "calibration");
@@ -510,6 +559,100 @@ module seq_modes;
     wait_idle(400, taken);
     check(taken > 0 && cal_done && searches - count_before == 8, "calibration rerun whole");
     check_offsets(21, -10, 11, "rerun after the abort");
+
+    // AVERAGING
+    // Sites A and B sit on exact halves of their means at 8 and 32 searches (x = 300.3 LSB gives
+    // 300, 300, 300 and 301 at the four levels, 600.5 half-LSB; x = 310.8 gives 621.5), C and D
+    // on whole codes (590 and 611).
+    test_name = "average codes";
+    check(expected_code_at(0, 8) == 601 && expected_code_at(1, 8) == 622 &&
+          expected_code_at(2, 8) == 590 && expected_code_at(3, 8) == 611, "model codes at 8");
+    check(expected_code_at(0, 32) == 601 && expected_code_at(1, 32) == 622 &&
+          expected_code_at(2, 32) == 590 && expected_code_at(3, 32) == 611, "model codes at 32");
+
+    test_name = "calibration at 8 searches";
+    average = 2'd1;
+    count_now = 8;
+    apply_reset(1'b0, 1'b1);
+    count_before = searches;
+    wait_idle(1000, taken);
+    check(taken > 0 && cal_done, "calibration at 8 searches finishes");
+    check(searches - count_before == 32, $sformatf("%0d searches in calibration at 8",
+                                                   searches - count_before));
+    check_levels(count_before, 4, "calibration at 8");
+    if (search_code.size() >= count_before + 8) begin
+      value = 0;
+      for (int n = 0; n < 8; n++)
+        value += search_code[count_before + n];
+      check(value == 2402, $sformatf("site A searches at 8 sum to %0d, expected 2402", value));
+    end
+    check_offsets(21, -11, 10, "calibration at 8, exact halves rounded up");
+    checked_read(2'd0, 2'd0, 0, 0, 1'b0);
+    check(reading == 601, $sformatf("site A at 8 searches reads %0d, 600.5 rounded up to 601",
+                                    reading));
+
+    // A conversion is 16 settle cycles and N searches of 10 cycles.
+    test_name = "conversion time";
+    average = 2'd0;
+    count_now = 2;
+    checked_read(2'd0, 2'd1, 0, 21, 1'b0);
+    check(gradient == 0 && reading == 600, "A and B at 2 searches");
+    cycles_at_two = read_cycles;
+    average = 2'd1;
+    count_now = 8;
+    checked_read(2'd0, 2'd1, 0, 21, 1'b0);
+    check(gradient == 0 && reading == 601, "A and B at 8 searches");
+    check(read_cycles - cycles_at_two == 2 * 10 * 6,
+          $sformatf("reading at 8 takes %0d cycles against %0d at 2", read_cycles, cycles_at_two));
+    average = 2'd2;
+    count_now = 32;
+    checked_read(2'd1, 2'd0, 21, 0, 1'b0);
+    check(gradient == 0 && reading == 601, "B and A at 32 searches");
+    check(read_cycles - cycles_at_two == 2 * 10 * 30,
+          $sformatf("reading at 32 takes %0d cycles against %0d at 2", read_cycles, cycles_at_two));
+
+    test_name = "reserved average";
+    average = 2'd3;
+    count_now = 2;
+    checked_read(2'd1, 2'd3, 21, 10, 1'b0);
+    check(reading == 600 && gradient == 601 - 600, "reserved value reads at 2 searches");
+    check(read_cycles == cycles_at_two, "reserved value takes the time of 2 searches");
+
+    test_name = "average changed in a reading";
+    average = 2'd2;
+    count_now = 32;
+    first_search = searches;
+    start_read(2'd2, 2'd0);
+    cycles(100);
+    check(busy && trials > 0, "reading at 32 running");
+    average = 2'd0;
+    wait_idle(800, taken);
+    check(taken > 0 && valid, "reading finishes");
+    check(searches - first_search == 64, $sformatf("%0d searches, expected 64 as latched",
+                                                   searches - first_search));
+    check_levels(first_search, 2, "reading at 32");
+    check(reading == 590 + 11 && gradient == 601 - 601, "results at the latched 32 searches");
+    count_now = 2;
+    checked_read(2'd2, 2'd0, -11, 0, 1'b0);
+    check(reading == 601 && gradient == 600 - 601, "next reading at 2 searches");
+
+    test_name = "average changed in a calibration";
+    average = 2'd2;
+    count_now = 32;
+    apply_reset(1'b0, 1'b1);
+    count_before = searches;
+    cycles(48 + 100);
+    check(busy && !cal_done && trials > 0, "calibration at 32 running");
+    average = 2'd1;
+    wait_idle(3000, taken);
+    check(taken > 0 && cal_done, "calibration finishes");
+    check(searches - count_before == 128, $sformatf("%0d searches, expected 128 as latched",
+                                                    searches - count_before));
+    check_levels(count_before, 4, "calibration at 32");
+    check_offsets(21, -11, 10, "calibration at 32");
+    count_now = 8;
+    checked_read(2'd3, 2'd1, 10, 21, 1'b0);
+    check(reading == 601 && gradient == 0, "next reading at 8 searches");
 
     // closing
     test_name = "monitors";
