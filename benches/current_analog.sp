@@ -35,11 +35,11 @@ rrun runsrc run 1k
 ain [clk rst en skip run decision] [clk_d rst_d en_d skip_d run_d dec_d] to_logic
 aseq [clk_d rst_d en_d skip_d run_d dec_d]
 + [ena_d sel3_d sel2_d sel1_d sel0_d dac8_d dac7_d dac6_d dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d
-+ strobe_d dither_d busy_d caldone_d valid_d over_d] sequencer
++ strobe_d dither_d dither_quarter_d busy_d caldone_d valid_d over_d] sequencer
 aout [ena_d sel3_d sel2_d sel1_d sel0_d dac8_d dac7_d dac6_d dac5_d dac4_d dac3_d dac2_d dac1_d
-+ dac0_d strobe_d dither_d busy_d]
++ dac0_d strobe_d dither_d dither_quarter_d busy_d]
 + [ena_q sel3_q sel2_q sel1_q sel0_q dac8_q dac7_q dac6_q dac5_q dac4_q dac3_q dac2_q dac1_q dac0_q
-+ strobe_q dither_q busy] to_analog
++ strobe_q dither_q dither_quarter_q busy] to_analog
 
 * SEQUENCER OUTPUT CELLS, KIT BUFFERS ON VBUF
 xbuf_ena ena ena_q vbuf 0 sg13g2_buf_1
@@ -58,6 +58,7 @@ xbuf_dac7 dac7 dac7_q vbuf 0 sg13g2_buf_1
 xbuf_dac8 dac8 dac8_q vbuf 0 sg13g2_buf_1
 xbuf_strobe strobe strobe_q vbuf 0 sg13g2_buf_1
 xbuf_dither dither dither_q vbuf 0 sg13g2_buf_1
+xbuf_dither_quarter dither_quarter dither_quarter_q vbuf 0 sg13g2_buf_1
 
 * DECISION LOAD
 * the sequencer's input seen by the down-shifter, as in the gate netlist
@@ -65,7 +66,7 @@ xdecision_load decision_b decision vbuf 0 sg13g2_inv_1
 
 * GYRAT
 xtop vdda vddl 0 vrefl vrefh sel0 sel1 sel2 sel3 dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8
-+ strobe dither ena decision vo1 gyrat_top
++ strobe dither dither_quarter ena decision vo1 gyrat_top
 
 * SOLVER SETTINGS
 * The system testbench's: ngspice's defaults through the supply ramp, then a charge tolerance of

@@ -42,6 +42,7 @@ xup_dac7 vdda vshift 0 dac_7 d7 d7b gyrat_level_up
 xup_dac8 vdda vshift 0 dac_8 d8 d8b gyrat_level_up
 xup_strobe vdda vshift 0 strobe strobe_h strobe_hb gyrat_level_up
 xup_dither vdda vshift 0 dither dither_h dither_hb gyrat_level_up
+xup_dither_quarter vdda vshift 0 dither_quarter dither_quarter_h dither_quarter_hb gyrat_level_up
 
 * SOLVER SETTINGS
 .option klu

@@ -78,7 +78,9 @@ xshift_strobe vdda vddl 0 strobe_in strobe strobe_b gyrat_level_up
 cw_strobe strobe 0 30f
 vdither dither_src 0 0
 rdither dither_src dither 1k
-xcomparator vdda 0 en vpb vpc inp vdac strobe dither outb gyrat_comparator
+vquarter quarter_src 0 0
+rquarter quarter_src dither_quarter 1k
+xcomparator vdda 0 en vpb vpc inp vdac strobe dither dither_quarter outb gyrat_comparator
 
 * The hold latch sits at its metastable point when set_b and reset_b are both high, which is where
 * the operating point at ss, -40 C and 2.97 V lands without a hint.

@@ -26,7 +26,8 @@ vdac dacsrc 0 0.510
 rdac dacsrc vdac 100k
 vstrobe strobe 0 0
 vdither dither 0 0
-xcmp vdda 0 en vpb vpc vo1 vdac strobe dither outb gyrat_comparator
+vquarter dither_quarter 0 0
+xcmp vdda 0 en vpb vpc vo1 vdac strobe dither dither_quarter outb gyrat_comparator
 
 * The comparator's hold latch has a metastable solution, so the operating point is steered to outb high.
 .nodeset v(xcmp.hold)=0 v(outb)={vdd}

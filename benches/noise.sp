@@ -57,7 +57,7 @@ xlines sa sb sc sd 0 gyrat_lines
 * vprobe refers the preamplifier's output noise to its VO1 input
 xdac vrefl vrefh d0 d1 d2 d3 d4 d5 d6 d7 d8 d0b d1b d2b d3b d4b d5b d6b d7b d8b vdac 0 gyrat_dac
 vprobe vo1 inp dc 0 ac 1
-xcmp vdda 0 en vpb vpc inp vdac low low outb gyrat_comparator
+xcmp vdda 0 en vpb vpc inp vdac low low low outb gyrat_comparator
 
 * The comparator's hold latch has a metastable solution, so the operating point is steered to outb high.
 .nodeset v(xcmp.hold)=0 v(outb)={vdd}

@@ -1,4 +1,4 @@
-.subckt gyrat_comparator vdda vss en vpb vpc inp inn strobe dither outb
+.subckt gyrat_comparator vdda vss en vpb vpc inp inn strobe dither dither_quarter outb
 
 * CONTROL
 xenb_n enb en vss vss sg13_hv_nmos w=0.5u l=0.45u
@@ -14,37 +14,52 @@ xdib_n ditherb dither vss vss sg13_hv_nmos w=0.5u l=0.45u
 xdib_p ditherb dither vdda vdda sg13_hv_pmos w=1u l=0.4u
 xdis_n dithers ditherb vss vss sg13_hv_nmos w=0.5u l=0.45u
 xdis_p dithers ditherb vdda vdda sg13_hv_pmos w=1u l=0.4u
+xdqb_n quarterb dither_quarter vss vss sg13_hv_nmos w=0.5u l=0.45u
+xdqb_p quarterb dither_quarter vdda vdda sg13_hv_pmos w=1u l=0.4u
+xdqs_n quarters quarterb vss vss sg13_hv_nmos w=0.5u l=0.45u
+xdqs_p quarters quarterb vdda vdda sg13_hv_pmos w=1u l=0.4u
 
 * PREAMPLIFIER
-xtail_b tail_b vpb vdda vdda sg13_hv_pmos w=16u l=4u ng=8  ; eight core mirror units, 4 uA
-xtail_c tail_c vpc tail_b vdda sg13_hv_pmos w=16u l=1u ng=8
-xtail_e tail enb tail_c vdda sg13_hv_pmos w=4u l=0.4u
+xtail_b tail_b vpb vdda vdda sg13_hv_pmos w=24u l=4u ng=12  ; twelve core mirror units, 6 uA, for the pair's noise
+xtail_c tail_c vpc tail_b vdda sg13_hv_pmos w=24u l=1u ng=12
+xtail_e tail enb tail_c vdda sg13_hv_pmos w=6u l=0.4u
 
 * The pair sits in its own well tied to the tail, which keeps the tail cascode saturated up to 0.9 V common mode.
 xin_p pre_p inp tail tail sg13_hv_pmos w=32u l=1u ng=4  ; 3-sigma pair offset about 3.4 mV
 xin_n pre_n inn tail tail sg13_hv_pmos w=32u l=1u ng=4
 
-* Each load is tapped about 20 kohm above vss, where the dither current enters. The leg below the tap is
+* Each load is tapped about 21 kohm above vss, where the dither currents enter. The leg below the tap is
 * rhigh, whose falling resistance with temperature cancels the rise of the pair's I/gm, so the step stays
 * near 0.5 LSB at every corner instead of running from 0.37 LSB cold to 0.63 LSB hot.
 xload_pt pre_p tap_p vss rppd w=0.5u l=251.7u
-xload_pb tap_p vss vss rhigh w=2u l=34u
+xload_pb tap_p vss vss rhigh w=2u l=30.5u  ; sets the half-LSB step
 xload_nt pre_n tap_n vss rppd w=0.5u l=251.7u
-xload_nb tap_n vss vss rhigh w=2u l=34u
+xload_nb tap_n vss vss rhigh w=2u l=30.5u
 
 * DITHER
-* One core mirror unit split 1:7 gives about 62 nA, steered into the tap of one load or the other. The
-* step is then a ratio of currents times I/gm of the pair times the tap's share of the load, so it follows
-* no bias level. The source and the split are four times a unit's area (same W/L) to cut their mismatch.
+* One core mirror unit split into 32 equal parts: six of them (about 94 nA) make the half-LSB leg,
+* three the quarter-LSB leg, and the rest is dumped. Each leg is steered into the tap of one load or the
+* other, so a step is a ratio of currents times I/gm of the pair times the tap's share of the load, and
+* follows no bias level. The source is four times a unit's area (same W/L) and the split as large, to cut
+* their mismatch.
 xsplit_b split_b vpb vdda vdda sg13_hv_pmos w=4u l=8u
 xsplit_c split_c vpc split_b vdda sg13_hv_pmos w=2u l=1u
 xsplit_e split enb split_c vdda sg13_hv_pmos w=2u l=0.4u
-xfine fine vss split vdda sg13_hv_pmos w=4u l=8u
-xdump vss vss split vdda sg13_hv_pmos w=28u l=8u ng=7
+xfine fine vss split vdda sg13_hv_pmos w=6u l=8u ng=6  ; six parts of 32
+xquarter quarter vss split vdda sg13_hv_pmos w=3u l=8u ng=3  ; three parts of 32
+xdump vss vss split vdda sg13_hv_pmos w=23u l=8u ng=23
 
 * dither high feeds the inn side, as if inp were higher
 xsteer_n fine dithers tap_n vss sg13_hv_nmos w=1u l=0.45u
 xsteer_p fine ditherb tap_p vss sg13_hv_nmos w=1u l=0.45u
+xsteer_qn quarter quarters tap_n vss sg13_hv_nmos w=1u l=0.45u
+xsteer_qp quarter quarterb tap_p vss sg13_hv_nmos w=1u l=0.45u
+
+* BANDWIDTH
+* 37 fF across the outputs cuts the preamplifier's bandwidth for noise. After a saturating step
+* (near 120 mV of input) the outputs must recover to well under 0.1 LSB input-referred in the 243 ns
+* before the latch fires, which bounds it: 54 fF left 0.10 LSB at ss_cold.
+xcpre pre_p pre_n cap_cmim w=5u l=5u
 
 * SECOND STAGE
 * Isolates the inputs from the latch, whose top node swings about 2 V at each strobe edge. Without it the
@@ -72,12 +87,22 @@ xreset_x1 x1 clkb vss vss sg13_hv_nmos w=0.5u l=0.45u
 xreset_x2 x2 clkb vss vss sg13_hv_nmos w=0.5u l=0.45u
 
 * HOLD
-* o1 and o2 see identical inverters. With about 2.5 V of overdrive on the latch pair, a few percent of
-* load imbalance shifts the threshold by millivolts.
-xbuf1_n set_b o1 vss vss sg13_hv_nmos w=0.5u l=0.45u
-xbuf1_p set_b o1 vdda vdda sg13_hv_pmos w=1u l=0.4u
-xbuf2_n reset_b o2 vss vss sg13_hv_nmos w=0.5u l=0.45u
-xbuf2_p reset_b o2 vdda vdda sg13_hv_pmos w=1u l=0.4u
+* o1 and o2 see identical chains of three inverters. With about 2.5 V of overdrive on the latch pair, a
+* few percent of load imbalance shifts the threshold by millivolts. With one inverter, the set-reset
+* latch's state changed the load that o1 and o2 saw and made each decision favour the opposite of the
+* last by about 0.1 LSB. Two more inverters on each side isolate it.
+xbuf1_n set_1 o1 vss vss sg13_hv_nmos w=0.5u l=0.45u
+xbuf1_p set_1 o1 vdda vdda sg13_hv_pmos w=1u l=0.4u
+xbuf2_n reset_1 o2 vss vss sg13_hv_nmos w=0.5u l=0.45u
+xbuf2_p reset_1 o2 vdda vdda sg13_hv_pmos w=1u l=0.4u
+xbuf3_n set_2 set_1 vss vss sg13_hv_nmos w=0.5u l=0.45u
+xbuf3_p set_2 set_1 vdda vdda sg13_hv_pmos w=1u l=0.4u
+xbuf4_n reset_2 reset_1 vss vss sg13_hv_nmos w=0.5u l=0.45u
+xbuf4_p reset_2 reset_1 vdda vdda sg13_hv_pmos w=1u l=0.4u
+xbuf5_n set_b set_2 vss vss sg13_hv_nmos w=0.5u l=0.45u
+xbuf5_p set_b set_2 vdda vdda sg13_hv_pmos w=1u l=0.4u
+xbuf6_n reset_b reset_2 vss vss sg13_hv_nmos w=0.5u l=0.45u
+xbuf6_p reset_b reset_2 vdda vdda sg13_hv_pmos w=1u l=0.4u
 
 * NAND set-reset latch, outb forced high while en is low
 xhold_n1 hold set_b hold_a vss sg13_hv_nmos w=1u l=0.45u

@@ -1,5 +1,5 @@
 .subckt gyrat_top vdda vddl vss vrefl vrefh sel0 sel1 sel2 sel3 dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8
-+ strobe dither ena decision vo1 trise_a=0 trise_b=0 trise_c=0 trise_d=0
++ strobe dither dither_quarter ena decision vo1 trise_a=0 trise_b=0 trise_c=0 trise_d=0
 * UP-SHIFTERS
 xup_ena vdda vddl vss ena ena_h ena_hb gyrat_level_up
 xup_sel0 vdda vddl vss sel0 sela sela_b gyrat_level_up
@@ -17,6 +17,7 @@ xup_dac7 vdda vddl vss dac7 d7 d7b gyrat_level_up
 xup_dac8 vdda vddl vss dac8 d8 d8b gyrat_level_up
 xup_strobe vdda vddl vss strobe strobe_h strobe_hb gyrat_level_up
 xup_dither vdda vddl vss dither dither_h dither_hb gyrat_level_up
+xup_dither_quarter vdda vddl vss dither_quarter dither_quarter_h dither_quarter_hb gyrat_level_up
 
 * ENABLE, HELD OFF WITHOUT VDDL
 xsense vdda vddl vss ena_h en gyrat_vddl_sense
@@ -29,11 +30,11 @@ xlines sa sb sc sd vss gyrat_lines trise_a={trise_a} trise_b={trise_b} trise_c={
 
 * CONVERSION
 xdac vrefl vrefh d0 d1 d2 d3 d4 d5 d6 d7 d8 d0b d1b d2b d3b d4b d5b d6b d7b d8b vdac vss gyrat_dac
-xcmp vdda vss en vpb vpc vo1 vdac strobe_h dither_h cmp_outb gyrat_comparator
+xcmp vdda vss en vpb vpc vo1 vdac strobe_h dither_h dither_quarter_h cmp_outb gyrat_comparator
 xdown vddl vss cmp_outb decision gyrat_level_down
 * ESTIMATED WIRE LOADS
 * Metal2 at 20 fF per 100 um. DAC gate lines run the length of the switch tree (500 um), selects
-* reach the core's switches (150 um), strobe and dither the comparator (150 um), and en_a the VDDL
+* reach the core's switches (150 um), strobe and both dither lines the comparator (150 um), and en_a the VDDL
 * detector (100 um), whose output en runs to the core and the comparator (300 um).
 cw_d0 d0 vss 100f
 cw_d0b d0b vss 100f
@@ -59,6 +60,7 @@ cw_selc selc vss 30f
 cw_seld seld vss 30f
 cw_strobe strobe_h vss 30f
 cw_dither dither_h vss 30f
+cw_dither_quarter dither_quarter_h vss 30f
 cw_ena ena_h vss 20f
 cw_en en vss 60f
 .ends

@@ -572,6 +572,32 @@ def test_noise_gradient_estimate(tmp_path):
     assert swapped["noise_gradient_uv"] > result["noise_gradient_uv"]
 
 
+def test_noise_averaged_gradient_and_calibration(tmp_path):
+    write_noise_run(tmp_path)
+    result = dict(figures.noise(tmp_path, 27.0))
+    # 100 uV white and 40 uV low band: four conversions, the white part averaged over the searches
+    expected_uv = {2: math.sqrt(20000 + 6400), 8: math.sqrt(5000 + 6400), 32: math.sqrt(1250 + 6400)}
+    assert result["noise_gradient_uv"] == pytest.approx(162.48, abs=0.01)
+    assert result["noise_gradient_8_uv"] == pytest.approx(106.77, abs=0.01)
+    assert result["noise_gradient_32_uv"] == pytest.approx(87.46, abs=0.01)
+    for searches, name in ((2, "noise_gradient_c"), (8, "noise_gradient_8_c"), (32, "noise_gradient_32_c")):
+        assert result[name] == pytest.approx(3 * expected_uv[searches] * 1e-3 / 1.163, rel=1e-4)
+    # the calibration's two conversions alone
+    assert result["noise_calibration_2_c"] == pytest.approx(3 * math.sqrt(13200) * 1e-3 / 1.163, rel=1e-4)
+    assert result["noise_calibration_32_c"] == pytest.approx(3 * math.sqrt(3825) * 1e-3 / 1.163, rel=1e-4)
+    # more searches never add noise, and the low band sets the floor
+    assert result["noise_gradient_c"] > result["noise_gradient_8_c"] > result["noise_gradient_32_c"]
+    assert result["noise_gradient_32_uv"] > 2 * 40
+
+
+def test_noise_arithmetic_separates_white_and_low_band():
+    assert figures.gradient_sigma_uv(100.0, 40.0, 32, 2) == pytest.approx(math.sqrt(2 * 1912.5 + 2 * 6600))
+    assert figures.gradient_sigma_uv(40.0, 100.0, 32, 32) > figures.gradient_sigma_uv(100.0, 40.0, 32, 32)
+    for white, low, searches in ((float("nan"), 40.0, 2), (100.0, 0.0, 2), (100.0, 40.0, 0)):
+        with pytest.raises(figures.FigureError):
+            figures.gradient_sigma_uv(white, low, searches, 2)
+
+
 def test_noise_missing_or_garbled_fails(tmp_path):
     (tmp_path / "run.log").write_text("noise_white_uv = 100\n")
     with pytest.raises(figures.FigureError):

@@ -460,12 +460,41 @@ def split_noise(totals, total, site_instance="xlines"):
     return math.sqrt(site_sq), math.sqrt(max(rest_sq, 0.0))
 
 
+# A conversion of N searches carries the white noise w at the comparator input as w/sqrt(N), and its
+# low band (below 1 kHz) c from the core, DAC and comparator and s from the selected site unaveraged.
+# A gradient, (read_q - read_p) - (cal_q - cal_p), takes four conversions: the calibration of sites p
+# and q at Ncal searches and their reading at N. The common part c is taken as uncorrelated between
+# calibration and reading and between the two sites, which is the pessimistic case for flicker noise,
+# and the site's own part s never cancels. With c^2 + s^2 = L^2, the whole low band:
+#   var_conversion(N) = w^2/N + c^2 + s^2
+#   var_calibration(Ncal) = 2 var_conversion(Ncal)
+#   var_gradient(N, Ncal) = 2 var_conversion(N) + var_calibration(Ncal)
+SEARCH_COUNTS = (2, 8, 32)
+
+
+def conversion_variance(white_uv, low_uv, searches):
+    """Variance in uV^2 of one conversion's code from noise, N searches averaged."""
+    if searches < 1 or not all(math.isfinite(value) and value > 0 for value in (white_uv, low_uv)):
+        raise FigureError(f"no conversion noise for {white_uv} uV white, {low_uv} uV low at {searches} searches")
+    return white_uv ** 2 / searches + low_uv ** 2
+
+
+def calibration_sigma_uv(white_uv, low_uv, calibration_searches):
+    """Sigma in uV that a calibration freezes into the offsets of a gradient's two sites."""
+    return math.sqrt(2 * conversion_variance(white_uv, low_uv, calibration_searches))
+
+
+def gradient_sigma_uv(white_uv, low_uv, searches, calibration_searches):
+    """Sigma in uV of a gradient from noise: two readings and the calibration of both sites."""
+    return math.sqrt(2 * conversion_variance(white_uv, low_uv, searches)
+                     + calibration_sigma_uv(white_uv, low_uv, calibration_searches) ** 2)
+
+
 def noise(folder, temp):
     """Three-sigma gradient error from the input-referred noise, an estimate from .noise.
 
-    A conversion averages two searches, so its white noise is sigma/sqrt(2), and a gradient
-    takes four conversions. The low band (below 1 kHz) is taken as independent between
-    calibration and reading, which is the pessimistic case for flicker noise.
+    The gradient at 2, 8 and 32 searches a conversion, the calibration at the same count, and the
+    share that a calibration at 2 and at 32 searches freezes into the offsets (equations above).
     """
     log = folder / "run.log"
     if not log.is_file():
@@ -482,8 +511,17 @@ def noise(folder, temp):
         raise FigureError(f"the run printed {sorted(values)}, not both noise bands")
     if not all(math.isfinite(value) and value > 0 for value in values.values()):
         raise FigureError(f"noise figures are not positive: {values}")
-    sigma_uv = math.sqrt(2 * values["noise_white_uv"] ** 2 + 4 * values["noise_low_uv"] ** 2)
-    figures = [("noise_gradient_c", 3 * sigma_uv * 1e-3 / derived_slope(temp)), ("noise_gradient_uv", sigma_uv)]
+    white, low = values["noise_white_uv"], values["noise_low_uv"]
+    slope = derived_slope(temp)
+    figures = []
+    for searches in SEARCH_COUNTS:
+        sigma_uv = gradient_sigma_uv(white, low, searches, searches)
+        name = "noise_gradient" if searches == 2 else f"noise_gradient_{searches}"
+        figures.append((f"{name}_c", 3 * sigma_uv * 1e-3 / slope))
+        figures.append((f"{name}_uv", sigma_uv))
+    for searches in (2, 32):
+        sigma_uv = calibration_sigma_uv(white, low, searches)
+        figures.append((f"noise_calibration_{searches}_c", 3 * sigma_uv * 1e-3 / slope))
 
     # The site's own low band does not cancel between two sites; the rest is common to both.
     gain = re.findall(r"^\s*preamp_gain = (\S+)\s*$", log.read_text(), re.MULTILINE)

@@ -186,7 +186,7 @@ def search_deck(header, netlist, offset_v, dither_v):
         "xcore vdda 0 en sela low low low sa sb sc sd vo1 vo2 vo2 vpb vpc gyrat_core",
         "xlines sa sb sc sd 0 gyrat_lines",
         f"xdac vrefl vrefh {bits} {bars} vdac 0 gyrat_dac",
-        "xcomparator vdda 0 en vpb vpc vo1 vdac strobe dither outb gyrat_comparator",
+        "xcomparator vdda 0 en vpb vpc vo1 vdac strobe dither low outb gyrat_comparator",
         ".nodeset v(xcomparator.hold)=3 v(outb)=0",
         ".option klu",
         "",
