@@ -123,6 +123,9 @@ echo "noise_white_uv = $&white"
 echo "preamp_gain = $gain"
 echo "dac_code = $&nearest"
 echo "vo1_v = $&vo1_level"
+set wr_singlescale
+set wr_vecnames=false
+wrdata noise_spectrum.txt density
 
 * each device's share of both bands, for the post script to split the site's from the rest
 set filetype=ascii

@@ -512,10 +512,29 @@ def band(site, core, part=0.0):
             "inoise_total": 1.0}
 
 
+# The deck's sweep: ten points a decade from 1 mHz to 1 GHz.
+SWEEP_HZ = [10 ** (k / 10) for k in range(-30, 91)]
+
+
+def flat_spectrum(folder, low_uv=40.0, gain=5.0):
+    """A density table whose input-referred density is flat and gives low_uv below 1 kHz."""
+    density = low_uv ** 2 / (1000 - 1e-3) * gain ** 2 * 1e-12
+    (folder / "noise_spectrum.txt").write_text("".join(f"{f:.12e} {density:.12e}\n" for f in SWEEP_HZ))
+    return low_uv ** 2 / (1000 - 1e-3)
+
+
+def flat_pair(density, spacing_us, top=1000.0, bottom=1e-3):
+    """The exact integral of a flat density times 4 sin^2(pi f T) from bottom to top."""
+    t = spacing_us * 1e-6
+    return density * (2 * (top - bottom) - (math.sin(2 * math.pi * top * t)
+                                            - math.sin(2 * math.pi * bottom * t)) / (math.pi * t))
+
+
 def write_noise_run(folder, low=(30e-6, 40e-6), white=(50e-6, 120e-6), gain=5.0):
     (folder / "run.log").write_text(f"noise_low_uv = 40\nnoise_white_uv = 100\npreamp_gain = {gain}\n")
     write_raw(folder / "noise_low.raw", band(*low))
     write_raw(folder / "noise_white.raw", band(*white))
+    flat_spectrum(folder, gain=gain if math.isfinite(gain) and gain > 0 else 5.0)
 
 
 def test_noise_split_of_site_and_common(tmp_path):
@@ -560,42 +579,82 @@ def test_noise_split_fails_on_missing_garbled_or_siteless_files(tmp_path):
         figures.noise(tmp_path, 27.0)
 
 
-def test_noise_gradient_estimate(tmp_path):
-    write_noise_run(tmp_path)
-    (tmp_path / "run.log").write_text("noise_low_uv = 40\nnoise_white_uv = 100\npreamp_gain = 5\n")
-    result = dict(figures.noise(tmp_path, 27.0))
-    sigma = math.sqrt(2 * 100 ** 2 + 4 * 40 ** 2)
-    assert result["noise_gradient_uv"] == pytest.approx(sigma)
-    assert result["noise_gradient_c"] == pytest.approx(3 * sigma * 1e-3 / figures.derived_slope(27.0), rel=1e-4)
-    (tmp_path / "run.log").write_text("noise_low_uv = 100\nnoise_white_uv = 40\npreamp_gain = 5\n")
-    swapped = dict(figures.noise(tmp_path, 27.0))
-    assert swapped["noise_gradient_uv"] > result["noise_gradient_uv"]
+def test_conversion_spacing():
+    assert figures.conversion_us(2) == pytest.approx(18.0)
+    assert figures.conversion_us(8) == pytest.approx(48.0)
+    assert figures.conversion_us(32) == pytest.approx(168.0)
 
 
-def test_noise_averaged_gradient_and_calibration(tmp_path):
+@pytest.mark.parametrize("spacing_us", [18.0, 54.0, 168.0, 504.0])
+def test_pair_variance_of_a_flat_density(tmp_path, spacing_us):
+    density = flat_spectrum(tmp_path)
+    spectrum = figures.read_spectrum(tmp_path / "noise_spectrum.txt", 5.0)
+    assert figures.pair_variance(spectrum, 0.5, spacing_us) == pytest.approx(0.5 * flat_pair(density, spacing_us),
+                                                                           rel=0.03)
+
+
+def test_pair_variance_falls_with_closer_conversions(tmp_path):
+    flat_spectrum(tmp_path)
+    spectrum = figures.read_spectrum(tmp_path / "noise_spectrum.txt", 5.0)
+    values = [figures.pair_variance(spectrum, 1.0, spacing) for spacing in (18.0, 168.0, 504.0)]
+    # far apart, the two conversions' low bands are independent: twice 40 uV squared
+    assert values[0] < values[1] < values[2] < 2.1 * 1600
+
+
+def test_noise_gradient_at_each_count(tmp_path):
     write_noise_run(tmp_path)
+    density = flat_spectrum(tmp_path)
     result = dict(figures.noise(tmp_path, 27.0))
-    # 100 uV white and 40 uV low band: four conversions, the white part averaged over the searches
-    expected_uv = {2: math.sqrt(20000 + 6400), 8: math.sqrt(5000 + 6400), 32: math.sqrt(1250 + 6400)}
-    assert result["noise_gradient_uv"] == pytest.approx(162.48, abs=0.01)
-    assert result["noise_gradient_8_uv"] == pytest.approx(106.77, abs=0.01)
-    assert result["noise_gradient_32_uv"] == pytest.approx(87.46, abs=0.01)
-    for searches, name in ((2, "noise_gradient_c"), (8, "noise_gradient_8_c"), (32, "noise_gradient_32_c")):
-        assert result[name] == pytest.approx(3 * expected_uv[searches] * 1e-3 / 1.163, rel=1e-4)
-    # the calibration's two conversions alone
-    assert result["noise_calibration_2_c"] == pytest.approx(3 * math.sqrt(13200) * 1e-3 / 1.163, rel=1e-4)
-    assert result["noise_calibration_32_c"] == pytest.approx(3 * math.sqrt(3825) * 1e-3 / 1.163, rel=1e-4)
-    # more searches never add noise, and the low band sets the floor
+    # 100 uV white, a site part of 6 uV and a common part of 8 uV (share 0.64) in the low band
+    for searches, name in ((2, "noise_gradient"), (8, "noise_gradient_8"), (32, "noise_gradient_32")):
+        spacing = figures.conversion_us(searches)
+        common = 0.64 * (flat_pair(density, spacing) + flat_pair(density, 3 * spacing))
+        expected_uv = math.sqrt(4 * 100 ** 2 / searches + 4 * 6 ** 2 + common)
+        assert result[f"{name}_uv"] == pytest.approx(expected_uv, rel=0.005)
+        assert result[f"{name}_c"] == pytest.approx(3 * expected_uv * 1e-3 / 1.163, rel=0.005)
+        assert result[f"noise_low_pair_{searches}_uv"] == pytest.approx(
+            math.sqrt(0.64 * flat_pair(density, spacing)), rel=0.02)
+    calibration = 2 * 100 ** 2 / 32 + 2 * 6 ** 2 + 0.64 * flat_pair(density, 3 * 168.0)
+    assert result["noise_calibration_32_c"] == pytest.approx(3 * math.sqrt(calibration) * 1e-3 / 1.163, rel=0.01)
     assert result["noise_gradient_c"] > result["noise_gradient_8_c"] > result["noise_gradient_32_c"]
-    assert result["noise_gradient_32_uv"] > 2 * 40
 
 
-def test_noise_arithmetic_separates_white_and_low_band():
-    assert figures.gradient_sigma_uv(100.0, 40.0, 32, 2) == pytest.approx(math.sqrt(2 * 1912.5 + 2 * 6600))
-    assert figures.gradient_sigma_uv(40.0, 100.0, 32, 32) > figures.gradient_sigma_uv(100.0, 40.0, 32, 32)
-    for white, low, searches in ((float("nan"), 40.0, 2), (100.0, 0.0, 2), (100.0, 40.0, 0)):
+def test_noise_site_part_never_cancels(tmp_path):
+    write_noise_run(tmp_path, low=(30e-6, 40e-6))
+    common_heavy = dict(figures.noise(tmp_path, 27.0))
+    write_noise_run(tmp_path, low=(40e-6, 30e-6))
+    site_heavy = dict(figures.noise(tmp_path, 27.0))
+    assert site_heavy["noise_gradient_uv"] > common_heavy["noise_gradient_uv"]
+
+
+def test_noise_arithmetic_fails_on_bad_input():
+    def pair(spacing):
+        return 0.0
+    assert figures.gradient_variance(100.0, 6.0, pair, 32, 2) == pytest.approx(2 * 100 ** 2 / 32 + 2 * 100 ** 2 / 2
+                                                                                + 144)
+    for white, site, searches in ((float("nan"), 6.0, 2), (100.0, -1.0, 2), (100.0, 6.0, 0)):
         with pytest.raises(figures.FigureError):
-            figures.gradient_sigma_uv(white, low, searches, 2)
+            figures.gradient_variance(white, site, pair, searches, 2)
+
+
+def test_noise_spectrum_missing_short_or_disagreeing(tmp_path):
+    write_noise_run(tmp_path)
+    (tmp_path / "noise_spectrum.txt").unlink()
+    with pytest.raises(figures.FigureError):
+        figures.noise(tmp_path, 27.0)
+    write_noise_run(tmp_path)
+    text = (tmp_path / "noise_spectrum.txt").read_text().splitlines()
+    (tmp_path / "noise_spectrum.txt").write_text("\n".join(text[:40]) + "\n")
+    with pytest.raises(figures.FigureError):
+        figures.noise(tmp_path, 27.0)
+    write_noise_run(tmp_path)
+    flat_spectrum(tmp_path, low_uv=80.0)
+    with pytest.raises(figures.FigureError):
+        figures.noise(tmp_path, 27.0)
+    write_noise_run(tmp_path)
+    (tmp_path / "noise_spectrum.txt").write_text("\n".join(reversed(text)) + "\n")
+    with pytest.raises(figures.FigureError):
+        figures.noise(tmp_path, 27.0)
 
 
 def test_noise_missing_or_garbled_fails(tmp_path):

@@ -460,34 +460,75 @@ def split_noise(totals, total, site_instance="xlines"):
     return math.sqrt(site_sq), math.sqrt(max(rest_sq, 0.0))
 
 
-# A conversion of N searches carries the white noise w at the comparator input as w/sqrt(N), and its
-# low band (below 1 kHz) c from the core, DAC and comparator and s from the selected site unaveraged.
-# A gradient, (read_q - read_p) - (cal_q - cal_p), takes four conversions: the calibration of sites p
-# and q at Ncal searches and their reading at N. The common part c is taken as uncorrelated between
-# calibration and reading and between the two sites, which is the pessimistic case for flicker noise,
-# and the site's own part s never cancels. With c^2 + s^2 = L^2, the whole low band:
-#   var_conversion(N) = w^2/N + c^2 + s^2
-#   var_calibration(Ncal) = 2 var_conversion(Ncal)
-#   var_gradient(N, Ncal) = 2 var_conversion(N) + var_calibration(Ncal)
+# A conversion of N searches carries the white noise w at the comparator input as w/sqrt(N), and
+# its low band (below 1 kHz) unaveraged: c from the core, DAC and comparator, common to every site,
+# and s from the selected site alone. A gradient, (read_q - read_p) - (cal_q - cal_p), takes four
+# conversions: the calibration of sites p and q at Ncal searches and their reading at N.
+# - The site's own part s never cancels: 4 s^2.
+# - The common part enters each pair of conversions as a difference over the time T between them,
+#   so its spectrum is weighted by |1 - exp(-j 2 pi f T)|^2 = 4 sin^2(pi f T). The reading's pair is
+#   one conversion apart and the calibration's up to three (site A against site D). Calibration and
+#   reading are far apart, so their pairs are taken as independent.
+#   D(T) = (c^2/L^2) * integral over f < 1 kHz of PSD(f) 4 sin^2(pi f T) df, with L^2 = c^2 + s^2
+# - var_gradient(N, Ncal) = 2 w^2/N + 2 w^2/Ncal + 4 s^2 + D(T(N)) + D(3 T(Ncal))
+# The common part's spectrum is taken to have the shape of the whole low band's, whose site share
+# is about a tenth.
 SEARCH_COUNTS = (2, 8, 32)
+CLOCK_US = 0.5
+SETTLE_CYCLES = 16
+SEARCH_CYCLES = 10
+LOW_BAND_HZ = 1001.0
 
 
-def conversion_variance(white_uv, low_uv, searches):
-    """Variance in uV^2 of one conversion's code from noise, N searches averaged."""
-    if searches < 1 or not all(math.isfinite(value) and value > 0 for value in (white_uv, low_uv)):
-        raise FigureError(f"no conversion noise for {white_uv} uV white, {low_uv} uV low at {searches} searches")
-    return white_uv ** 2 / searches + low_uv ** 2
+def conversion_us(searches):
+    if searches < 1:
+        raise FigureError(f"{searches} searches a conversion")
+    return (SETTLE_CYCLES + SEARCH_CYCLES * searches) * CLOCK_US
 
 
-def calibration_sigma_uv(white_uv, low_uv, calibration_searches):
-    """Sigma in uV that a calibration freezes into the offsets of a gradient's two sites."""
-    return math.sqrt(2 * conversion_variance(white_uv, low_uv, calibration_searches))
+def pair_variance(spectrum, common_share, spacing_us):
+    """D(T) in uV^2: the common low band in a difference of two conversions spacing_us apart.
+
+    spectrum holds (frequency, input-referred density in uV^2/Hz) rows, summed by trapezoids.
+    """
+    total = 0.0
+    for (f0, d0), (f1, d1) in zip(spectrum, spectrum[1:]):
+        if f1 >= LOW_BAND_HZ:
+            break
+        middle = (f0 + f1) / 2
+        total += (d0 + d1) / 2 * (f1 - f0) * 4 * math.sin(math.pi * middle * spacing_us * 1e-6) ** 2
+    return common_share * total
 
 
-def gradient_sigma_uv(white_uv, low_uv, searches, calibration_searches):
-    """Sigma in uV of a gradient from noise: two readings and the calibration of both sites."""
-    return math.sqrt(2 * conversion_variance(white_uv, low_uv, searches)
-                     + calibration_sigma_uv(white_uv, low_uv, calibration_searches) ** 2)
+def low_band_square(spectrum):
+    return sum((d0 + d1) / 2 * (f1 - f0) for (f0, d0), (f1, d1) in zip(spectrum, spectrum[1:])
+               if f1 < LOW_BAND_HZ)
+
+
+def gradient_variance(white_uv, site_uv, pair, searches, calibration_searches):
+    """Variance in uV^2 of a gradient from noise; pair(T) is D(T) for conversions T us apart."""
+    if not all(math.isfinite(value) and value >= 0 for value in (white_uv, site_uv)):
+        raise FigureError(f"no gradient noise for {white_uv} uV white and {site_uv} uV of site")
+    spacing_us = conversion_us(searches), 3 * conversion_us(calibration_searches)
+    return (2 * white_uv ** 2 / searches + 2 * white_uv ** 2 / calibration_searches + 4 * site_uv ** 2
+            + pair(spacing_us[0]) + pair(spacing_us[1]))
+
+
+def calibration_variance(white_uv, site_uv, pair, calibration_searches):
+    """Variance in uV^2 that a calibration freezes into the offsets of a gradient's two sites."""
+    return 2 * white_uv ** 2 / calibration_searches + 2 * site_uv ** 2 + pair(3 * conversion_us(calibration_searches))
+
+
+def read_spectrum(path, gain):
+    """(frequency, input-referred density in uV^2/Hz) rows of the deck's noise density table."""
+    rows = read_table(path, 2)
+    if any(not (math.isfinite(f) and math.isfinite(d) and d >= 0) for f, d in rows):
+        raise FigureError(f"{path} holds a density that is not a finite power")
+    if any(f1 <= f0 for (f0, _), (f1, _) in zip(rows, rows[1:])) or rows[0][0] <= 0:
+        raise FigureError(f"{path} is not a rising frequency sweep")
+    if rows[0][0] > 1.0 or rows[-1][0] < LOW_BAND_HZ:
+        raise FigureError(f"{path} runs from {rows[0][0]:g} to {rows[-1][0]:g} Hz, not across the low band")
+    return [(f, d / gain ** 2 * 1e12) for f, d in rows]
 
 
 def noise(folder, temp):
@@ -512,18 +553,6 @@ def noise(folder, temp):
     if not all(math.isfinite(value) and value > 0 for value in values.values()):
         raise FigureError(f"noise figures are not positive: {values}")
     white, low = values["noise_white_uv"], values["noise_low_uv"]
-    slope = derived_slope(temp)
-    figures = []
-    for searches in SEARCH_COUNTS:
-        sigma_uv = gradient_sigma_uv(white, low, searches, searches)
-        name = "noise_gradient" if searches == 2 else f"noise_gradient_{searches}"
-        figures.append((f"{name}_c", 3 * sigma_uv * 1e-3 / slope))
-        figures.append((f"{name}_uv", sigma_uv))
-    for searches in (2, 32):
-        sigma_uv = calibration_sigma_uv(white, low, searches)
-        figures.append((f"noise_calibration_{searches}_c", 3 * sigma_uv * 1e-3 / slope))
-
-    # The site's own low band does not cancel between two sites; the rest is common to both.
     gain = re.findall(r"^\s*preamp_gain = (\S+)\s*$", log.read_text(), re.MULTILINE)
     try:
         gain = float(gain[0]) if len(gain) == 1 else float("nan")
@@ -531,10 +560,35 @@ def noise(folder, temp):
         gain = float("nan")
     if not (math.isfinite(gain) and gain > 0):
         raise FigureError("the run printed no preamplifier gain")
+
+    # The site's own low band does not cancel between two sites; the rest is common to both.
+    figures = []
+    shares = {}
     for band in ("low", "white"):
         site, rest = split_noise(*read_integrated_noise(folder / f"noise_{band}.raw"))
-        figures.append((f"noise_{band}_site_uv", site / gain * 1e6))
-        figures.append((f"noise_{band}_common_uv", rest / gain * 1e6))
+        shares[band] = (site / gain * 1e6, rest / gain * 1e6)
+        figures.append((f"noise_{band}_site_uv", shares[band][0]))
+        figures.append((f"noise_{band}_common_uv", shares[band][1]))
+    site_uv, common_uv = shares["low"]
+    spectrum = read_spectrum(folder / "noise_spectrum.txt", gain)
+    if abs(math.sqrt(low_band_square(spectrum)) - low) > 0.02 * low:
+        raise FigureError(f"the density table gives {math.sqrt(low_band_square(spectrum)):.4g} uV below 1 kHz, "
+                          f"the run {low:.4g} uV")
+    common_share = common_uv ** 2 / (site_uv ** 2 + common_uv ** 2)
+
+    def pair(spacing_us):
+        return pair_variance(spectrum, common_share, spacing_us)
+
+    slope = derived_slope(temp)
+    for searches in SEARCH_COUNTS:
+        sigma_uv = math.sqrt(gradient_variance(white, site_uv, pair, searches, searches))
+        name = "noise_gradient" if searches == 2 else f"noise_gradient_{searches}"
+        figures.append((f"{name}_c", 3 * sigma_uv * 1e-3 / slope))
+        figures.append((f"{name}_uv", sigma_uv))
+        figures.append((f"noise_low_pair_{searches}_uv", math.sqrt(pair(conversion_us(searches)))))
+    for searches in (2, 32):
+        sigma_uv = math.sqrt(calibration_variance(white, site_uv, pair, searches))
+        figures.append((f"noise_calibration_{searches}_c", 3 * sigma_uv * 1e-3 / slope))
     return figures
 
 
