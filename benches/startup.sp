@@ -50,17 +50,19 @@ tran 20n 40u
 wrdata startup_novddl.txt v(vo1)
 
 * ENABLE INTO A SETTLED VDDA, THEN VDDL ARRIVING LATE
+* Each run lasts 204 us after its edge, so that VO1's final value is read 200 us or more after it;
+* the 0.2 us step limit keeps the long slow tail cheap.
 alterparam logic = 1
 alterparam enable_at = 20u
 reset
 save v(ena) v(vo1)
-tran 20n 60u
+tran 20n 225u 0 0.2u
 wrdata startup_enable.txt v(ena) v(vo1)
 alterparam enable_at = 0
 alterparam late = 20u
 reset
 save v(vddl) v(vo1)
-tran 20n 60u
+tran 20n 225u 0 0.2u
 wrdata startup_late_vddl.txt v(vddl) v(vo1)
 .endc
 .end

@@ -68,6 +68,10 @@ xst_pu2 nx enb nst1 vdda sg13_hv_pmos w=0.3u l=100u
 xst_kill nx gd vss vss sg13_hv_nmos w=60u l=4u ng=3  ; about four times md's current
 xst_inj vdda nx vo2 vss sg13_hv_nmos w=1u l=1u
 xst_off nx enb vss vss sg13_hv_nmos w=0.5u l=0.5u
+* nsh comes out of the off state at VDDA, and the weakly inverted share alone would take 20 us at
+* ss_cold to pull it down to its running value; while nx is high nsh is pulled low instead, and
+* from below the share's diode brings it up to its running value within a microsecond
+xst_sh nsh nx vss vss sg13_hv_nmos w=0.5u l=0.5u
 
 * FILTER CAPACITORS
 xcvo2 vo2 vss cap_cmim w=20u l=20u           ; 0.6 pF holds the loop gain under its DC value at high frequency

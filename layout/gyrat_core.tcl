@@ -8,7 +8,8 @@ set rows {
     {res xrdeg 16.7 10 ndeg vss  space 2  res xrbias 25 10 nbias vpc  space 2  res xrcorr 17 10 gd gr}
     {mos xst_kill n 20 4 3 nx gd vss  mos xmr n 22 4 3 nsh gr vss  mos xmd n 16 8 1 gd gd vss
      mos xmk n 16 8 1 gr gd vss  mos xst_inj n 1 1 1 vdda nx vo2  mos xst_off n 0.5 0.5 1 nx enb vss
-     mos xinv_n n 0.5 0.5 1 enb en vss  mos xoff_o2 n 0.5 0.5 1 vo2 enb vss}
+     mos xinv_n n 0.5 0.5 1 enb en vss  mos xoff_o2 n 0.5 0.5 1 vo2 enb vss
+     mos xst_sh n 0.5 0.5 1 nsh nx vss}
     {mos xsa n 2 0.45 1 vo1 sela sa  mos xsb n 2 0.45 1 vo1 selb sb  mos xsc n 2 0.45 1 vo1 selc sc
      mos xsd n 2 0.45 1 vo1 seld sd  space 4  mos xm1_bias n 2 2 1 vpc g1 ndeg  mos xm1 n 2 2 1 vpb g1 ndeg
      mos xm2 n 5 1 1 vo2 vo2 vo1}

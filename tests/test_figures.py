@@ -247,13 +247,19 @@ def startup_rows(settle_at):
     return rows
 
 
-def edge_rows(edge_at, settle_at, high=1.2):
-    """An edge rising over 1 us from edge_at, and VO1 that steps into place at settle_at."""
+def edge_rows(edge_at, settle_at, high=1.2, tail_mv=0.0, tail_end=0.0, end=225e-6):
+    """An edge rising over 1 us from edge_at, and VO1 that steps into place at settle_at.
+
+    VO1 then sits tail_mv above its final value until tail_end. Steps of 50 ns to 60 us, then 1 us.
+    """
+    times = [i * 5e-8 for i in range(1200)] + [60e-6 + i * 1e-6 for i in range(int(round((end - 60e-6) / 1e-6)) + 1)]
     rows = []
-    for i in range(1201):
-        t = i * 5e-8
+    for t in times:
         edge = min(high, max(0.0, high * (t - edge_at) / 1e-6))
-        rows.append((t, edge, 0.63 if t >= settle_at else 0.0))
+        vo1 = 0.0
+        if t >= settle_at:
+            vo1 = 0.63 + (tail_mv * 1e-3 if t < tail_end else 0.0)
+        rows.append((t, edge, vo1))
     return rows
 
 
@@ -269,7 +275,8 @@ def test_startup_settle_from_supply_crossing(tmp_path):
     write_late_cases(tmp_path)
     result = figures.startup(tmp_path, 2.97)
     assert [name for name, _ in result] == ["settle_us", "settle_us", "off_without_vddl_mv",
-                                            "enable_settle_us", "late_vddl_settle_us"]
+                                            "enable_settle_us", "late_vddl_settle_us",
+                                            "enable_settle_error_lsb", "vddl_settle_error_lsb"]
     assert result[0][1] == pytest.approx(10 - 0.9, abs=0.06)
     assert result[1][1] == pytest.approx(4 - 0.9, abs=0.06)
     assert result[2][1] == pytest.approx(1.0)
@@ -292,12 +299,43 @@ def test_startup_late_cases_bound_a_dead_core_and_fail_on_an_edge_high_from_the_
     write(tmp_path / "startup_fast.txt", startup_rows(10e-6))
     write(tmp_path / "startup_slow.txt", startup_rows(4e-6))
     write(tmp_path / "startup_novddl.txt", [(i * 1e-6, 0.001) for i in range(10)])
-    # VO1 never steps into place after the enable edge: 60 us run, edge ends at 21 us
-    write_late_cases(tmp_path, enable=(20e-6, 80e-6))
+    # VO1 never steps into place after the enable edge: 225 us run, edge ends at 21 us
+    write_late_cases(tmp_path, enable=(20e-6, 300e-6))
     result = dict(figures.startup(tmp_path, 2.97)[3:])
-    assert result["enable_settle_us"] == pytest.approx(39.0, abs=0.06)
+    assert result["enable_settle_us"] == pytest.approx(204.0, abs=0.06)
+    # VO1 at 0 V is 254 mV below the window: a flat dead core does not read as settled
+    assert result["enable_settle_error_lsb"] == pytest.approx(254.0, abs=0.01)
+    assert result["vddl_settle_error_lsb"] == 0.0
     assert result["late_vddl_settle_us"] == pytest.approx(5.0, abs=0.06)
     write_late_cases(tmp_path, late=(-2e-6, 3e-6))
+    with pytest.raises(figures.FigureError):
+        figures.startup(tmp_path, 2.97)
+
+
+def test_startup_settle_error_from_the_end_of_the_wait(tmp_path):
+    write(tmp_path / "startup_fast.txt", startup_rows(10e-6))
+    write(tmp_path / "startup_slow.txt", startup_rows(4e-6))
+    write(tmp_path / "startup_novddl.txt", [(i * 1e-6, 0.001) for i in range(10)])
+    # edges end at 21 us, so the wait ends at 45 us: a tail to 46 us counts, one to 44 us does not
+    write(tmp_path / "startup_enable.txt", edge_rows(20e-6, 23e-6, tail_mv=0.3, tail_end=46e-6))
+    write(tmp_path / "startup_late_vddl.txt", edge_rows(20e-6, 23e-6, tail_mv=0.6, tail_end=44e-6))
+    result = dict(figures.startup(tmp_path, 2.97)[3:])
+    assert result["enable_settle_error_lsb"] == pytest.approx(0.3, abs=1e-6)
+    assert result["vddl_settle_error_lsb"] == 0.0
+    # below the final value too, and the worst of the two in the other order
+    write(tmp_path / "startup_enable.txt", edge_rows(20e-6, 23e-6, tail_mv=-0.05, tail_end=150e-6))
+    write(tmp_path / "startup_late_vddl.txt", edge_rows(20e-6, 23e-6, tail_mv=0.6, tail_end=100e-6))
+    result = dict(figures.startup(tmp_path, 2.97)[3:])
+    assert result["enable_settle_error_lsb"] == pytest.approx(0.05, abs=1e-6)
+    assert result["vddl_settle_error_lsb"] == pytest.approx(0.6, abs=1e-6)
+
+
+def test_startup_settle_error_needs_200_us_after_the_edge(tmp_path):
+    write(tmp_path / "startup_fast.txt", startup_rows(10e-6))
+    write(tmp_path / "startup_slow.txt", startup_rows(4e-6))
+    write(tmp_path / "startup_novddl.txt", [(i * 1e-6, 0.001) for i in range(10)])
+    write(tmp_path / "startup_enable.txt", edge_rows(20e-6, 23e-6))
+    write(tmp_path / "startup_late_vddl.txt", edge_rows(20e-6, 23e-6, end=200e-6))
     with pytest.raises(figures.FigureError):
         figures.startup(tmp_path, 2.97)
 
@@ -579,3 +617,114 @@ def test_noise_missing_or_garbled_fails(tmp_path):
     (tmp_path / "run.log").write_text("noise_low_uv = nan\nnoise_white_uv = 100\n")
     with pytest.raises(figures.FigureError):
         figures.noise(tmp_path, 27.0)
+
+
+# DECISION
+GAIN = 17.0
+VIN_THRESHOLD = 0.25e-3
+
+
+def decision_sweep(centre=0.1):
+    """Operating points of one code over the tap shift: a 1 mV LSB and a chain of gain 17."""
+    rows = []
+    for i in range(49):
+        shift = centre - 6e-3 + i * 0.25e-3
+        vin = 0.3e-3 - (shift - centre)
+        rows.append((shift, 0.6, 0.6 - vin, 1.0 + GAIN * (vin - VIN_THRESHOLD) / 2,
+                     1.0 - GAIN * (vin - VIN_THRESHOLD) / 2, 0.254 + shift, 0.766 + shift))
+    return rows
+
+
+def decision_wave(codes, threshold, above, error_lsb, kick_lsb=0.0, flip=None, vdd=3.3, offset=0.0):
+    """A run's transient: the latch input off its settled value by error_lsb, VO1 - vdac by kick_lsb."""
+    vin = VIN_THRESHOLD + offset + (0.1e-3 if above else -0.1e-3)
+    stop = 20e-9 + 500e-9 * (len(codes) - 1) + 490e-9
+    rows = []
+    for i in range(int(stop / 1e-9) + 1):
+        t = i * 1e-9
+        vd = GAIN * (vin - VIN_THRESHOLD + error_lsb * 1e-3)
+        trial = min(len(codes) - 1, max(1, int((t - 20e-9) // 500e-9)))
+        code = codes[trial]
+        decided = 1 if code < threshold else 0 if code > threshold else int(above)
+        if flip == trial:
+            decided = 1 - decided
+        outb = 0.0 if decided else vdd
+        rows.append((t, 0.6, 0.6 - vin - kick_lsb * 1e-3, 1.0 + vd / 2, 1.0 - vd / 2, outb))
+    return rows
+
+
+def decision_folder(folder, errors=(0.05, 0.02), flip=None, offset=0.0, printed_offset=None):
+    shift_above = 0.1 + 0.3e-3 - (VIN_THRESHOLD + offset + 0.1e-3)
+    shift_below = 0.1 + 0.3e-3 - (VIN_THRESHOLD + offset - 0.1e-3)
+    printed = offset if printed_offset is None else printed_offset
+    write(folder / "decision_sweep_384.txt", decision_sweep())
+    write(folder / "decision_sweep_320.txt", decision_sweep())
+    write(folder / "decision_run1.txt", decision_wave([384, 256, 384], 384, True, errors[0], kick_lsb=0.2, offset=offset))
+    write(folder / "decision_run2.txt", decision_wave([320, 256, 384, 320], 320, False, -errors[1], flip=flip,
+                                                      offset=offset))
+    (folder / "run.log").write_text(
+        "decision threshold: code 384\n"
+        f"decision latch offset {printed}\n"
+        f"decision run 1: threshold 384 above 1 shift {shift_above:.9g} vdd 3.3 codes 384 256 384\n"
+        f"decision run 2: threshold 320 above 0 shift {shift_below:.9g} vdd 3.3 codes 320 256 384 320\n")
+
+
+def test_decision_error_is_the_latch_input_over_the_gain(tmp_path):
+    decision_folder(tmp_path)
+    result = dict(figures.decision(tmp_path))
+    assert result["settle_error_lsb"] == pytest.approx(0.05, abs=1e-4)
+    assert result["input_error_lsb"] == pytest.approx(0.2, abs=1e-4)
+    assert result["wrong_decisions"] == 0
+
+
+def test_decision_thresholds_take_the_latch_offset(tmp_path):
+    decision_folder(tmp_path, offset=0.15e-3)
+    result = dict(figures.decision(tmp_path))
+    assert result["latch_offset_lsb"] == pytest.approx(0.15, abs=1e-4)
+    assert result["settle_error_lsb"] == pytest.approx(0.05, abs=1e-4)
+    # taps placed for an offset that the log does not carry
+    decision_folder(tmp_path, offset=0.15e-3, printed_offset=0.0)
+    with pytest.raises(figures.FigureError):
+        figures.decision(tmp_path)
+
+
+def test_decision_worst_run_in_either_order(tmp_path):
+    decision_folder(tmp_path, errors=(0.02, 0.07))
+    assert dict(figures.decision(tmp_path))["settle_error_lsb"] == pytest.approx(0.07, abs=1e-4)
+    decision_folder(tmp_path, errors=(0.07, 0.02))
+    assert dict(figures.decision(tmp_path))["settle_error_lsb"] == pytest.approx(0.07, abs=1e-4)
+
+
+def test_decision_counts_a_wrong_decision(tmp_path):
+    decision_folder(tmp_path, flip=2)
+    assert dict(figures.decision(tmp_path))["wrong_decisions"] == 1
+    decision_folder(tmp_path, flip=3)
+    assert dict(figures.decision(tmp_path))["wrong_decisions"] == 1
+
+
+def test_decision_fails_on_misplaced_taps(tmp_path):
+    decision_folder(tmp_path)
+    text = (tmp_path / "run.log").read_text().replace("above 1", "above 0")
+    (tmp_path / "run.log").write_text(text)
+    with pytest.raises(figures.FigureError):
+        figures.decision(tmp_path)
+
+
+def test_decision_missing_or_garbled_input_fails(tmp_path):
+    decision_folder(tmp_path)
+    (tmp_path / "decision_sweep_320.txt").unlink()
+    with pytest.raises(figures.FigureError):
+        figures.decision(tmp_path)
+    decision_folder(tmp_path)
+    (tmp_path / "run.log").write_text("decision threshold: code 384\n")
+    with pytest.raises(figures.FigureError):
+        figures.decision(tmp_path)
+    decision_folder(tmp_path)
+    text = (tmp_path / "run.log").read_text().replace("latch offset 0.0", "latch offset nan")
+    (tmp_path / "run.log").write_text(text)
+    with pytest.raises(figures.FigureError):
+        figures.decision(tmp_path)
+    decision_folder(tmp_path)
+    (tmp_path / "decision_run1.txt").write_text("0 0.6 nonsense 1 1 0\n" * 5)
+    with pytest.raises(figures.FigureError):
+        figures.decision(tmp_path)

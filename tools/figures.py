@@ -233,7 +233,9 @@ def startup(folder, low_supply):
     figures.append(("off_without_vddl_mv", max(abs(row[1]) for row in rows) * 1e3))
 
     # enable rising into a settled VDDA, and VDDL arriving late, timed from the edge's end
-    for case, name in (("enable", "enable_settle_us"), ("late_vddl", "late_vddl_settle_us")):
+    errors = []
+    for case, name, error_name in (("enable", "enable_settle_us", "enable_settle_error_lsb"),
+                                   ("late_vddl", "late_vddl_settle_us", "vddl_settle_error_lsb")):
         rows = read_table(folder / f"startup_{case}.txt", 3)
         times = [row[0] for row in rows]
         edge = [row[1] for row in rows]
@@ -242,7 +244,169 @@ def startup(folder, low_supply):
             raise FigureError(f"{case}: the edge is already high when the run starts")
         vo1_mv = [row[2] * 1e3 for row in rows]
         figures.append((name, core_settle_us(times, vo1_mv, start, case)))
-    return figures
+        errors.append((error_name, settle_error_lsb(times, vo1_mv, start, case)))
+    return figures + errors
+
+
+# The sequencer waits 48 cycles of 0.5 us after an edge before its first conversion; VO1's final
+# value is read 200 us or more after the edge.
+WAIT_AFTER_EDGE = 24e-6
+FINAL_AFTER_EDGE = 200e-6
+
+
+def settle_error_lsb(times, vo1_mv, start, what):
+    """Largest distance of VO1 from its final value, from the end of the wait to 200 us after start.
+
+    The final value is the run's last sample, which must lie 200 us or more after start. In LSB of
+    1 mV, the nominal step of the 512 mV window over 512 codes.
+    """
+    if times[-1] < start + FINAL_AFTER_EDGE:
+        raise FigureError(f"{what}: the run ends {(times[-1] - start) * 1e6:.1f} us after the edge, "
+                          f"before VO1's final value at {FINAL_AFTER_EDGE * 1e6:.0f} us")
+    final = vo1_mv[-1]
+    miss = window_miss([final])
+    if miss:
+        # A dead core's flat VO1 would read as settled, so the distance from the window stands in,
+        # a lower bound on how far VO1 is from a running core's value.
+        low, high = WINDOW_V[0] * 1e3, WINDOW_V[1] * 1e3
+        bound = max(low - final, final - high) / LSB_MV
+        print(f"startup: {what}: {miss}; settling error given as its {bound:.1f} LSB from the window, a lower bound",
+              file=sys.stderr)
+        return bound
+    window = [value for time, value in zip(times, vo1_mv)
+              if start + WAIT_AFTER_EDGE <= time < start + FINAL_AFTER_EDGE]
+    if len(window) < 3:
+        raise FigureError(f"{what}: too few samples between the end of the wait and 200 us")
+    return max(abs(value - final) for value in window) / LSB_MV
+
+
+# DECISION
+# Trial timing of the decision bench: the first trial is set at START and latched one cycle and a
+# half later; trial i > 1 is set at START + i * PERIOD and latched at the falling edge 250 ns on.
+# A decision is read 230 ns after its latch instant, just before the next rising edge.
+START = 20e-9
+PERIOD = 500e-9
+LATCH_AFTER = 250e-9
+READ_AFTER = 230e-9
+PLACEMENT_LSB = 0.1
+PLACEMENT_TOLERANCE_LSB = 0.03
+RUN_LINE = re.compile(r"decision run (\d+): threshold (\d+) above ([01]) shift (\S+) vdd (\S+) codes ([\d ]+)")
+
+
+def interpolate(xs, ys, x):
+    """ys at x, linear between the neighbouring xs (increasing)."""
+    if not xs[0] <= x <= xs[-1]:
+        raise FigureError(f"{x:.6g} lies outside the table's {xs[0]:.6g} to {xs[-1]:.6g}")
+    for i in range(len(xs) - 1):
+        if xs[i] <= x <= xs[i + 1]:
+            if xs[i + 1] == xs[i]:
+                return ys[i]
+            return ys[i] + (x - xs[i]) * (ys[i + 1] - ys[i]) / (xs[i + 1] - xs[i])
+    raise FigureError("the table's x column is not increasing")
+
+
+def settled_point(sweep, shift):
+    """VO1 - vdac, the latch input, the chain's gain and the loaded LSB at one tap shift.
+
+    sweep rows are (shift, vo1, vdac, latch_p, latch_n, vrefl, vrefh), operating points of the code.
+    """
+    rows = sorted(sweep)
+    shifts = [row[0] for row in rows]
+    vin = [row[1] - row[2] for row in rows]
+    vd = [row[3] - row[4] for row in rows]
+    lsb = [(row[6] - row[5]) / 512 for row in rows]
+    i = next((k for k in range(len(rows) - 1) if shifts[k] <= shift <= shifts[k + 1]), None)
+    if i is None:
+        raise FigureError(f"the run's shift {shift:.6g} V lies outside its code's sweep")
+    if vin[i + 1] == vin[i]:
+        raise FigureError("VO1 - vdac does not move along the sweep")
+    gain = (vd[i + 1] - vd[i]) / (vin[i + 1] - vin[i])
+    if not abs(gain) > 1:
+        raise FigureError(f"the chain's gain {gain:.3g} is too small to refer its output to the input")
+    # the code's threshold, where the settled latch input crosses zero
+    crossing = next((k for k in range(len(rows) - 1) if vd[k] * vd[k + 1] <= 0), None)
+    if crossing is None:
+        raise FigureError("the settled latch input does not cross zero within the sweep")
+    k = crossing
+    threshold = vin[k] - vd[k] * (vin[k + 1] - vin[k]) / (vd[k + 1] - vd[k])
+    return {"vin": interpolate(shifts, vin, shift), "vd": interpolate(shifts, vd, shift), "gain": gain,
+            "lsb": interpolate(shifts, lsb, shift), "threshold": threshold}
+
+
+def decision_runs(text):
+    runs = []
+    for line in text.splitlines():
+        found = RUN_LINE.search(line)
+        if found:
+            codes = [int(word) for word in found[6].split()]
+            if len(codes) < 2 or codes[-1] != int(found[2]):
+                raise FigureError(f"run {found[1]}: codes {codes} do not end at the threshold code {found[2]}")
+            runs.append({"run": int(found[1]), "threshold": int(found[2]), "above": found[3] == "1",
+                         "shift": float(found[4]), "vdd": float(found[5]), "codes": codes})
+    if not runs:
+        raise FigureError("the run printed no decision runs")
+    if [run["run"] for run in runs] != list(range(1, len(runs) + 1)):
+        raise FigureError(f"runs {[run['run'] for run in runs]} are not numbered from 1 in order")
+    return runs
+
+
+def decision(folder):
+    """Input-referred error at the latch instant of each run's last trial, and wrong decisions.
+
+    The error is the latch input (latch_p - latch_n, the preamplifier chain's output) at the latch
+    instant against its operating point for the same code and taps, divided by the chain's gain
+    there. It holds the DAC's error, VO1's kick and both stages' memory together. Printed in loaded
+    LSB, the taps' span over 512.
+    """
+    log = folder / "run.log"
+    if not log.is_file():
+        raise FigureError(f"{log} is missing")
+    text = log.read_text()
+    runs = decision_runs(text)
+    # the latch's own offset, found by the deck, moves every code's threshold from the chain's
+    offsets = re.findall(r"decision latch offset (\S+)", text)
+    try:
+        latch_offset = float(offsets[0]) if len(offsets) == 1 else float("nan")
+    except ValueError:
+        latch_offset = float("nan")
+    if not math.isfinite(latch_offset):
+        raise FigureError("the run printed no latch offset")
+    sweeps = {}
+    worst, worst_kick, wrong = 0.0, 0.0, 0
+    for run in runs:
+        code = run["threshold"]
+        if code not in sweeps:
+            sweeps[code] = read_table(folder / f"decision_sweep_{code}.txt", 7)
+        point = settled_point(sweeps[code], run["shift"])
+        placed = (point["vin"] - point["threshold"] - latch_offset) / point["lsb"]
+        wanted = PLACEMENT_LSB if run["above"] else -PLACEMENT_LSB
+        if abs(placed - wanted) > PLACEMENT_TOLERANCE_LSB:
+            raise FigureError(f"run {run['run']}: VO1 lies {placed:.3f} LSB from the threshold of {code}, not {wanted}")
+        rows = read_table(folder / f"decision_run{run['run']}.txt", 6)
+        times = [row[0] for row in rows]
+        steps = len(run["codes"])
+        latches = [START + PERIOD * i + LATCH_AFTER for i in range(1, steps)]
+        if times[-1] < latches[-1] + READ_AFTER:
+            raise FigureError(f"run {run['run']} ends at {times[-1]:.4g} s, before its last decision")
+        at = latches[-1]
+        vd = interpolate(times, [row[3] - row[4] for row in rows], at)
+        vin = interpolate(times, [row[1] - row[2] for row in rows], at)
+        error = (vd - point["vd"]) / point["gain"] / point["lsb"]
+        kick = (vin - point["vin"]) / point["lsb"]
+        worst = max(worst, abs(error))
+        worst_kick = max(worst_kick, abs(kick))
+        decisions = []
+        for code_now, latch in zip(run["codes"][1:], latches):
+            outb = interpolate(times, [row[5] for row in rows], latch + READ_AFTER)
+            decided = 1 if outb < 0.2 * run["vdd"] else 0 if outb > 0.8 * run["vdd"] else None
+            expected = 1 if code_now < code else 0 if code_now > code else int(run["above"])
+            decisions.append(decided)
+            wrong += decided != expected
+        print(f"decision: run {run['run']} {run['codes']}, VO1 {placed:+.3f} LSB from the threshold of {code}: "
+              f"error {error:+.4f} LSB at the latch, VO1 - vdac {kick:+.4f} LSB of it, decisions {decisions}",
+              file=sys.stderr)
+    return [("settle_error_lsb", worst), ("input_error_lsb", worst_kick), ("wrong_decisions", wrong),
+            ("latch_offset_lsb", latch_offset / point["lsb"])]
 
 
 # SYSTEM
@@ -502,7 +666,7 @@ def noise(folder, temp):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=("linearity", "supply", "startup", "system", "noise"))
+    parser.add_argument("bench", choices=("linearity", "supply", "startup", "system", "noise", "decision"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     folder = Path(args.folder)
@@ -518,6 +682,8 @@ def main(argv=None):
             figures = startup(folder, 2.97)
         elif args.bench == "noise":
             figures = noise(folder, temp)
+        elif args.bench == "decision":
+            figures = decision(folder)
         else:
             figures = system(folder, temp)
     except FigureError as error:
