@@ -92,8 +92,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames=false
 
-* Vectors made before the first analysis live in the const plot and survive destroy. A measure that
-* fails leaves its name undefined, the test on it errors out as false, and the preset stands.
+* Vectors made before the first analysis live in the const plot and survive destroy.
 let vsupply = @vdda[dc]
 let vlogic = @vddl[dc]
 let fail = 0
@@ -112,12 +111,10 @@ let run = 1
 let vo1_op = -1
 let centre = 0
 let crossing = -1
-let found = -1
 let gain = 0
 let vin_threshold = 0
 let target = 0
 let shift = 0
-let lsb = 0
 let side = 0
 let level = 0
 let wave = 0 * vector(38)
@@ -218,7 +215,8 @@ end
 
 * LATCH OFFSET
 * The latch adds its own offset to the chain's threshold. It is found by bisection at code 256, each
-* step a single strobe from the operating point, and VO1's common mode is the same at every code.
+* step a single strobe from the operating point read 50 ns after it, with the runs' 1 ns step, and
+* VO1's common mode is the same at every code.
 if fail = 0
   let code = 256
   let bit = 0
@@ -247,11 +245,11 @@ if fail = 0
     let target = (low_end + high_end) / 2
     let shift = shift_at_threshold[0] + (target - chain_threshold[0]) * shift_per_vin[0]
     alter vshift dc = shift
-    tran 0.5n 70n
+    tran 1n 70n
     let outb_at = -1
-    meas tran outb_at find v(outb) at=65n
+    let outb_at = v(outb)[length(v(outb)) - 1]
     destroy all
-    if outb_at < 0
+    if outb_at < -0.5
       echo "error: no decision in the latch offset's step $&step"
       let fail = 1
       break
@@ -276,9 +274,8 @@ if fail = 0
 end
 
 * RUNS
-* Option values from the system bench: a charge tolerance of 0.1 pC and the looser truncation test.
-option chgtol=1e-13
-set xtrtol=7
+* ngspice's default truncation test: with the system bench's looser one (xtrtol 7, chgtol 0.1 pC) a
+* run stopped with too small a time step at a latch decision at ss_cold.
 let run = 1
 while run <= runs
   if fail = 1

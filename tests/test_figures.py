@@ -673,7 +673,7 @@ def test_decision_error_is_the_latch_input_over_the_gain(tmp_path):
     decision_folder(tmp_path)
     result = dict(figures.decision(tmp_path))
     assert result["settle_error_lsb"] == pytest.approx(0.05, abs=1e-4)
-    assert result["input_error_lsb"] == pytest.approx(0.2, abs=1e-4)
+    assert result["vo1_vdac_error_lsb"] == pytest.approx(0.2, abs=1e-4)
     assert result["wrong_decisions"] == 0
 
 

@@ -405,7 +405,7 @@ def decision(folder):
         print(f"decision: run {run['run']} {run['codes']}, VO1 {placed:+.3f} LSB from the threshold of {code}: "
               f"error {error:+.4f} LSB at the latch, VO1 - vdac {kick:+.4f} LSB of it, decisions {decisions}",
               file=sys.stderr)
-    return [("settle_error_lsb", worst), ("input_error_lsb", worst_kick), ("wrong_decisions", wrong),
+    return [("settle_error_lsb", worst), ("vo1_vdac_error_lsb", worst_kick), ("wrong_decisions", wrong),
             ("latch_offset_lsb", latch_offset / point["lsb"])]
 
 
