@@ -215,8 +215,8 @@ end
 
 * LATCH OFFSET
 * The latch adds its own offset to the chain's threshold. It is found by bisection at code 256, each
-* step a single strobe from the operating point read 50 ns after it, with the runs' 1 ns step, and
-* VO1's common mode is the same at every code.
+* step a single strobe from the operating point read 250 ns after it, as in the runs and with their
+* 1 ns step, and VO1's common mode is the same at every code.
 if fail = 0
   let code = 256
   let bit = 0
@@ -245,7 +245,7 @@ if fail = 0
     let target = (low_end + high_end) / 2
     let shift = shift_at_threshold[0] + (target - chain_threshold[0]) * shift_per_vin[0]
     alter vshift dc = shift
-    tran 1n 70n
+    tran 1n 270n
     let outb_at = -1
     let outb_at = v(outb)[length(v(outb)) - 1]
     destroy all
