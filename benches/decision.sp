@@ -79,7 +79,8 @@ xshift_strobe vdda vddl 0 strobe_in strobe strobe_b gyrat_level_up
 cw_strobe strobe 0 30f
 vdither dither_src 0 0
 rdither dither_src dither 1k
-xcomparator vdda 0 en vpb vpc vo1 vdac strobe dither outb gyrat_comparator
+rquarter dither_src dither_quarter 1k
+xcomparator vdda 0 en vpb vpc vo1 vdac strobe dither dither_quarter outb gyrat_comparator
 xdown vddl 0 outb decision gyrat_level_down
 
 * The hold latch sits at its metastable point when set_b and reset_b are both high, which is where

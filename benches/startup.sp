@@ -28,7 +28,7 @@ xup_ena vdda vddl 0 ena ena_h ena_hb gyrat_level_up
 xsense vdda vddl 0 ena_h en gyrat_vddl_sense
 xcore vdda 0 en sela selb selc seld sa sb sc sd vo1 vo2 vo2 vpb vpc gyrat_core
 xlines sa sb sc sd 0 gyrat_lines
-xcmp vdda 0 en vpb vpc vo1 vdac low low outb gyrat_comparator
+xcmp vdda 0 en vpb vpc vo1 vdac low low low outb gyrat_comparator
 
 .control
 set num_threads=1

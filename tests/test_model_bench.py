@@ -227,6 +227,16 @@ def test_hot_die_cools_site_a():
 
 
 # DECKS
+def test_bench_decks_carry_the_corner_files(tmp_path):
+    for deck in (bench.comparator_deck("/h.spice", "/n.spice"), bench.noise_deck("/h.spice", "/n.spice"),
+                 bench.decision_deck("/h.spice", "/n.spice")):
+        lines = deck.splitlines()
+        assert lines[1:3] == [".include /h.spice", ".include /n.spice"]
+        assert ".include circuits/" not in deck
+    with pytest.raises(bench.BenchError):
+        bench.bench_deck(tmp_path / "missing.sp", "title", "/h.spice", "/n.spice")
+
+
 def test_decks_use_the_signoff_files_and_one_thread():
     for deck in (bench.fit_deck("/h.spice", "/n.spice"), bench.check_deck("/h.spice", "/n.spice")):
         assert ".include /h.spice" in deck and ".include /n.spice" in deck
@@ -351,8 +361,14 @@ def test_search_figures_count_the_worse_search_in_either_order():
 # WORST GRADIENT OVER PHASE
 def test_phase_figures_add_the_noise_to_the_averaged_bound():
     params = bench.fit(known_fit_runs(), CONVERSION)
-    figures = bench.phase_figures(params, 27.0, 0.15)
+    figures = bench.phase_figures(params, 27.0, 0.15, 0.1)
     assert figures["gradient_worst_averaged_c"] == pytest.approx(figures["gradient_worst_averaged_quantised_c"] + 0.15)
+    # 0.1 LSB on each of four conversions
+    assert figures["gradient_settling_c"] == pytest.approx(0.4 * (CONVERSION["vrefh"] - CONVERSION["vrefl"]) / 512e-3
+                                                           / 1.163, rel=1e-3)
+    assert figures["gradient_worst_plain_c"] == pytest.approx(figures["gradient_quantisation_plain_c"]
+                                                              + figures["gradient_settling_c"]
+                                                              + figures["gradient_slope_part_c"])
     # 1 LSB of rounding and 0.4 LSB of settling over four conversions, plus the slope error
     assert 1.1 < figures["gradient_worst_averaged_quantised_c"] < 1.6
     assert figures["gradient_grid_plain_c"] <= figures["gradient_worst_plain_c"]
@@ -362,7 +378,12 @@ def test_phase_figures_add_the_noise_to_the_averaged_bound():
 def test_phase_figures_need_a_noise_figure_and_a_die_temperature(monkeypatch):
     params = bench.fit(known_fit_runs(), CONVERSION)
     with pytest.raises(bench.BenchError):
-        bench.phase_figures(params, 27.0, math.nan)
+        bench.phase_figures(params, 27.0, math.nan, 0.1)
+    with pytest.raises(bench.BenchError):
+        bench.phase_figures(params, 27.0, 0.15, math.nan)
+    still = bench.phase_figures(params, 27.0, 0.15, 0.0)["gradient_worst_plain_c"]
+    moved = bench.phase_figures(params, 27.0, 0.15, 0.3)["gradient_worst_plain_c"]
+    assert moved - still == pytest.approx(1.2 * (CONVERSION["vrefh"] - CONVERSION["vrefl"]) / 512e-3 / 1.163, rel=0.01)
     monkeypatch.setenv("SIGNOFF_TDIE", "warm")
     with pytest.raises(bench.BenchError):
         bench.die_temperature()

@@ -7,14 +7,16 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from figures import FigureError, derived_slope, noise, read_table  # noqa: E402
-from phase_sweep import SweepError, gradient_bound, gradient_errors, level_thresholds, worst_error  # noqa: E402
+from figures import FigureError, decision, derived_slope, noise, read_table  # noqa: E402
+from phase_sweep import (SweepError, conversion_error_range, gradient_bound, gradient_errors,  # noqa: E402
+                         level_thresholds, worst_error)
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCE = ROOT / "model" / "gyrat_analog.sv"
 LINES_SOURCE = ROOT / "circuits" / "gyrat_lines.spice"
 COMPARATOR_BENCH = ROOT / "benches" / "comparator.sp"
 NOISE_BENCH = ROOT / "benches" / "noise.sp"
+DECISION_BENCH = ROOT / "benches" / "decision.sp"
 
 # TEMPERATURES
 # The model is fitted at three die temperatures and compared at five others.
@@ -34,9 +36,7 @@ SLOT_NS = 500              # one trial a clock cycle at 2 MHz
 SEARCH_MOVES = 6           # trials a transistor search may take from the model's code
 
 # WORST GRADIENT OVER PHASE
-# Each conversion's settling error is taken at the ceiling of the decision_settle_error row, which
-# the decision bench holds at every corner in the same sign-off.
-SETTLE_LSB = 0.1
+# Each conversion is moved by the decision bench's worst error at the latch, run at this corner.
 PLAIN_SEARCHES = 2
 AVERAGED_SEARCHES = 32
 
@@ -149,6 +149,10 @@ def comparator_deck(header, netlist):
 
 def noise_deck(header, netlist):
     return bench_deck(NOISE_BENCH, "Gyrat model: noise at the comparator input at this corner", header, netlist)
+
+
+def decision_deck(header, netlist):
+    return bench_deck(DECISION_BENCH, "Gyrat model: error at the decision at this corner", header, netlist)
 
 
 def decision_lines(measure, name, indent):
@@ -718,9 +722,19 @@ def main():
     if "noise_gradient_32_c" not in noise_figures:
         raise BenchError("the noise run gave no figure at 32 searches")
 
+    # error at the decision, DAC, VO1's kick and the comparator together
+    decision_folder = folder / "decision"
+    decision_folder.mkdir(exist_ok=True)
+    (decision_folder / "decision.sp").write_text(decision_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]))
+    check_ngspice_log(run(["ngspice", "-b", "decision.sp"], decision_folder, "run.log"), "decision run")
+    try:
+        settle_lsb = dict(decision(decision_folder))["settle_error_lsb"]
+    except (FigureError, KeyError) as error:
+        raise BenchError(f"decision run: {error}") from error
+
     for name, value in fit_figures(params).items():
         print(f"{name} = {value:.6g}")
-    for name, value in phase_figures(params, temp, noise_figures["noise_gradient_32_c"]).items():
+    for name, value in phase_figures(params, temp, noise_figures["noise_gradient_32_c"], settle_lsb).items():
         print(f"{name} = {value:.4f}")
     for name, value in compare(model, transistors, cases).items():
         print(f"{name} = {value:.4f}")
@@ -765,7 +779,7 @@ def die_temperature():
     return temp
 
 
-def phase_figures(params, temp, noise_32_c):
+def phase_figures(params, temp, noise_32_c, settle_lsb):
     """Worst error of a 10 C gradient over quantisation phase, at 2 and at 32 searches (C)."""
     thresholds = level_thresholds(params["ComparatorOffset"], params["DitherStep"],
                                   params["DitherQuarterStep"], params["DitherThreeQuarterStep"])
@@ -774,19 +788,31 @@ def phase_figures(params, temp, noise_32_c):
     slope = derived_slope(temp)
     if not (math.isfinite(noise_32_c) and noise_32_c > 0):
         raise BenchError(f"noise at 32 searches of {noise_32_c} C is not a figure")
+    if not (math.isfinite(settle_lsb) and settle_lsb >= 0):
+        raise BenchError(f"error at the decision of {settle_lsb} LSB is not a figure")
     try:
-        plain = gradient_bound(params, offsets, thresholds, *taps, temp, slope, PLAIN_SEARCHES, SETTLE_LSB)
-        averaged = gradient_bound(params, offsets, thresholds, *taps, temp, slope, AVERAGED_SEARCHES, SETTLE_LSB)
+        plain = gradient_bound(params, offsets, thresholds, *taps, temp, slope, PLAIN_SEARCHES, settle_lsb)
+        averaged = gradient_bound(params, offsets, thresholds, *taps, temp, slope, AVERAGED_SEARCHES, settle_lsb)
         grid = worst_error(gradient_errors(params, offsets, thresholds, *taps, temp, slope, PLAIN_SEARCHES,
-                                           SETTLE_LSB, steps=8))
+                                           settle_lsb, steps=8))
+        parts = {searches: conversion_error_range(*taps, thresholds, searches)
+                 for searches in (PLAIN_SEARCHES, AVERAGED_SEARCHES)}
     except SweepError as error:
         raise BenchError(str(error)) from error
+    lsb = (taps[1] - taps[0]) / 512
+    quantised = {searches: 2 * (high - low) * 1e3 / slope for searches, (low, high) in parts.items()}
+    settling = 4 * settle_lsb * lsb * 1e3 / slope
     return {
         "gradient_worst_plain_c": plain,
         "gradient_grid_plain_c": grid,
         "gradient_worst_averaged_quantised_c": averaged,
         "gradient_noise_32_c": noise_32_c,
         "gradient_worst_averaged_c": averaged + noise_32_c,
+        "gradient_quantisation_plain_c": quantised[PLAIN_SEARCHES],
+        "gradient_quantisation_averaged_c": quantised[AVERAGED_SEARCHES],
+        "gradient_settling_c": settling,
+        "gradient_slope_part_c": plain - quantised[PLAIN_SEARCHES] - settling,
+        "decision_settle_lsb": settle_lsb,
         "dither_quarter_mv": params["DitherQuarterStep"] * 1e3,
         "dither_three_quarter_mv": params["DitherThreeQuarterStep"] * 1e3,
     }
