@@ -194,6 +194,42 @@ The first search also checks the comparator's decisions. Its VO1 (at inp, throug
 
 The square segments do not change the DAC's transient CPU. The former dac bench's 600 ns transient (code 0 to 511, gates through 2 kohm, ss_cold, run by hand from the deck that signoff wrote, with `rusage all`) took 22.5 s, 641 time points and 1419 iterations with the first-cut string and 23.3 s, 645 points and 1460 iterations with the new one, about 16 ms an iteration in both. The switch count is unchanged, so the system bench should keep its pace. The dac bench first took about 23 minutes of CPU a corner, most of it in 30 operating points with gmin stepping and 12 us of transient. It now solves each code's operating point once and keeps it for every later search that steps to that code (20 distinct codes of the 30), which brought ss_cold from 1376 to 809 s, so its time limit of 60 minutes is more than 1.5 times its CPU.
 
+## Comparator
+
+### Dither levels
+
+The preamplifier's dither source is one core mirror unit split into 32 equal 1 um by 8 um parts. Six of them (about 94 nA) steer into the tap of one load or the other for the half-LSB step, three do the same for the quarter-LSB step, and the other 23 are dumped. Each step is then a ratio of currents times I/gm of the pair times the tap's share of the load, so it follows no bias level. The level is 2·dither + dither_quarter quarters of an LSB. The rhigh leg below each tap is 30.5 um, which centres the half step with the 6 uA tail.
+
+| Level (LSB of 1 mV), schematic comparator | 1/4 | 1/2 | 3/4 |
+|---|---|---|---|
+| tt | 0.254 | 0.512 | 0.770 |
+| tt, five mismatch samples | 0.254 | 0.488 to 0.535 | 0.746 to 0.770 |
+| ss_cold | 0.254 | 0.512 | 0.746 |
+| ff_hot | 0.254 | 0.488 | 0.723 |
+
+These come from `signoff sim signoff/gyrat.toml comparator --corner C` on commit 9274f6d (five samples with `--samples 5` at tt). The bench finds level 0 to 19.5 uV and the others to 23.4 uV, so the levels move in steps of about 0.02 LSB. The half level sits within the locked 0.35 to 0.65 LSB with 0.12 LSB to spare on either side, and the quarter and three-quarter levels are within 0.004 and 0.02 LSB of ideal on the samples, against the 0.1 LSB of their rows.
+
+### Bandwidth and settling
+
+A 37.5 fF MIM capacitor (5 um by 5 um) across the preamplifier outputs and a tail of twelve mirror units (6 uA) bring the white noise at the comparator input from 222.8 to 140.6 uV at tt (Noise). The preamplifier saturates near 120 mV of input, so after a large step it must recover before the latch fires. The comparator bench steps inn through 140 kohm from 128 and 64 mV away, both ways, to 0.1 mV past the threshold on the other side, and reads the latch input 244 ns later against its settled value, referred to the input (settle_residue_lsb). It reads 0.0115, 0.034 and 0.0062 LSB at tt, ss_cold and ff_hot, with no wrong decision. The residue referred to the input scales with I/gm of the pair, which stays put in weak inversion, so the larger tail does not slow it.
+
+| Attempt, same steps | White at tt (uV) | Residue at ss_cold (LSB) |
+|---|---|---|
+| 54 fF, 4 uA tail | 141.0 | 0.104 |
+| 73.5 fF, 4 uA tail (probe at tt) | | 0.12 at tt |
+| 96 fF, 4 uA tail (probe at tt) | | 0.36 at tt |
+| 37.5 fF, 4 uA tail | 153.6 | 0.026 |
+| 45.4 fF, 4 uA tail | 147.0 | 0.053 |
+| 37.5 fF, 6 uA tail (adopted) | 140.6 | 0.034 |
+
+The comparator now draws 10.0 uA at tt, 7.9 uA at ss_cold and 14.7 uA at ff_hot (comparator bench). Each o1 and o2 output of the latch drives a chain of three identical inverters into the hold latch (Design failures, decision memory in the latch).
+
+### Error at the decision
+
+The decision bench (benches/decision.sp) drives VO1 from the extracted core with site A on its lines, and vdac from the DAC through nine up-shifters fed from 1 kohm sources with 2 ns edges and 100 fF gate loads, with the comparator biased from the core and its strobe through an up-shifter. Both reference taps ride on one bench source, so VO1 can be placed against a threshold while the core drives it. An operating point gives VO1, a DC sweep of the taps at each threshold code (256, 384 and 320) finds the chain's settled zero crossing, and a bisection of single strobes at code 256 finds the latch's own offset. VO1 is then set 0.1 LSB above or below each code's threshold, and seven runs follow the dac bench's timing: the preset first trial from either end (0 to 256, 511 to 256), the mid-scale carry (255 to 256), the 128 LSB step (384, 256, 384) and the 64 LSB step (320, 256, 384, 320), each both ways.
+
+settle_error_lsb is the latch input (latch_p - latch_n) at the latch instant of each run's last trial against its settled value at the same code and taps, divided by the chain's gain there, in loaded LSB. It holds the DAC error, VO1's kick and both stages' memory together, which is the signal the latch decides on. vo1_vdac_error_lsb prints the VO1 - vdac part alone, and wrong_decisions counts every decision of every run against the side VO1 was placed on.
+
 ## Real-number model
 
 The model (model/gyrat_analog.sv) stands in for the core, the four sites, the DAC and the comparator in logic testbenches. Each site's VO1 is a whole-die term plus a site term, with x = T - T0 and T0 = 40 C:
@@ -302,7 +338,21 @@ The passive crossings bend VO1 most, because rhigh's spread moves the weakly inv
 
 ### Late enable and late VDDL
 
-The startup bench also raises enable into a VDDA that has been up for 20 us, and brings VDDL up 20 us after VDDA, and times VO1 to 1 mV from the end of each edge (enable_settle_us, late_vddl_settle_us). Neither has a row. At ss_cold (`signoff sim signoff/gyrat.toml startup --corner ss_cold`, extracted core and site) both took about 24 us, against 4.9 us for a supply ramp. VO1 reaches 0.570 V within 5 us, sits there, and climbs to 0.573 V only 20 to 25 us after the edge. The slow node is nsh, the gate of the curvature share's PMOS mirror, which xoff_sh holds at VDDA while the core is off. Once enabled it is discharged by the weakly inverted share alone (tens of nA into the gates of nine 2/4 PMOS units). After a supply ramp nsh starts at ground and the share is there at once. The 48-cycle wait (24 us) after enable rises therefore just covers it at ss_cold, with no margin. A pull-down pulse on nsh at enable, or holding it at a diode drop instead of VDDA, would remove the tail. This changes the drawn core and is left open.
+While the core is off, xoff_sh holds nsh, the gate of the curvature share's PMOS mirror, at VDDA. Once enabled, the weakly inverted share alone used to discharge it (tens of nA into nine PMOS gates), and VO1 reached its final value only 20 to 25 us after a late enable or a late VDDL at ss_cold, which was the whole 48-cycle wait. A small NMOS (xst_sh, 0.5 um by 0.5 um) now pulls nsh low while the start-up node nx is high. Once the start-up kill drops nx, the share's diode brings nsh up to its running value from below within a microsecond.
+
+The startup bench raises enable into a VDDA that has been up for 20 us, and brings VDDL up 20 us after VDDA, and runs each case to 204 us after its edge. It prints the settling time to 1 mV (enable_settle_us, late_vddl_settle_us) and the largest distance of VO1 from its final value from the end of the wait (24 us after the edge) on, in LSB of 1 mV (enable_settle_error_lsb, vddl_settle_error_lsb, held at 0.1 LSB by the rows enable_settle_error and vddl_settle_error). The final value is the last sample, at least 200 us after the edge. A dead core is given its distance from the DAC window as a lower bound, so a flat 0 V cannot read as settled.
+
+| Figure (extracted core and site) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Supply ramp of 1 us, settling (us) | 4.02 | 4.24 | 2.69 |
+| Late enable, settling (us) | 4.73 | 4.85 | 3.98 |
+| Late VDDL, settling (us) | 4.72 | 5.03 | 3.72 |
+| Late enable, error from 24 us on (LSB) | 4e-7 | 7.7e-7 | 1.7e-7 |
+| Late VDDL, error from 24 us on (LSB) | 3e-7 | 5.4e-7 | 1.5e-7 |
+| VO1 with VDDL absent (mV) | 16.9 | 14.6 | 18.9 |
+| Bench CPU, rusage (s) | 30.7 | 35.5 | 32.8 |
+
+These come from `signoff sim signoff/gyrat.toml startup --corner C --samples 0` on commit a11e6a6, and `signoff run signoff/gyrat_core.toml` on the same commit ended SIGNOFF PASS (DRC, LVS, extraction, both rows and the planted LVS fault). The device sits at the end of the first NMOS row of the drawn core, whose area is unchanged at 22,484 um². The loop rows (peak loop gain -18.7, -19.7 and -17.9 dB) and the noise at tt did not move.
 
 ### Up-shifter supplies
 
@@ -316,20 +366,20 @@ The SDC gives the microcontroller a fifth of the 500 ns period on each side of i
 
 | Ports | Budget | Reason |
 |---|---|---|
-| dac, dither | 150 ns before the falling edge | up-shifter (50 ns) and DAC settling (100 ns) before the latch fires |
+| dac, dither, dither_quarter | 150 ns before the falling edge | up-shifter (50 ns) and DAC settling (100 ns) before the latch fires |
 | strobe | 50 ns before the falling edge | the trial flag settles before the latch clock opens |
 | decision | 150 ns after the falling edge | latch and down-shifter |
 | sel, en_a | 100 ns before the rising edge | a site change settles over several cycles |
 
-The run of `signoff sim signoff/gyrat.toml flow` gave these figures on the routed database (two cores, 3.1 minutes of wall time, most of it in the detailed router):
+The run of `make -s flow` on commit 2032cf7, with averaging in the sequencer, gave these figures on the routed database (two cores, 4.4 minutes of wall time and 7.0 minutes of CPU, most of it in the detailed router):
 
 | Figure | Slow | Fast | Limit |
 |---|---|---|---|
-| setup slack (ns) | 97.74 | 98.46 | at least 0 |
-| hold slack (ns) | 0.373 | 0.097 | at least 0 |
+| setup slack (ns) | 91.06 | 95.63 | at least 0 |
+| hold slack (ns) | 0.370 | 0.097 | at least 0 |
 | route violations | 0 in the router's report and in the final check | | 0 |
 
-The die is 242 um square with 1323 cells at 47 % utilisation, 72 of them hold buffers. Setup slack is set by the interface budgets, and the slowest register-to-register path (into gradient) arrives 6.7 ns after the clock edge at the slow corner.
+The die is 260 um square with 1546 cells at 45 % utilisation (161 flip-flops, 242 repair buffers). The same command on e966c6f, before averaging, gave 1425 cells on a 247 um die, setup slack of 93.35 and 96.65 ns and hold slack of 0.364 and 0.096 ns. The worst setup path runs from decision into gradient. dither_quarter carries the same 150 ns budget as dither.
 
 The inverted clock gates strobe in an AND gate with the trial flag, and OpenSTA infers no clock-gating check there. At the first trial of a search the flag rises at the same rising edge at which the inverted clock falls, and the flag reaches the gate about 0.07 ns after the inverted clock at the fast corner and 0.18 ns after it at the slow corner (report_checks through the gate on 6_final.odb). No check in the flow holds that order.
 
@@ -349,12 +399,20 @@ A search is ten cycles. In the first (the preset) the DAC already holds code 256
 
 Monitors check every trial's DAC code against the decisions, the dither of each search, 16 settle cycles after a site is switched in, make-before-break switching, en_a and every output for unknown bits. The reset test (tests/logic_reset.sv) holds rst_n low from time 0 under four input settings and looks at every output bit in reset and for 80 cycles after each release.
 
+The bench also runs the averaging modes: calibrations and readings at 8 searches (27 and -40 C) and at 32 (27 and 125 C), the reserved value of average, a count changed during a calibration and during a reading (it takes effect at the next), an exact half at 8 and at 32 searches, and an overrange that only the 3/4 LSB level reaches. Expected codes come from the model's four thresholds as floor(2·sum/N + 1/2) over the searches at levels 0, 1/2, 1/4 and 3/4 LSB, worked out in the bench and not taken from the RTL. The monitors check each search's level against its place in the conversion and the MSB preset after every search but the last. A reading of two sites takes 72, 192 and 672 cycles from read to idle at 2, 8 and 32 searches.
+
 | `make logic`, model with its tt defaults | RTL | Gate netlist |
 |---|---|---|
-| logic bench failures (932 checks, 230 searches) | 0 | 0 |
+| logic bench failures (2610 checks, 1478 searches) | 0 | 0 |
 | output bits unknown in the reset test | 0 | 0 |
 
-The four runs take about 1 s. The planted fault gradient_sign (site p less site q) gives 76 failures in each run of the bench.
+The four runs take about 3 s of CPU (commit 2032cf7). The planted fault gradient_sign (site p less site q) gives 104 failures in each run of the bench, and average_truncate (the total of a conversion starts at zero instead of the rounding half, so the mean is truncated) gives 25 in each.
+
+### Averaging
+
+average selects 2, 8 or 32 searches a conversion, and the reserved value 3 acts as 2. The count is latched when a calibration or a reading starts. The two low bits of the search counter drive the dither legs, so the level runs 0, 1/2, 1/4, 3/4 LSB at 8 and 32 searches and 0, 1/2 at two, which is the conversion of the first design. The half leg alternates at every count, and every four searches use each level once. The code is the mean in half-LSB units, 2·sum/N, rounded half up: the total starts at half the weight of the lowest kept bit (2 at 8 searches, 8 at 32) and is shifted right by 2 or 4 bits. At two searches it is the plain sum.
+
+The mean is rounded to half an LSB, so averaging does not shrink a conversion's quantisation below ±0.25 LSB, and four codes still span ±1 LSB. What the four levels remove is the error of the half-LSB step: with two levels a step of d leaves gaps of max(d, 1 - d), which grows the span to ±1.3 LSB at the row's 0.35 or 0.65, while four levels keep every gap near a quarter LSB before the rounding. The plan's ±0.65 LSB at 8 and 32 searches would need a quarter-LSB code. A calibration at one count and readings at another are consistent, because the fixed shift between the counts (a quarter of a half-LSB) cancels in the offsets, but each site's rounding can differ by one half-LSB; the datasheet tells firmware to calibrate at the largest count it reads with.
 
 ## Supply current
 
