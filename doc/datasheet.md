@@ -1,6 +1,6 @@
 # Gyrat datasheet
 
-Gyrat reads the temperature difference between any two of four sites on an IHP SG13G2 die. Each site is a diode-connected thick-oxide NMOS (M3) on lumped sense and return lines, switched one at a time into a threshold-voltage inverse-Widlar loop with curvature correction. A 9-bit resistor-string DAC and a latched comparator digitise the loop's output VO1 twice per conversion, the second time with the comparator's offset stepped by half an LSB. At power-up, with the die isothermal, the sequencer stores the offsets of sites B, C and D against site A, and every later reading returns a signed gradient in half-LSB counts of the DAC step (0.987 mV at tt with the bench's 1 kohm reference taps).
+Gyrat reads the temperature difference between any two of four sites on an IHP SG13G2 die. Each site is a diode-connected thick-oxide NMOS (M3) on lumped sense and return lines, switched one at a time into a threshold-voltage inverse-Widlar loop with curvature correction. A 9-bit resistor-string DAC and a latched comparator digitise the loop's output VO1 two, eight or 32 times per conversion, with the comparator's offset stepped by a quarter or half an LSB between searches, and the conversion's code is their mean. At power-up, with the die isothermal, the sequencer stores the offsets of sites B, C and D against site A, and every later reading returns a signed gradient in half-LSB counts of the DAC step (0.987 mV at tt with the bench's 1 kohm reference taps).
 
 The core and the site are drawn in Magic, and every transistor figure below simulates their extracted netlists (the site with its trise restored). The DAC, comparator and level shifters are schematics with estimated wire loads. Each figure names the run that made it and its netlist.
 
@@ -24,6 +24,7 @@ VDDA and VDDL may rise in either order. rst_n must stay low until both are withi
 | clk, rst_n | in | 1 | 2 MHz clock, asynchronous active-low reset |
 | enable | in | 1 | analog on; offsets are kept while low |
 | skip_cal | in | 1 | sampled at reset release: no power-up calibration |
+| average | in | 2 | searches a conversion: 0 for 2, 1 for 8, 2 for 32; 3 is reserved and acts as 0 |
 | read, site_p, site_q | in | 1, 2, 2 | start a reading of sites p and q |
 | offset_sel, offset_we, offset_wdata | in | 2, 1, 11 | write a stored offset (B, C or D) |
 | offset_rdata | out | 11 | offset of the site that offset_sel names |
@@ -38,11 +39,16 @@ VDDA and VDDL may rise in either order. rst_n must stay low until both are withi
 | Event | Cycles | Time at 2 MHz |
 |---|---|---|
 | Wait after reset release or a rising edge of enable, all sites selected | 48 | 24 us |
-| Conversion: 16 settle cycles, then a plain and a dithered search of 10 cycles (a preset and 9 trials) | 36 | 18 us |
-| Power-up calibration: wait, then conversions of A, B, C and D | 192 | 96 us |
-| Reading of sites p and q: conversions of p and q | 72 | 36 us |
+| Conversion at 2 searches: 16 settle cycles, then a plain and a dithered search of 10 cycles (a preset and 9 trials) | 36 | 18 us |
+| Conversion at 8 and at 32 searches | 96, 336 | 48 us, 168 us |
+| Power-up calibration at 2 searches: wait, then conversions of A, B, C and D | 192 | 96 us |
+| Reading of sites p and q at 2, 8 and 32 searches: conversions of p and q | 72, 192, 672 | 36, 96, 336 us |
 
 A trial code is set at a rising clock edge, the latch fires at the next falling edge, and its decision is sampled at the rising edge after that. The first trial of each search (code 256) is set one cycle earlier, in the search's preset cycle, because the step into mid-scale is the slowest the DAC makes. The ninth decision completes the search at the rising edge that ends it. A read while busy or while enable is low is ignored. Enable falling aborts the operation in progress, and then neither offsets are stored nor valid or cal_done asserted. Reset clears the offsets. Firmware can read the offsets out and write them back with skip_cal high at reset release, so that a warm restart of a non-isothermal die does not recalibrate.
+
+## Averaging
+
+average selects the searches of a conversion, and the sequencer latches it when a calibration or a reading starts, so a change takes effect at the next one. At 2 searches the comparator's offset alternates between 0 and half an LSB. At 8 and 32 it runs 0, 1/2, 1/4 and 3/4 LSB in turn. The code is the mean of the searches in half-LSB counts, rounded half up, in the same 10-bit range as at 2 searches. Averaging cuts the white noise of a conversion by the square root of the count, and the four offsets make the quantisation independent of the half-LSB step's error. The low band of the noise does not average. Firmware should calibrate at the largest count it reads with: a calibration at 2 searches freezes about 0.36 C of three-sigma noise into the offsets at tt, one at 32 about 0.09 C (noise bench, estimate from .noise). Mixing counts is consistent, but each site's rounding can differ by one count.
 
 ## Converting a gradient to degrees
 

@@ -132,15 +132,17 @@ The larger M3 lowers VO1's flicker noise. From 1 Hz to 1 kHz VO1 alone carries 8
 
 ## Noise
 
-ngspice has no periodic noise analysis, so the noise bench is an estimate from .noise with the core, the DAC and the preamplifier at their operating point. The DAC is set to the code nearest VO1 at each corner, so the preamplifier sits at its balanced gain (in the run below at tt VO1 is 0.517 V and the code is 263, at ss_cold 0.615 V and 361). A conversion averages two searches and a gradient takes four conversions, so the white part (1 kHz to 1 GHz) gives sqrt(2) times its value on a gradient. The low band (below 1 kHz) is taken as uncorrelated between calibration and reading, which is the pessimistic case for flicker noise.
+ngspice has no periodic noise analysis, so the noise bench is an estimate from .noise with the core, the DAC and the preamplifier at their operating point. The DAC is set to the code nearest VO1 at each corner, so the preamplifier sits at its balanced gain. The output noise over the preamplifier's gain at 1 kHz is split at 1 kHz into a low band and a white part, and each band into the selected site's own share and the share common to every site (core, DAC and comparator), from each device's integrated share.
 
-| Corner | Low band, uV rms | White, uV rms | Gradient, 3 sigma |
-|---|---|---|---|
-| tt | 28.5 | 222.8 | 0.826 C |
-| ss_cold | 26.0 | 177.7 | 0.737 C |
-| ff_hot | 35.4 | 283.2 | 0.938 C |
+A conversion of N searches carries the white noise w at the comparator input as w/sqrt(N) and its low band unaveraged. A gradient, (read_q - read_p) - (cal_q - cal_p), takes four conversions. The site's own low band s never cancels and counts four times. The common low band enters each pair of conversions as a difference over the time T between them, so its spectrum is weighted by 4 sin²(πfT): the reading's pair is one conversion apart (18, 48 and 168 us at 2, 8 and 32 searches) and the calibration's up to three (site A against site D). Calibration and reading are taken as independent. The bench takes the common part's spectrum to have the shape of the whole low band's, whose site share is about a tenth, and writes the density table beside its figures. The variance of a gradient is then 2w²/N + 2w²/Ncal + 4s² + D(T(N)) + D(3T(Ncal)), where D is the weighted integral of the common low band. Before commit 00aab77 the bench took the common part as independent in all four conversions, which is far too pessimistic for flicker noise two conversions apart and alone used up the 0.15 C of the averaged row.
 
-These come from `signoff sim signoff/gyrat.toml noise --corner C` on commit fbe8b35, with the square-segment string and the comparator's rhigh dither taps (extracted core and site, DAC and comparator schematic), against the 0.15 C we allow, so the row is unmet. Each run took 79 to 94 s of CPU. On commit e05ca5a, with the first-cut string, tt gave 231.5 uV white and 0.857 C.
+| Corner | White (uV rms) | Low band, site and common (uV rms) | Gradient at 2, 8 and 32 searches, 3 sigma (C) | Frozen by a calibration at 2 and at 32 (C) |
+|---|---|---|---|---|
+| tt | 140.6 | 3.10, 28.8 | 0.513, 0.257, 0.132 | 0.363, 0.094 |
+| ss_cold | 106.1 | 2.93, 26.1 | 0.431, 0.216, 0.112 | 0.305, 0.081 |
+| ff_hot | 195.1 | 3.39, 36.0 | 0.637, 0.319, 0.163 | 0.450, 0.117 |
+
+These come from `signoff sim signoff/gyrat.toml noise --corner C --samples 0` on commit 00aab77 (extracted core and site, DAC and comparator schematic), 35 to 40 s of CPU a corner. The common low band after the reading's difference is 0.41, 1.09 and 3.73 uV at 2, 8 and 32 searches at tt, against 28.8 uV undifferenced. The white part falls from 222.8 uV (commit fbe8b35) with the bandwidth cut and the larger preamplifier tail (Comparator). noise_gradient, the figure at 2 searches, stays far over 0.15 C. noise_gradient_averaged is met at tt and ss_cold and missed at ff_hot, where the white part is largest.
 
 We separated the shares with the per-device contributions of the same .noise sweep (pts_per_summary = 1), grouped by instance, with the DAC at code 256 at tt (schematic):
 
@@ -165,9 +167,9 @@ Attempts so far, on the same probe at tt (schematic, settling not yet checked, n
 
 The bench also splits each band into the part that the selected site and its lines make, which does not cancel between two sites, and the part common to both sites (core, DAC and comparator), from each device's integrated share of two further .noise sweeps. At tt the site makes 3.1 uV of the 28.5 uV low band and 26.7 uV of the 222.8 uV white part, and the common part is 28.2 uV and 220.0 uV (same runs). The input pair alone makes about 170 uV white on each side, and the preamplifier's load resistors about 85 uV each. M3's flicker is small in the drawn 160 um / 4 um site, so the low band is now mostly the input pair's and the core mirror's flicker.
 
-One more attempt on the white part, with the preamplifier's tail doubled to sixteen mirror units (8 uA, a probe copy of the comparator at tt, same bench): the gain at 1 kHz rose from 4.98 to 8.34 and the white part fell from 231.5 to 192.2 uV, so the estimate went from 0.857 to 0.718 C. The comparator would draw about 4 uA more, beyond its 10 uA budget line, and the dither step, a ratio of currents times I/gm of the pair, would move, so we did not adopt it. The row stays open with the committed figures.
+One more attempt on the white part, with the preamplifier's tail doubled to sixteen mirror units (8 uA, a probe copy of the comparator at tt, same bench): the gain at 1 kHz rose from 4.98 to 8.34 and the white part fell from 231.5 to 192.2 uV, so the estimate went from 0.857 to 0.718 C. The comparator would draw about 4 uA more, beyond its 10 uA budget line, and the dither step, a ratio of currents times I/gm of the pair, would move, so we did not adopt it then. The adopted design takes 6 uA with the bandwidth cut instead (Comparator).
 
-A bound shows why an eightfold cut is hard. A path that settles from a full-scale step to 0.25 LSB in about 240 ns has a noise bandwidth of at least about 5 MHz. Over that bandwidth the DAC's mid-scale resistance (about 140 kohm of string and the tree) alone gives over 100 uV, where the whole gradient budget allows about 32 uV of white noise at S = 0.9 mV/C. The same bound puts the input pair's share near sqrt(kT/(gm·tau)), about 75 uV at its present 2 uA a side. Meeting the row needs a much lower DAC resistance (which the 1 kohm reference taps turn into gain error), several times the preamplifier current, or more time or more searches per conversion.
+A bound shows why an eightfold cut is hard. A path that settles from a full-scale step to 0.25 LSB in about 240 ns has a noise bandwidth of at least about 5 MHz. Over that bandwidth the DAC's mid-scale resistance (about 140 kohm of string and the tree) alone gives over 100 uV, where the whole gradient budget allows about 32 uV of white noise at S = 0.9 mV/C. The same bound puts the input pair's share near sqrt(kT/(gm·tau)), about 75 uV at its present 2 uA a side. Meeting the row at 2 searches needs a much lower DAC resistance (which the 1 kohm reference taps turn into gain error), several times the preamplifier current, or more time or more searches per conversion.
 
 ## DAC
 
@@ -443,18 +445,21 @@ signoff's `minutes` is wall time, so each bench keeps at least 1.5 times the CPU
 | system (commit e05ca5a, busy host) | 3805 | | | 100 |
 | system (commit 5e7f5b7, two other simulations beside it) | 2572 | | | 100 |
 | dac (with each code's operating point kept) | | 809 | | 60 |
-| comparator, one run or mismatch sample | 479 | 452 | 506 | 30 (default) |
-| noise (with the two sweeps of the split) | 78.6 | 93.7 | 93.1 | 30 (default) |
-| startup (with the late enable and VDDL cases) | | 87.5 | | 30 (default) |
+| comparator, one run or mismatch sample (commit 9274f6d, four levels and the settling steps) | 232 | 237 | 219 | 30 (default) |
+| decision (commit 4d7405f) | 516 | 561 | 502 | 14 |
+| noise (commit 00aab77, with the two sweeps of the split) | 34.6 | 51.2 | 36.1 | 30 (default) |
+| startup (commit 4d7405f, late cases run to 204 us after the edge) | | 38.3 | | 30 (default) |
 | loop | 26.5 | 22.3 | 17.3 | 30 (default) |
 | linearity | 19.9 | 22.2 | 18.4 | 30 (default) |
 | supply | 7.7 | 8.7 | 7.5 | 30 (default) |
 | levels | 6.0 | 5.4 | 7.7 | 30 (default) |
-| model | | 767 | | 30 |
+| model (commit 1d8c65a, with the noise run, before the decision run was added) | 348 | 401 | 415 | 30 |
 | current (analog run, logic run to its stop, flow, Icarus, OpenSTA) | 2055 | | | 70 |
-| flow | about 190 of wall time on two cores | | | 10 |
+| flow (commit 2032cf7, two cores) | 421 | | | 11 |
 
 The system run of commit e05ca5a took 63 minutes of CPU and 72 minutes of wall time with every core busy. On commit 5e7f5b7, with the square-segment string, the preset first trial, the new comparator and only two other simulations on the 8 cores, it took 43 minutes of CPU and 43 minutes of wall time (gradient 9.76 C, 23 half-LSB, no wrong codes), so CPU time itself grows by about half when every core is busy. The dac and current benches have their CPU in their own sections.
+
+Two benches grow by more than a tenth. The model bench now runs the noise deck (about 40 s) and the decision deck (about 520 s) at its own corner, because the worst gradient over quantisation phase needs that corner's noise and error at the decision and benches share no results, so it takes about 15 minutes of CPU a corner against 6 to 7 before. The comparator bench at 232 s is the same as the first comparator's on an idle host (223 s, the same deck run by hand on commit e966c6f), although the table's older 479 s was taken on a busy one. The decision bench is new, at about 9 minutes a corner. The comparator's quarter leg, its up-shifter and the longer hold chain add 26 PSP devices to the 1200 of the system bench.
 
 ## Design failures
 
