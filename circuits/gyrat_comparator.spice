@@ -28,6 +28,12 @@ xtail_e tail enb tail_c vdda sg13_hv_pmos w=6u l=0.4u
 xin_p pre_p inp tail tail sg13_hv_pmos w=32u l=1u ng=4  ; 3-sigma pair offset about 3.4 mV
 xin_n pre_n inn tail tail sg13_hv_pmos w=32u l=1u ng=4
 
+* Each dummy, gate on one input and drain and source on the opposite output, cancels the input device's
+* gate-drain overlap, so the outputs' swing after a saturating step no longer kicks that input through it.
+* It stays off, in a well on vdda so that its gate-bulk capacitance sees a quiet node.
+xneutral_p pre_n inp pre_n vdda sg13_hv_pmos w=16u l=1u ng=4  ; two 16 um edges, one input drain's 5.5 fF
+xneutral_n pre_p inn pre_p vdda sg13_hv_pmos w=16u l=1u ng=4  ; two 16 um edges, one input drain's 5.5 fF
+
 * Each load is tapped about 21 kohm above vss, where the dither currents enter. The leg below the tap is
 * rhigh, whose falling resistance with temperature cancels the rise of the pair's I/gm, so the step stays
 * near 0.5 LSB at every corner instead of running from 0.37 LSB cold to 0.63 LSB hot.
