@@ -73,20 +73,26 @@ VO1 runs from 405 mV (ff_hot) to 615 mV (ss_cold) on the linearity bench (schema
 
 ### Gradient budget
 
-The budget below is a bound, every line added linearly, for a 10 C step between A and B at each corner's die temperature. Quantisation is ±1.3 LSB over the derived S. Slope error is the corner's measured S against the derived one, plus the change of S over the heated 10 C. The core mismatch line is three sigma of the site slope's spread on five samples.
+The budget below is a bound, every line added linearly, for a 10 C step between A and B at each corner's die temperature. Each figure is in C of the derived S at that temperature and names where it comes from.
 
-| Gradient error (C) | tt, 27 C | ss_cold, -40 C | ff_hot, 125 C |
-|---|---|---|---|
-| Derived S (mV/C) | 1.163 | 1.044 | 1.300 |
-| Quantisation, ±1.3 LSB | 1.12 | 1.25 | 1.00 |
-| Slope error, corner and heated 10 C | 0.10 | 0.39 | 0.45 |
-| Slope spread from core mismatch, three sigma | 0.20 | 0.20 | 0.20 |
-| Site slope mismatch and DAC INL | 0.10 | 0.10 | 0.10 |
-| Wire and switch drift | 0.05 | 0.05 | 0.05 |
-| Noise, three sigma | 0.15 | 0.15 | 0.15 |
-| Total (of 2) | 1.72 | 2.14 | 1.95 |
+| Gradient error (C) | tt, 27 C | ss_cold, -40 C | ff_hot, 125 C | Source |
+|---|---|---|---|---|
+| Derived S (mV/C) | 1.163 | 1.044 | 1.300 | `make table`, schematic |
+| Quantisation of four codes at 2 searches | 0.88 | 0.98 | 0.77 | levels of the comparator bench (commit 9274f6d) through tools/phase_sweep.py |
+| Quantisation of four codes at 8 and 32 searches | 0.89 | 0.95 | 0.80 | the same |
+| Slope error, corner and heated 10 to 11 C | 0.01 | 0.55 | 0.57 | model bench, commit 1d8c65a (fit to the extracted core and site) |
+| Slope spread from core mismatch, three sigma | 0.20 | 0.20 | 0.20 | five mismatch samples of the linearity bench (above) |
+| Site slope mismatch and DAC INL | 0.10 | 0.10 | 0.10 | as in the first budget |
+| Wire and switch drift | 0.05 | 0.05 | 0.05 | as in the first budget |
+| Error at the decision, four codes | 1.07 | 1.73 | 0.30 | decision bench, commit 378fbdd (0.315, 0.456, 0.098 LSB) |
+| Start tail after an edge | 0.00 | 0.00 | 0.00 | startup bench, commit 4d7405f (under 1e-6 LSB) |
+| Noise at 32 searches, three sigma | 0.13 | 0.11 | 0.16 | noise bench, commit 00aab77 |
+| Total at 2 searches, without noise | 2.31 | 3.61 | 1.99 | |
+| Total at 32 searches, with noise | 2.45 | 3.69 | 2.18 | |
 
-At ss_cold the bound exceeds 2 C by 0.14 C. Quantisation and the slope error at the corner are most of it, and both lines are worst cases that do not occur together with the others.
+The quantisation line is the span of a conversion's error over one LSB, taken at the thresholds of the four levels and doubled for the two conversions that add and the two that subtract. The mean is rounded to half an LSB, so averaging does not halve it (Sequencer bench, Averaging): at 2 searches it holds 1 LSB when the half step is exact and grows with its error, and at 32 it holds 1 LSB whatever the step. The slope line now spans heated steps of 10 to 11 C, one LSB of site temperature, which is why it is larger than the 0.39 and 0.45 C of the plan.
+
+The model bench bounds the first, second, fourth and eighth lines together, with each conversion's shift by the corner's error at the decision taken in the sign that pushes the gradient most, and prints it as gradient_worst_plain (2 searches) and gradient_worst_averaged (32 searches, the noise line added). The sweep over die temperature at calibration and at the reading, site B's offset and the heated step, each across one LSB, is printed beside it (gradient_grid_plain_c) and approaches the bound from below. With the decision row at its 0.1 LSB ceiling the same bounds were 1.23, 1.91 and 1.64 C at 2 searches and 1.37, 1.99 and 1.83 C at 32 (model bench, commit 1d8c65a). The error at the decision is therefore what keeps a gradient outside 2 C at tt and ss_cold, and both gradient rows stay open with it.
 
 ## Curvature correction
 
@@ -231,6 +237,19 @@ The comparator now draws 10.0 uA at tt, 7.9 uA at ss_cold and 14.7 uA at ff_hot 
 The decision bench (benches/decision.sp) drives VO1 from the extracted core with site A on its lines, and vdac from the DAC through nine up-shifters fed from 1 kohm sources with 2 ns edges and 100 fF gate loads, with the comparator biased from the core and its strobe through an up-shifter. Both reference taps ride on one bench source, so VO1 can be placed against a threshold while the core drives it. An operating point gives VO1, a DC sweep of the taps at each threshold code (256, 384 and 320) finds the chain's settled zero crossing, and a bisection of single strobes at code 256 finds the latch's own offset. VO1 is then set 0.1 LSB above or below each code's threshold, and seven runs follow the dac bench's timing: the preset first trial from either end (0 to 256, 511 to 256), the mid-scale carry (255 to 256), the 128 LSB step (384, 256, 384) and the 64 LSB step (320, 256, 384, 320), each both ways.
 
 settle_error_lsb is the latch input (latch_p - latch_n) at the latch instant of each run's last trial against its settled value at the same code and taps, divided by the chain's gain there, in loaded LSB. It holds the DAC error, VO1's kick and both stages' memory together, which is the signal the latch decides on. vo1_vdac_error_lsb prints the VO1 - vdac part alone, and wrong_decisions counts every decision of every run against the side VO1 was placed on.
+
+| Attempt (decision bench, worst of the seven runs) | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|
+| First comparator, 2 pF on VO1 | 0.315 | 0.444 | 0.098 | commit 9695bbf |
+| First comparator, 0.5 pF on VO1 | | 0.343 | | probe copy of a11e6a6 |
+| First comparator, no MIM on VO1 | 0.177 | 0.286 | | probe copy of a11e6a6 |
+| Bandwidth cut and 6 uA tail | 0.401 | 0.572 | 0.118 | commit 4d7405f |
+| The same with cross-coupled overlap dummies (adopted) | 0.315 | 0.456 | 0.098 | commit 378fbdd |
+| The same with the pair's well on vdda | 0.169 | | | probe copy of 378fbdd |
+
+The figures are settle_error_lsb in loaded LSB from `signoff sim signoff/gyrat.toml decision --corner C --samples 0` (extracted core and site, DAC and comparator schematic), about 9 minutes of CPU a run. In every run at tt and ss_cold the worst case is the 128 LSB step from 256 to 384 with VO1 placed 0.1 LSB from the 384 threshold, and almost all of it is VO1 itself (VO1 - vdac 0.244 and 0.352 LSB with the adopted comparator), so the row is unmet at tt and ss_cold and one search there decides wrongly (step_search_decisions). The DAC alone is within 0.065 LSB (dac bench).
+
+The kick does not decay with VO1's own time constant. Without any MIM on VO1 it peaked at 4 mV and still decayed with about 110 ns, the preamplifier's recovery, and VO1 without VDDL rose to 70.7 mV at ss_cold against the 50 mV of its row, so VO1 keeps its 2 pF. A probe of the 256 to 384 step at tt (one run of the decision deck writing the preamplifier's nodes) shows pre_p and pre_n swinging 0.33 V and the tail rising 88 mV, with VO1 1.53 mV high at its peak and 0.28 mV high at the latch. The input device's gate-drain overlap (5.5 fF from a small AC deck) carries about a quarter of that, and cross-coupled dummies (16 um by 1 um, off, well on vdda, gate on one input, drain and source on the opposite output) cancel it. The rest comes through the pair's gate-to-well capacitance, because the pair's well is tied to the tail: about 17 fF times the tail's 88 mV. Moving the well to vdda cut the error to 0.169 LSB at tt but gives up the tail cascode's headroom at 0.9 V common mode, so it was not adopted. A well held at the tail's DC level through a large RC, a clamp on the tail's travel, or an isolating input stage are the levers left. With the dummies the comparator bench keeps its levels at tt, works at both common modes, and its settling residue falls from 0.0115 to 0.0027 LSB; the white noise at tt falls from 140.6 to 137.7 uV.
 
 ## Real-number model
 
@@ -464,6 +483,16 @@ Two benches grow by more than a tenth. The model bench now runs the noise deck (
 ## Design failures
 
 We keep each failure that cost a rerun, with its cause and the fix that stands now.
+
+- **Slow share gate after a late edge.** VO1 reached its final value only 20 to 25 us after a late enable or a late VDDL at ss_cold, because nsh was held at VDDA while off and discharged by tens of nA. xst_sh now pulls nsh low while the start-up node is high (startup bench, extracted, commit a11e6a6).
+- **Decision memory in the latch.** The comparator bench read the three-quarter level at 0.840 LSB at tt against 0.755 LSB from DC. With identical latch inputs at each strobe a probe gave alternating decisions over a band about 0.1 LSB wide: the single inverter on o1 and o2 was loaded differently with the hold latch's state, so each decision leaned against the last. Three identical inverters on each side isolate it (comparator bench, runs before and after commit 9274f6d). This is likely the 0.1 LSB between the transient and DC dither step that was left unexplained before.
+- **Bandwidth capacitor too slow.** 54 fF across the preamplifier outputs left 0.104 LSB at ss_cold after a 128 LSB step, because the saturated preamplifier recovers with about 2RC. 37.5 fF with a 6 uA tail leaves 0.034 LSB (comparator bench, commit 9274f6d).
+- **Wider input pair for noise.** Pairs of 48 and 64 um met the averaged noise at ff_hot (0.152 and 0.150 C), but every settling decision of the comparator bench at ss_cold was wrong (0.24 and 0.33 LSB of residue), probably from the pair's gate and Miller capacitance on the DAC's 140 kohm (not checked). Not adopted.
+- **Latch offset in the decision bench.** Taps placed on the chain's settled zero crossing gave wrong decisions at tt with the input settled, because the latch adds its own 0.05 to 0.11 LSB. A bisection of single strobes now finds it (decision bench, commit 9695bbf). With the longer hold chain it is 0.004 LSB.
+- **Timestep too small in the decision bench.** A copy without MIM on VO1 stopped at a latch decision with xtrtol 7 and chgtol 1e-13; the bench keeps ngspice's default truncation test.
+- **Sign list in the decision bench.** `compose signs values 1 -1` is read as an expression, so the first run's side was 0. Sides are written as 1 and 0.
+- **Model's four-level compare.** `$isunknown({dither, dither_quarter})` returned unknown for known bits in Icarus 13, and every decision of the logic bench was x (317 failures). A reduction XOR compared with 1'bx replaced it (make -s logic before commit 2032cf7).
+- **Noise arithmetic.** The first averaged noise figure took the common low band as independent in all four conversions of a gradient, which alone gave 0.150 C at tt and made the 0.15 C row unreachable. The common part is now weighted by the spacing of the paired conversions from the noise density (commit 00aab77).
 
 - **Last decision of the search read after the run.** The dac bench read each decision 480 ns after its trial's rising edge, but its transient ended 255 ns after the last one, so the measure of the last trial (257) failed and ngspice's vector still held the trial before it; the count of wrong decisions took that stale value. signoff refused the figure because the measure had failed. The run now ends 490 ns after the last rising edge, and each measure's vector is cleared before it runs, so a measure that finds nothing can only count as a wrong decision (ss_cold: nine decisions, none wrong, result 256 for VO1 at code 256.8).
 
