@@ -9,7 +9,7 @@ vddl vddl 0 pwl(0 {late > 0 ? 0 : logic*vddl} {late + 10n} {late > 0 ? 0 : logic
 
 * ENABLE AT VDDL AND ALL SITES SELECTED AS IN THE POWER-UP WAIT, 1 KOHM SOURCES
 * Enable follows VDDL, from enable_at on when that is set.
-vgate gate 0 pwl(0 {enable_at > 0 ? 0 : 1} {enable_at + 10n} {enable_at > 0 ? 0 : 1} {enable_at + 12n} 1)
+vgate gate 0 pwl(0 {enable_at > 0 ? 0 : 1} {enable_at + 10n} {enable_at > 0 ? 0 : 1} {enable_at + 20n} 1)
 bena enasrc 0 v = v(vddl) * v(gate)
 rena enasrc ena 1k
 rsela vdda sela 1k

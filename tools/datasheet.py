@@ -24,6 +24,7 @@ SOURCES = {
     "loop": "extracted core and site, other blocks schematic",
     "current": "extracted core and site, sequencer as kit cells, other blocks schematic",
     "noise": "extracted core and site, other blocks schematic, estimate from .noise",
+    "decision": "extracted core and site, other blocks schematic",
     "comparator": "schematic",
     "dac": "schematic",
     "levels": "schematic",
