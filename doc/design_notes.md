@@ -492,6 +492,7 @@ We keep each failure that cost a rerun, with its cause and the fix that stands n
 - **Timestep too small in the decision bench.** A copy without MIM on VO1 stopped at a latch decision with xtrtol 7 and chgtol 1e-13; the bench keeps ngspice's default truncation test.
 - **Sign list in the decision bench.** `compose signs values 1 -1` is read as an expression, so the first run's side was 0. Sides are written as 1 and 0.
 - **Model's four-level compare.** `$isunknown({dither, dither_quarter})` returned unknown for known bits in Icarus 13, and every decision of the logic bench was x (317 failures). A reduction XOR compared with 1'bx replaced it (make -s logic before commit 2032cf7).
+- **Enable edge in the core's own configuration.** With the new comparator loading VO1, `signoff run signoff/gyrat_core.toml` stopped the startup bench's late-enable case at ff_hot with "timestep too small" at node ena, 8 ns into the 2 ns enable edge, while the same bench in signoff/gyrat.toml ran through (first clean-clone CI run of commit f68f9c8). The enable edge is now 10 ns, and both configurations settle at every corner (4.15, 4.27 and 2.85 us after a supply ramp, `signoff sim signoff/gyrat_core.toml startup --corner C`).
 - **Noise arithmetic.** The first averaged noise figure took the common low band as independent in all four conversions of a gradient, which alone gave 0.150 C at tt and made the 0.15 C row unreachable. The common part is now weighted by the spacing of the paired conversions from the noise density (commit 00aab77).
 
 - **Last decision of the search read after the run.** The dac bench read each decision 480 ns after its trial's rising edge, but its transient ended 255 ns after the last one, so the measure of the last trial (257) failed and ngspice's vector still held the trial before it; the count of wrong decisions took that stale value. signoff refused the figure because the measure had failed. The run now ends 490 ns after the last rising edge, and each measure's vector is cleared before it runs, so a measure that finds nothing can only count as a wrong decision (ss_cold: nine decisions, none wrong, result 256 for VO1 at code 256.8).
