@@ -22,45 +22,56 @@ The core and the site are drawn in Magic, and every transistor bench of signoff/
 <!-- characteristics: written by tools/datasheet.py -->
 Runs:
 
-1. `signoff run signoff/gyrat.toml` in `.ci/run` on a clean clone of commit d7ce020 (67 minutes of CI wall time on 8 cores)
+1. `signoff run signoff/gyrat.toml` in `.ci/run` on a clean clone of commit 1c1d8a9 (106 minutes of CI wall time on 8 cores)
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Bench | Netlist | Run |
 |---|---|---|---|---|---|---|---|
 | Calibration of sites A to D and one gradient reading give correct codes (transistors) | at most 0 codes | 0 codes | 0 codes | 0 codes | system | extracted core and site, other blocks schematic | 1 |
-| Site B 10 C above site A after calibration, extracted core, with mismatch | 8 to 12 C | 10.2 to 10.2 C (5 samples) |  |  | system | extracted core and site, other blocks schematic | 1 |
-| VO1 deviation from its best-fit line, -40 to 125 C, extracted core | at most 1.5 C | 0.178 C | 0.204 C | 0.166 C | linearity | extracted core and site, other blocks schematic | 1 |
-| VO1 change for a supply change from 2.97 to 3.63 V (transistors) | at most 4 C | 0.0979 C | 0.0271 C | 0.0883 C | supply | extracted core and site, other blocks schematic | 1 |
-| Core settling time after the supply reaches 2.97 V (transistors) | at most 20 us | 4.37 us, 0 us | 5.06 us, 0 us | 3.54 us, 0 us | startup | extracted core and site, other blocks schematic | 1 |
+| Site B 10 C above site A after calibration, extracted core, with mismatch | 8 to 12 C | 9.76 to 10.2 C (5 samples) |  |  | system | extracted core and site, other blocks schematic | 1 |
+| VO1 deviation from its best-fit line, -40 to 125 C, extracted core | at most 1.5 C | 0.179 C | 0.205 C | 0.164 C | linearity | extracted core and site, other blocks schematic | 1 |
+| VO1 change for a supply change from 2.97 to 3.63 V (transistors) | at most 4 C | 0.0979 C | 0.0271 C | 0.0878 C | supply | extracted core and site, other blocks schematic | 1 |
+| Core settling time after the supply reaches 2.97 V (transistors) | at most 20 us | 4.17 us, 0 us | 4.28 us, 0 us | 2.87 us, 0 us | startup | extracted core and site, other blocks schematic | 1 |
 | Analog and logic supply current while converting, reference current excluded (transistors) | at most 60 uA | no figure |  |  | current | extracted core and site, sequencer as kit cells, other blocks schematic |  |
-| Model against transistor VO1 at five temperatures | at most 2 mV | 0.388 mV | 0.364 mV | 0.326 mV | model | model against extracted core and site, comparator and DAC schematic | 1 |
-| VO1 deviation from its best-fit line, stretch goal | at most 0.75 C | 0.178 C | 0.204 C | 0.166 C | linearity | extracted core and site, other blocks schematic | 1 |
-| Site B 10 C above site A after calibration, typical corner (transistors) | 8 to 12 C | 9.76 C |  |  | system | extracted core and site, other blocks schematic | 1 |
-| Site B 10 C above site A after calibration, every corner (transistors) | 8 to 12 C | 9.76 C | 10.4 C | 9.48 C | system | extracted core and site, other blocks schematic | 1 |
-| Peak loop gain of the self-biased core over frequency | at most -6 dB | -18.7 dB, -18.9 dB | -19.7 dB, -19.8 dB | -17.9 dB, -17.9 dB | loop | extracted core and site, other blocks schematic | 1 |
+| Model against transistor VO1 at five temperatures | at most 2 mV | 0.387 mV | 0.363 mV | 0.323 mV | model | model against extracted core and site, comparator and DAC schematic | 1 |
+| VO1 deviation from its best-fit line, stretch goal | at most 0.75 C | 0.179 C | 0.205 C | 0.164 C | linearity | extracted core and site, other blocks schematic | 1 |
+| Site B 10 C above site A after calibration, typical corner (transistors) | 8 to 12 C | 10.2 C |  |  | system | extracted core and site, other blocks schematic | 1 |
+| Site B 10 C above site A after calibration, every corner (transistors) | 8 to 12 C | 10.2 C | 10.4 C | 9.48 C | system | extracted core and site, other blocks schematic | 1 |
+| Peak loop gain of the self-biased core over frequency | at most -6 dB | -18.9 dB, -18.9 dB | -19.7 dB, -19.7 dB | -17.9 dB, -17.9 dB | loop | extracted core and site, other blocks schematic | 1 |
 | Self-checking sequencer bench around the model | at most 0 failures | 0 failures |  |  | logic | RTL and gate netlist in Icarus, around the model | 1 |
 | Outputs unknown after reset in Icarus | at most 0 outputs | 0 outputs |  |  | logic | RTL and gate netlist in Icarus, around the model | 1 |
-| Setup slack of the routed sequencer at the slow and fast corners | at least 0 ns | 93.4 ns |  |  | flow | routed layout | 1 |
-| Hold slack of the routed sequencer at the slow and fast corners | at least 0 ns | 0.0955 ns |  |  | flow | routed layout | 1 |
+| Setup slack of the routed sequencer at the slow and fast corners | at least 0 ns | 91.1 ns |  |  | flow | routed layout | 1 |
+| Hold slack of the routed sequencer at the slow and fast corners | at least 0 ns | 0.0966 ns |  |  | flow | routed layout | 1 |
 | Violations left in the routed sequencer | at most 0 violations | 0 violations |  |  | flow | routed layout | 1 |
-| Error of a site offset stored at one die temperature and used at another, -40 to 125 C, with mismatch (extracted core and site) | at most 0.1 C | 0.0316 to 0.0789 C (5 samples) |  |  | linearity | extracted core and site, other blocks schematic | 1 |
-| Supply current while converting, reference current excluded: analog blocks and up-shifters at transistor level, sequencer from OpenSTA's power on the routed netlist (extracted core and site) | at most 60 uA | 37.8 uA |  |  | current | extracted core and site, sequencer as kit cells, other blocks schematic | 1 |
-| Three-sigma gradient error from noise, an estimate from .noise (extracted core and site) | at most 0.15 C | **0.825905 C (unmet)** | **0.73741 C (unmet)** | **0.938469 C (unmet)** | noise | extracted core and site, other blocks schematic, estimate from .noise | 1 |
-| Site-only slope from a trise step against the derived S at the corner's die temperature; 4 % is 0.4 C of a 10 C gradient (extracted core and site) | at most 4 % | 0.404 % | 3.05 % | **4.01269 % (unmet)** | linearity | extracted core and site, other blocks schematic | 1 |
+| Error of a site offset stored at one die temperature and used at another, -40 to 125 C, with mismatch (extracted core and site) | at most 0.1 C | 0.0251 to 0.0580 C (5 samples) |  |  | linearity | extracted core and site, other blocks schematic | 1 |
+| Supply current while converting, reference current excluded: analog blocks and up-shifters at transistor level, sequencer from OpenSTA's power on the routed netlist (extracted core and site) | at most 60 uA | 40.9 uA |  |  | current | extracted core and site, sequencer as kit cells, other blocks schematic | 1 |
+| Three-sigma gradient error from noise, an estimate from .noise (extracted core and site) | at most 0.15 C | **0.502509 C (unmet)** | **0.422285 C (unmet)** | **0.624875 C (unmet)** | noise | extracted core and site, other blocks schematic, estimate from .noise | 1 |
+| Three-sigma gradient error from noise at 32 searches, an estimate from .noise (extracted core and site) | at most 0.15 C | 0.129 C | 0.110 C | **0.159904 C (unmet)** | noise | extracted core and site, other blocks schematic, estimate from .noise | 1 |
+| Site-only slope from a trise step against the derived S at the corner's die temperature; 4 % is 0.4 C of a 10 C gradient (extracted core and site) | at most 4 % | 0.404 % | 3.05 % | **4.01346 % (unmet)** | linearity | extracted core and site, other blocks schematic | 1 |
 | DC loop gain of the core at 10 Hz, with site A and with all four sites; a disabled core or a mirror held off gives -89 to -150 dB (extracted core and site) | at least -70 dB | -36.1 dB, -29.8 dB | -24.0 dB, -25.6 dB | -23.2 dB, -26.5 dB | loop | extracted core and site, other blocks schematic | 1 |
 | VO1 at the end of the loop bench's start-up, inside the DAC window, with site A and with all four sites (extracted core and site) | 0.254 to 0.766 V | 0.517 V, 0.463 V | 0.615 V, 0.573 V | 0.405 V, 0.327 V | loop | extracted core and site, other blocks schematic | 1 |
 | Lowest VO1 of any site above VREFL, room for site mismatch (15), comparator offset (10) and a 5 LSB guard (extracted core and site) | at least 30 mV | 172 mV | 201 mV | 147 mV | linearity | extracted core and site, other blocks schematic | 1 |
 | Highest VO1 of any site below VREFH, room for site mismatch (15), comparator offset (10) and a 5 LSB guard (extracted core and site) | at least 30 mV | 186 mV | 147 mV | 225 mV | linearity | extracted core and site, other blocks schematic | 1 |
-| VO1 with VDDA up and VDDL absent: the core is held off (extracted core and site) | at most 50 mV | 16.9 mV | 14.6 mV | 18.9 mV | startup | extracted core and site, other blocks schematic | 1 |
-| Offset step of the dithered search with mismatch; 0.35 to 0.65 LSB keeps four codes within 1.3 LSB (schematic) | 0.35 to 0.65 LSB | 0.508 to 0.645 LSB (5 samples) |  |  | comparator | schematic | 1 |
+| VO1 with VDDA up and VDDL absent: the core is held off (extracted core and site) | at most 50 mV | 26.9 mV | 23.5 mV | 29.7 mV | startup | extracted core and site, other blocks schematic | 1 |
+| Largest distance of VO1 from its final value (200 us on) between 24 and 200 us after enable rises into a settled VDDA, in LSB of 1 mV (extracted core and site) | at most 0.1 LSB | 0.000000310 LSB | 0.000000720 LSB | 0.000000260 LSB | startup | extracted core and site, other blocks schematic | 1 |
+| Largest distance of VO1 from its final value (200 us on) between 24 and 200 us after VDDL arrives after VDDA, in LSB of 1 mV (extracted core and site) | at most 0.1 LSB | 0.000000400 LSB | 0.000000540 LSB | 0.000000170 LSB | startup | extracted core and site, other blocks schematic | 1 |
+| Worst input-referred error at the latch instant after the preset first trial, the mid-scale carry and the 128 and 64 LSB steps: the latch input's distance from its settled value for the code, over the chain's gain, with the core driving VO1 and the DAC driving vdac (extracted core and site) | at most 0.1 LSB | **0.314907 LSB (unmet)** | **0.45624 LSB (unmet)** | 0.0977 LSB | decision | extracted core and site, other blocks schematic | 1 |
+| Wrong decisions of searches with VO1 0.1 LSB either side of the threshold of 384 after 256 and of 320 after 384, and of the preset first trial, on transistors with the core driving VO1 (extracted core and site) | at most 0 decisions | **1 decisions (unmet)** | **1 decisions (unmet)** | 0 decisions | decision | extracted core and site, other blocks schematic | 1 |
+| Offset step of the dithered search with mismatch; 0.35 to 0.65 LSB keeps four codes within 1.3 LSB (schematic) | 0.35 to 0.65 LSB | 0.488 to 0.512 LSB (5 samples) |  |  | comparator | schematic | 1 |
+| Error of the quarter-LSB dither level from 0.25 LSB with mismatch (schematic) | at most 0.1 LSB | 0.00391 to 0.00391 LSB (5 samples) |  |  | comparator | schematic | 1 |
+| Error of the three-quarter-LSB dither level from 0.75 LSB with mismatch (schematic) | at most 0.1 LSB | 0.00391 to 0.0195 LSB (5 samples) |  |  | comparator | schematic | 1 |
 | Correct decisions 2 mV either side of the threshold at 0.15 V common mode (schematic) | at least 1 pass | 1 pass | 1 pass | 1 pass | comparator | schematic | 1 |
 | Correct decisions 2 mV either side of the threshold at 0.9 V common mode (schematic) | at least 1 pass | 1 pass | 1 pass | 1 pass | comparator | schematic | 1 |
-| Worst DAC error at the latch instant after the trial steps of a search, mid-scale carry included (schematic) | at most 0.1 LSB | 0.0375 LSB | 0.0507 LSB | 0.0649 LSB | dac | schematic | 1 |
+| Worst DAC error at the latch instant after the trial steps of a search, mid-scale carry included (schematic) | at most 0.1 LSB | 0.0410 LSB | 0.0547 LSB | 0.0667 LSB | dac | schematic | 1 |
 | Wrong decisions of a search on transistors (DAC, up-shifters, comparator) of a VO1 just above code 256 after a conversion at 255 (schematic) | at most 0 decisions | 0 decisions | 0 decisions | 0 decisions | dac | schematic | 1 |
-| Model's plain and dithered codes against a transistor search of site A at the corner, comparator offset and dither step from a comparator run at the same corner (extracted core and site) | at most 1 codes | 0 codes | 0 codes | 0 codes | model | model against extracted core and site, comparator and DAC schematic | 1 |
-| DAC output within 0.25 LSB after a step from code 0 to 511, of the 250 ns before the latch fires (schematic) | at most 100 ns | 67.4 ns | 45.9 ns | 87.4 ns | dac | schematic | 1 |
+| Model's plain and dithered codes against a transistor search of site A at the corner, comparator offset and dither step from a comparator run at the same corner (extracted core and site) | at most 1 codes | 0 codes | 0 codes | 1 codes | model | model against extracted core and site, comparator and DAC schematic | 1 |
+| Worst gradient error over quantisation phase and die temperature at 2 searches, noiseless, settling at its row's ceiling (model fitted to the extracted core and site) | at most 2 C | 1.96 C | **3.2542 C (unmet)** | 1.63 C | model | model against extracted core and site, comparator and DAC schematic | 1 |
+| Worst gradient error over quantisation phase and die temperature at 32 searches, with the three-sigma noise at 32 searches added (model fitted to the extracted core and site, noise an estimate from .noise) | at most 2 C | **2.0963 C (unmet)** | **3.3337 C (unmet)** | 1.78 C | model | model against extracted core and site, comparator and DAC schematic | 1 |
+| DAC output within 0.25 LSB after a step from code 0 to 511, of the 250 ns before the latch fires (schematic) | at most 100 ns | 65.3 ns | 32.4 ns | 44.6 ns | dac | schematic | 1 |
 | Up-shifter delay into the worst DAC bit load (schematic) | at most 50 ns | 5.85 ns | 6.63 ns | 6.51 ns | levels | schematic | 1 |
 | VDDL level at which the core and comparator are released, below the 1.08 V minimum (schematic) | 0.5 to 1 V | 0.787 V | 0.870 V | 0.663 V | levels | schematic | 1 |
 <!-- end of characteristics -->
+
+The two rows of site B 10 C above site A hold at the quantisation phase of the system run alone. Over every phase the model bench bounds the error of a 10 C gradient at 1.96, 3.25 and 1.63 C at tt, ss_cold and ff_hot at 2 searches, and at 2.10, 3.33 and 1.78 C at 32 searches with noise (the two worst-gradient rows above). The specification's 2 C is therefore not met at ss_cold, nor at tt with averaging, because the comparator decides on a VO1 still kicked by up to 0.46 LSB after a 128 LSB step (the rows of the decision bench above, and signoff/pending).
 
 The start-up row gives two figures at each corner, for a 1 us and a 1 ms supply ramp. The loop rows give two figures at each corner, with site A alone and with all four sites selected. The supply current row has no figure because the current bench's transistor run of the sequencer stops with "timestep too small" (signoff/pending). The project row supply_current_sta holds the same limit with the sequencer's share from OpenSTA's power on the routed netlist.
 
