@@ -389,3 +389,15 @@ def test_phase_figures_need_a_noise_figure_and_a_die_temperature(monkeypatch):
         bench.die_temperature()
     monkeypatch.setenv("SIGNOFF_TDIE", "27")
     assert bench.die_temperature() == 27.0
+
+
+def test_main_refuses_unknown_arguments_before_any_run(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(bench.BenchError, match="unknown arguments"):
+        bench.main(["--gradients"])
+    with pytest.raises(bench.BenchError, match="unknown arguments"):
+        bench.main(["--gradient", "tt"])
+    for args in ([], ["--gradient"]):
+        with pytest.raises(bench.BenchError, match="not set"):
+            bench.main(args)

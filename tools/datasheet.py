@@ -29,6 +29,7 @@ SOURCES = {
     "dac": "schematic",
     "levels": "schematic",
     "model": "model against extracted core and site, comparator and DAC schematic",
+    "gradient": "model fitted to the extracted core and site, noise and decision decks on the extracted core and site, other blocks schematic",
     "logic": "RTL and gate netlist in Icarus, around the model",
     "flow": "routed layout",
 }

@@ -659,7 +659,18 @@ def environment():
     return values
 
 
-def main():
+USAGE = "usage: model_bench.py [--gradient]"
+
+
+def main(argv=None):
+    """Without arguments: fit the model and compare it with the transistors (the model bench).
+    With --gradient: fit it the same way, then bound the gradient over every quantisation phase
+    with the noise and decision decks run at this corner (the gradient bench). The two are
+    separate benches so that a planted fault of the model's rows reruns the short one."""
+    args = sys.argv[1:] if argv is None else list(argv)
+    if args not in ([], ["--gradient"]):
+        raise BenchError(f"unknown arguments {' '.join(args)}; {USAGE}")
+    gradient = args == ["--gradient"]
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
@@ -685,6 +696,9 @@ def main():
 
     params = fit(fit_vo1, conversion)
     (folder / "fit.svh").write_text(parameter_list(params))
+    if gradient:
+        phase_bound(env, folder, params)
+        return
 
     # transistor runs at the compared temperatures
     (folder / "check.sp").write_text(check_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]))
@@ -709,6 +723,17 @@ def main():
             raise BenchError(f"point {number}: the model's search gave {plain} and {dithered}, "
                              f"not {expected[0]} and {expected[1]} for VO1 = {vo1:.4f} V")
 
+    for name, value in fit_figures(params).items():
+        print(f"{name} = {value:.6g}")
+    for name, value in compare(model, transistors, cases).items():
+        print(f"{name} = {value:.4f}")
+    for name, value in search_figures(transistor_search, params).items():
+        print(f"{name} = {value:.6g}")
+
+
+def phase_bound(env, folder, params):
+    """The worst gradient over quantisation phase, from the fitted model, the noise deck and the
+    decision deck at this corner."""
     # noise at the comparator input, for the averaged gradient
     noise_folder = folder / "noise"
     noise_folder.mkdir(exist_ok=True)
@@ -732,14 +757,8 @@ def main():
     except (FigureError, KeyError) as error:
         raise BenchError(f"decision run: {error}") from error
 
-    for name, value in fit_figures(params).items():
-        print(f"{name} = {value:.6g}")
     for name, value in phase_figures(params, temp, noise_figures["noise_gradient_32_c"], settle_lsb).items():
         print(f"{name} = {value:.4f}")
-    for name, value in compare(model, transistors, cases).items():
-        print(f"{name} = {value:.4f}")
-    for name, value in search_figures(transistor_search, params).items():
-        print(f"{name} = {value:.6g}")
 
 
 def model_codes(vo1, params):

@@ -71,7 +71,7 @@ Runs:
 | VDDL level at which the core and comparator are released, below the 1.08 V minimum (schematic) | 0.5 to 1 V | 0.787 V | 0.870 V | 0.663 V | levels | schematic | 1 |
 <!-- end of characteristics -->
 
-The two rows of site B 10 C above site A hold at the quantisation phase of the system run alone. Over every phase the model bench bounds the error of a 10 C gradient at 1.96, 3.25 and 1.63 C at tt, ss_cold and ff_hot at 2 searches, and at 2.10, 3.33 and 1.78 C at 32 searches with noise (the two worst-gradient rows above). The specification's 2 C is therefore not met at ss_cold, nor at tt with averaging, because the comparator decides on a VO1 still kicked by up to 0.46 LSB after a 128 LSB step (the rows of the decision bench above, and signoff/pending).
+The two rows of site B 10 C above site A hold at the quantisation phase of the system run alone. Over every phase the real-number model fitted to the extracted core and site bounds the error of a 10 C gradient at 1.96, 3.25 and 1.63 C at tt, ss_cold and ff_hot at 2 searches, and at 2.10, 3.33 and 1.78 C at 32 searches with noise (the two worst-gradient rows above). The specification's 2 C is therefore not met at ss_cold, nor at tt with averaging, because the comparator decides on a VO1 still kicked by up to 0.46 LSB after a 128 LSB step (the rows of the decision bench above, and signoff/pending).
 
 The start-up row gives two figures at each corner, for a 1 us and a 1 ms supply ramp. The loop rows give two figures at each corner, with site A alone and with all four sites selected. The supply current row has no figure because the current bench's transistor run of the sequencer stops with "timestep too small" (signoff/pending). The project row supply_current_sta holds the same limit with the sequencer's share from OpenSTA's power on the routed netlist.
 
@@ -157,7 +157,7 @@ One bench at one corner runs with `signoff sim signoff/gyrat.toml BENCH --corner
 
 The project needs the `signoff` command of this machine, which holds every bench figure to the specification's limits in signoff/gyrat.limits.toml (a copy of the locked limits) through signoff/gyrat.toml, and the drawn core and site each in a configuration of its own (signoff/gyrat_core.toml, signoff/gyrat_site.toml). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending.
 
-The model bench (tools/model_bench.py) fits the model at -20, 40 and 100 C on the extracted core and site at each corner and compares it with them at -40, 0, 27, 85 and 125 C. It takes the comparator's offset and its three dither levels from the comparator bench's deck at the same corner, and the loaded reference taps from a transistor search of site A, whose codes the model must give within one code. It then bounds the error of a 10 C gradient over every quantisation phase of its four conversions at 2 and at 32 searches, with the fitted slope and offsets, each conversion moved by the decision bench's error at the latch and, at 32 searches, the noise bench's three-sigma noise added, both run at the same corner. The logic bench and reset test run in Icarus, and the flow bench times the routed sequencer with OpenSTA at the kit's slow and fast Liberty corners.
+The model bench (tools/model_bench.py) fits the model at -20, 40 and 100 C on the extracted core and site at each corner and compares it with them at -40, 0, 27, 85 and 125 C. It takes the comparator's offset and its three dither levels from the comparator bench's deck at the same corner, and the loaded reference taps from a transistor search of site A, whose codes the model must give within one code. The gradient bench (the same script with --gradient) makes the same fit and then bounds the error of a 10 C gradient over every quantisation phase of its four conversions at 2 and at 32 searches, with the fitted slope and offsets, each conversion moved by the decision bench's error at the latch and, at 32 searches, the noise bench's three-sigma noise added, both decks run at the same corner. It is a bench of its own so that the planted fault of the model's row reruns the model bench alone, which takes about a third of its time. The logic bench and reset test run in Icarus, and the flow bench times the routed sequencer with OpenSTA at the kit's slow and fast Liberty corners.
 
 The current bench simulates the synthesised netlist of the sequencer at transistor level, not the routed one that `make flow-netlist` writes, because the routed netlist adds 23 % more transistors (clock tree, port and hold buffers) to a run that already stops with "timestep too small". Its OpenSTA figure comes from the routed netlist, which the bench builds with the stock flow in its own folder, since the flow bench rebuilds build/flow at the same time in CI.
 

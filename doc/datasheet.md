@@ -117,7 +117,7 @@ Runs:
 | VDDL level at which the core and comparator are released, below the 1.08 V minimum (schematic) | 0.5 to 1 V | 0.787 V | 0.870 V | 0.663 V | levels | schematic | 1 |
 <!-- end of characteristics -->
 
-The two rows of site B 10 C above site A hold at the quantisation phase of the system run alone. Over every phase the model bench bounds the error of a 10 C gradient at 1.96, 3.25 and 1.63 C at tt, ss_cold and ff_hot at 2 searches, and at 2.10, 3.33 and 1.78 C at 32 searches with noise (the two worst-gradient rows above). The specification's 2 C is therefore not met at ss_cold, nor at tt with averaging, because the comparator decides on a VO1 still kicked by up to 0.46 LSB after a 128 LSB step (the rows of the decision bench above, and signoff/pending). Noise at 2 searches is unmet at every corner; at 32 searches it is met at tt and ss_cold.
+The two rows of site B 10 C above site A hold at the quantisation phase of the system run alone. Over every phase the real-number model fitted to the extracted core and site bounds the error of a 10 C gradient at 1.96, 3.25 and 1.63 C at tt, ss_cold and ff_hot at 2 searches, and at 2.10, 3.33 and 1.78 C at 32 searches with noise (the two worst-gradient rows above). The specification's 2 C is therefore not met at ss_cold, nor at tt with averaging, because the comparator decides on a VO1 still kicked by up to 0.46 LSB after a 128 LSB step (the rows of the decision bench above, and signoff/pending). Noise at 2 searches is unmet at every corner; at 32 searches it is met at tt and ss_cold.
 
 ## Offset drift with die temperature
 

@@ -92,7 +92,7 @@ The budget below is a bound, every line added linearly, for a 10 C step between 
 
 The quantisation line is the span of a conversion's error over one LSB, taken at the thresholds of the four levels and doubled for the two conversions that add and the two that subtract. The mean is rounded to half an LSB, so averaging does not halve it (Sequencer bench, Averaging): at 2 searches it holds 1 LSB when the half step is exact and grows with its error, and at 32 it holds 1 LSB whatever the step. The slope line now spans heated steps of 10 to 11 C, one LSB of site temperature, which is why it is larger than the 0.39 and 0.45 C of the plan.
 
-The model bench bounds the first, second, fourth and eighth lines together, with each conversion's shift by the corner's error at the decision taken in the sign that pushes the gradient most, and prints it as gradient_worst_plain (2 searches) and gradient_worst_averaged (32 searches, the noise line added). The sweep over die temperature at calibration and at the reading, site B's offset and the heated step, each across one LSB, is printed beside it (gradient_grid_plain_c) and approaches the bound from below. With the decision row at its 0.1 LSB ceiling the same bounds were 1.23, 1.91 and 1.64 C at 2 searches and 1.37, 1.99 and 1.83 C at 32 (model bench, commit 1d8c65a). The error at the decision is therefore what keeps a gradient outside 2 C at tt and ss_cold, and both gradient rows stay open with it.
+The gradient bench (the model bench's fit, run with --gradient) bounds the first, second, fourth and eighth lines together, with each conversion's shift by the corner's error at the decision taken in the sign that pushes the gradient most, and prints it as gradient_worst_plain (2 searches) and gradient_worst_averaged (32 searches, the noise line added). The sweep over die temperature at calibration and at the reading, site B's offset and the heated step, each across one LSB, is printed beside it (gradient_grid_plain_c) and approaches the bound from below. With the decision row at its 0.1 LSB ceiling the same bounds were 1.23, 1.91 and 1.64 C at 2 searches and 1.37, 1.99 and 1.83 C at 32 (model bench, commit 1d8c65a). The error at the decision is therefore what keeps a gradient outside 2 C at tt and ss_cold, and both gradient rows stay open with it.
 
 ## Curvature correction
 
@@ -473,10 +473,14 @@ signoff's `minutes` is wall time, so each bench keeps at least 1.5 times the CPU
 | supply | 7.7 | 8.7 | 7.5 | 30 (default) |
 | levels | 6.0 | 5.4 | 7.7 | 30 (default) |
 | model (commit 1d8c65a, with the noise run, before the decision run was added) | 348 | 401 | 415 | 30 |
+| model (fit, comparator deck, search and check, without the noise and decision decks; run by hand beside the gradient bench on the commit that split them) | 335 | | | 13 |
+| gradient (fit, comparator deck, search, noise and decision decks; same run) | 883 | | | 34 |
 | current (analog run, logic run to its stop, flow, Icarus, OpenSTA) | 2055 | | | 70 |
 | flow (commit 2032cf7, two cores) | 421 | | | 11 |
 
 The system run of commit e05ca5a took 63 minutes of CPU and 72 minutes of wall time with every core busy. On commit 5e7f5b7, with the square-segment string, the preset first trial, the new comparator and only two other simulations on the 8 cores, it took 43 minutes of CPU and 43 minutes of wall time (gradient 9.76 C, 23 half-LSB, no wrong codes), so CPU time itself grows by about half when every core is busy. The dac and current benches have their CPU in their own sections.
+
+In the CI run of commit b29d3f1 the rows took 75 minutes of wall time, and then the planted fault of model_agreement reran the model bench at its three corners one after another, 15 minutes each with the noise and decision decks, so CI took 122 minutes against its 120. The noise and decision decks and the bound over quantisation phase therefore moved into a bench of their own, the gradient bench, which makes the same fit first, so that the fault reruns only the model bench's 5.6 minutes a corner (335 s of CPU at tt, the row above); the gradient bench's 883 s repeats the fit, comparator deck and search, about 250 s a corner. The minutes of both are 1.5 times the times of their steps in that CI run, where each corner of the model bench took 19.4 to 22.6 minutes, 7 to 8.2 of them before the noise deck.
 
 Two benches grow by more than a tenth. The model bench now runs the noise deck (about 40 s) and the decision deck (about 520 s) at its own corner, because the worst gradient over quantisation phase needs that corner's noise and error at the decision and benches share no results, so it takes about 15 minutes of CPU a corner against 6 to 7 before. The comparator bench at 232 s is the same as the first comparator's on an idle host (223 s, the same deck run by hand on commit e966c6f), although the table's older 479 s was taken on a busy one. The decision bench is new, at about 9 minutes a corner. The comparator's quarter leg, its up-shifter and the longer hold chain add 26 PSP devices to the 1200 of the system bench.
 
