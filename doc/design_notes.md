@@ -480,7 +480,7 @@ signoff's `minutes` is wall time, so each bench keeps at least 1.5 times the CPU
 
 The system run of commit e05ca5a took 63 minutes of CPU and 72 minutes of wall time with every core busy. On commit 5e7f5b7, with the square-segment string, the preset first trial, the new comparator and only two other simulations on the 8 cores, it took 43 minutes of CPU and 43 minutes of wall time (gradient 9.76 C, 23 half-LSB, no wrong codes), so CPU time itself grows by about half when every core is busy. The dac and current benches have their CPU in their own sections.
 
-In the CI run of commit b29d3f1 the rows took 75 minutes of wall time, and then the planted fault of model_agreement reran the model bench at its three corners one after another, 15 minutes each with the noise and decision decks, so CI took 122 minutes against its 120. The noise and decision decks and the bound over quantisation phase therefore moved into a bench of their own, the gradient bench, which makes the same fit first, so that the fault reruns only the model bench's 5.6 minutes a corner (335 s of CPU at tt, the row above); the gradient bench's 883 s repeats the fit, comparator deck and search, about 250 s a corner. The minutes of both are 1.5 times the times of their steps in that CI run, where each corner of the model bench took 19.4 to 22.6 minutes, 7 to 8.2 of them before the noise deck.
+In the CI run of commit b29d3f1 the rows took 75 minutes of wall time, and then the planted fault of model_agreement reran the model bench at its three corners one after another, 15 minutes each with the noise and decision decks, so CI took 122 minutes against its 120. The noise and decision decks and the bound over quantisation phase therefore moved into a bench of their own, the gradient bench, which makes the same fit first, so that the fault reruns only the model bench's 5.6 minutes a corner (335 s of CPU at tt, the row above); the gradient bench's 883 s repeats the fit, comparator deck and search, about 250 s a corner. The minutes of both are 1.5 times the times of their steps in that CI run, where each corner of the model bench took 19.4 to 22.6 minutes, 7 to 8.2 of them before the noise deck. The clean-clone CI run of commit 36e3123, with the split, took 89 minutes of wall time (5363 s) and 541 minutes of user CPU: the rows 73 minutes and the planted faults 15.5.
 
 Two benches grow by more than a tenth. The model bench now runs the noise deck (about 40 s) and the decision deck (about 520 s) at its own corner, because the worst gradient over quantisation phase needs that corner's noise and error at the decision and benches share no results, so it takes about 15 minutes of CPU a corner against 6 to 7 before. The comparator bench at 232 s is the same as the first comparator's on an idle host (223 s, the same deck run by hand on commit e966c6f), although the table's older 479 s was taken on a busy one. The decision bench is new, at about 9 minutes a corner. The comparator's quarter leg, its up-shifter and the longer hold chain add 26 PSP devices to the 1200 of the system bench.
 
