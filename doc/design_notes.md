@@ -473,16 +473,16 @@ signoff's `minutes` is wall time, so each bench keeps at least 1.5 times the CPU
 | supply | 7.7 | 8.7 | 7.5 | 30 (default) |
 | levels | 6.0 | 5.4 | 7.7 | 30 (default) |
 | model (commit 1d8c65a, with the noise run, before the decision run was added) | 348 | 401 | 415 | 30 |
-| model (fit, comparator deck, search and check, without the noise and decision decks; run by hand beside the gradient bench on the commit that split them) | 335 | | | 13 |
-| gradient (fit, comparator deck, search, noise and decision decks; same run) | 883 | | | 34 |
+| model (clean-clone CI run of commit 36e3123, fit, comparator deck, search and check; wall time of each corner from its logs, an upper bound on its one-thread CPU) | 391 | 391 | 386 | 13 |
+| gradient (same run; fit, comparator deck, search, noise and decision decks) | 955 | 978 | 920 | 34 |
 | current (analog run, logic run to its stop, flow, Icarus, OpenSTA) | 2055 | | | 70 |
 | flow (commit 2032cf7, two cores) | 421 | | | 11 |
 
 The system run of commit e05ca5a took 63 minutes of CPU and 72 minutes of wall time with every core busy. On commit 5e7f5b7, with the square-segment string, the preset first trial, the new comparator and only two other simulations on the 8 cores, it took 43 minutes of CPU and 43 minutes of wall time (gradient 9.76 C, 23 half-LSB, no wrong codes), so CPU time itself grows by about half when every core is busy. The dac and current benches have their CPU in their own sections.
 
-In the CI run of commit b29d3f1 the rows took 75 minutes of wall time, and then the planted fault of model_agreement reran the model bench at its three corners one after another, 15 minutes each with the noise and decision decks, so CI took 122 minutes against its 120. The noise and decision decks and the bound over quantisation phase therefore moved into a bench of their own, the gradient bench, which makes the same fit first, so that the fault reruns only the model bench's 5.6 minutes a corner (335 s of CPU at tt, the row above); the gradient bench's 883 s repeats the fit, comparator deck and search, about 250 s a corner. The minutes of both are 1.5 times the times of their steps in that CI run, where each corner of the model bench took 19.4 to 22.6 minutes, 7 to 8.2 of them before the noise deck. The clean-clone CI run of commit 36e3123, with the split, took 89 minutes of wall time (5363 s) and 541 minutes of user CPU: the rows 73 minutes and the planted faults 15.5.
+In the CI run of commit b29d3f1 the rows took 75 minutes of wall time, and then the planted fault of model_agreement reran the model bench at its three corners one after another, 15 minutes each with the noise and decision decks, so CI took 122 minutes against its 120. The noise and decision decks and the bound over quantisation phase therefore moved into a bench of their own, the gradient bench, which makes the same fit first, so that the fault reruns only the model bench's 5.6 minutes a corner (335 s of CPU at tt from rusage, both benches run by hand at tt on commit 36e3123); the gradient bench's 883 s there repeats the fit, comparator deck and search, about 250 s a corner. The table's rows for both come from the clean-clone CI run of commit 36e3123. The minutes of both are 1.5 times the times of their steps in that CI run, where each corner of the model bench took 19.4 to 22.6 minutes, 7 to 8.2 of them before the noise deck. The clean-clone CI run of commit 36e3123, with the split, took 89 minutes of wall time (5363 s) and 541 minutes of user CPU: the rows 73 minutes and the planted faults 15.5.
 
-Two benches grow by more than a tenth. The model bench now runs the noise deck (about 40 s) and the decision deck (about 520 s) at its own corner, because the worst gradient over quantisation phase needs that corner's noise and error at the decision and benches share no results, so it takes about 15 minutes of CPU a corner against 6 to 7 before. The comparator bench at 232 s is the same as the first comparator's on an idle host (223 s, the same deck run by hand on commit e966c6f), although the table's older 479 s was taken on a busy one. The decision bench is new, at about 9 minutes a corner. The comparator's quarter leg, its up-shifter and the longer hold chain add 26 PSP devices to the 1200 of the system bench.
+Two benches grow by more than a tenth. The gradient bench is new: it runs the noise deck (about 40 s) and the decision deck (about 520 s) at its own corner after the model's fit, because the worst gradient over quantisation phase needs that corner's noise and error at the decision and benches share no results. The model bench, without them, is back at 386 to 391 s a corner, within a tenth of its 348 to 415 s of commit 1d8c65a. The comparator bench at 232 s is the same as the first comparator's on an idle host (223 s, the same deck run by hand on commit e966c6f), although the table's older 479 s was taken on a busy one. The decision bench is new, at about 9 minutes a corner. The comparator's quarter leg, its up-shifter and the longer hold chain add 26 PSP devices to the 1200 of the system bench.
 
 ## Design failures
 
@@ -561,4 +561,5 @@ We keep each failure that cost a rerun, with its cause and the fix that stands n
 - **Runt strobe in the gate netlist.** The logic bench first dropped enable exactly at a falling clock edge. In the zero-delay gate netlist the strobe then rose and fell in the same instant, and the model's latch fired once with en_a already low. The RTL showed nothing, and in silicon the comparator gates its own latch with en, so the bench now drops enable inside the strobe, away from the clock edges, and checks that strobe and en_a end with it.
 - **DAC settling at the latch.** The first-cut string (1 um by 4 um segments, 563 kohm) left the DAC far from its code at the latch. On the dac bench at ss_cold (schematic, `signoff sim signoff/gyrat.toml dac --corner ss_cold --samples 0`) the errors were -1.45 LSB after 256 to 384, -1.31 after 256 to 128, -1.14 after 256 to 320 and -0.77 after 128 to 192, and -0.11 to -0.20 LSB for the first trials into 256 with their 750 ns. That run was stopped before its last two steps (511 to 256 to 192), after 19 minutes of CPU. Square segments of the same area (2 um by 2 um, about a quarter of the resistance) brought the worst error to 0.051, 0.038 and 0.065 LSB at ss_cold, tt and ff_hot, and are the fix that stands. Break-before-make drive and other switch sizes were not tried.
 - **Four sites in the model.** The model's first fit held M3's slope factor n at the mean of its three fit points. With all four sites selected it then missed VO1 by 4.2 mV at 125 C (model bench, tt), because the drop of the four diodes in parallel grows faster than n·Ut with temperature. n is now the quadratic through its three points, like every other fitted term, and the four-site error is 0.26 to 0.45 mV at the three corners.
+- **CI over its 120 minutes.** The clean-clone CI run of commit b29d3f1 passed but took 122 minutes: the planted fault of model_agreement reran the model bench, which then also ran the noise and decision decks, at three corners one after another (46 minutes of faults). The decks and the phase bound moved into the gradient bench, and the CI run of commit 36e3123 took 89 minutes with 15.5 minutes of faults (Run time).
 - **Faults that stopped a bench instead of failing a row.** In the CI run of commit 1c2225f signoff's faults check failed on two planted faults that the benches did see. Under mirror_off_on_enb the loop bench printed an error and no figure, because its DC gain (-135.2 dB) was under the floor, and under startup_kill_on_vo2 the startup bench's script stopped because VO1 ended the enable case at 43 mV, outside the DAC window. signoff counts a run that gives no value as not measured, not as a failed row, so neither fault went from pass to fail. The loop bench now prints VO1 and the DC gain of each case, held by the project rows loop_window and loop_dc_gain, and the peak loop gain only for a running core. The startup script gives a core that has not settled, or has settled outside the window, by the end of a run the run's length after its start as its settling time, a lower bound of 39 us or more (tools/figures.py, core_settle_us). The next CI run (commit 496338c) still failed the loop fault at ff_hot, where the bench stopped with an error because the operating point put VO1 at 0.644 V against 0.639 V at the end of the start-up: with the mirror held off, VO1 is still drifting at 40 us. The bench now prints the DC gain at the operating point before it compares the two, and stops with that error only for a core whose DC gain clears the floor. On patched copies (`signoff sim`, extracted core and site) the loop fault now misses loop_dc_gain at all three corners (-135.2, -134.1 and -88.7 dB at tt, ss_cold and ff_hot against -70 dB), the unpatched bench meets it (-36.1 to -23.2 dB), and the start-up fault misses startup_settle at ss_cold (39 us against 20 us).
